@@ -1,0 +1,39 @@
+# ustile
+
+ustile draws SKY130 analog layout primitives with klayout.db and builds blocks from them. Every device is drawn by the library's own code from the kit's layers and rules; no kit PCell or fixed cell is copied or instanced. Each primitive has a test cell with a hand-drawn xschem schematic, an ngspice testbench and a layout script, and every test cell is signed off after Magic extraction. The first block, a wide-input PMOS LDO (2.5 V from 2.8 to 5.5 V at 10 mA), is built only from these primitives.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout (`build/gds`), schematic netlist (`build/netlist`) and testbench deck (`build/bench`) from source, then runs `signoff run` on every configuration in `signoff/` |
+| `make test` | the same, with pytest; this is what CI (`.ci/run`) calls |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of what is not met or not built yet, which CI prints on every run.
+
+## Tools and packages
+
+| Tool or package | Source | Used for |
+|---|---|---|
+| `signoff` | on the machine (`/usr/local/bin/signoff`) | sign-off: DRC (KLayout and Magic), LVS (Magic and netgen), extraction and the specification rows |
+| SKY130 (`sky130A` under `$PDK_ROOT`) | on the machine | layers, rules, models, xschem symbols |
+| xschem, ngspice 45, Magic, netgen, KLayout | on the machine | schematics and netlists, simulation, extraction and checks |
+| klayout (Python module) | PyPI | drawing the layouts |
+| pytest | PyPI | the unit tests |
+| make, rsync | Debian | the build and the lock copy |
+
+`.ci/run` installs the Debian and PyPI packages that are missing, creates `$HOME/.xschem` (xschem needs it, and CI runs with an empty HOME) and fails when a machine tool is absent. Every package that the specification names is served.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `ustile/kit.py` | layers, device models and rule values |
+| `ustile/shapes.py`, `ustile/devices/`, `ustile/primitives/` | boxes and cut arrays, drawn devices, primitives |
+| `ustile/sizing/` | the wide-range LDO paper's two-stage derivation |
+| `cells/NAME/` | one test cell: layout script, schematic, symbol and sizes |
+| `benches/` | xschem testbenches |
+| `signoff/` | configurations, the locked limits and `pending` |
+| `doc/` | datasheets and the design review |
+
+The locked limits files under `signoff/` are byte-equal copies of the project's locked specification and are never edited here.
