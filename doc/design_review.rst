@@ -1,0 +1,125 @@
+Design review
+=============
+
+The design review checks the plan of the wide-input LDO and its primitives against the specification before the parts are built. A fault found this way is fixed in the plan and then held by a test, a signoff row or a run.
+
+First review
+------------
+
+The first review read the requirements and the plan, and the plan was changed for each finding. No limit of the specification was eased. Its figures come from the first review's decks, which are not part of the project, and a figure from an ideal or behavioural amplifier around the kit's devices is marked as such. The last column gives the step of the order of work (*ustile architecture*, section Order of work) that adds the covering test, together with the pending key under which it is listed until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 15 10
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The pnp array row held Delta Vbe within 1 % of kT/q ln 8. The kit's model alone misses that figure by 1.06 to 1.33 % at all corners and temperatures (8 against 1 at equal currents from 10 nA to 20 uA), because of its Early voltage and current-dependent beta. No layout could pass.
+     - high
+     - The binding row compares the drawn array with unwired kit devices in the same deck, within 0.5 %. The comparison with kT/q ln 8 became a stretch row.
+     - ``primitives:spec:pnp_array_dvbe`` and the stretch row ``pnp_array_dvbe_ideal``
+     - added in step 5, pending as ``primitives:spec:pnp_array_dvbe``
+   * - R2
+     - A test cell holding only a guard ring fails signoff's LVS, which refuses a schematic without a device (taps count as wires). No pending row may cover ``lvs``.
+     - high
+     - Each ring test cell encloses a device that is also in its schematic. The n-well ring holds the isolated-p-well nfet_g5v0d10v5 of the pre-regulator.
+     - ``signoff run signoff/primitives.toml`` on ``ptap_ring`` and ``nwell_ring``
+     - added in step 2, pending as ``ustile:cell:ptap_ring`` and ``ustile:cell:nwell_ring``
+   * - R3
+     - The geometric check grouped devices by net. A mirror's fingers share their gate, and its groups could not be told apart. An end dummy on shared diffusion has a terminal on a signal net, and the rule that every terminal sits on a supply counted no dummies.
+     - medium
+     - Groups are named by the terminal that separates them (drain, emitter, top plate or end nets). A dummy is a device with its gate and its outer terminal on supplies. Dummies that are not fully shorted are in the schematic.
+     - the geometric check's centroid and dummy items on the mirror and pair cells
+     - added in step 2, pending as ``ustile:check:centroid`` and ``ustile:check:dummies``
+   * - R4
+     - At the dropout reading point (2.75 V input, ss, -40 C) M2 at W/L = 50 and 30 to 40 uA leaves 1.77 to 1.78 V on ``VPRE``, only 15 to 30 mV above the reference's planned floor of 1.75 V. Any drop across R3 stops the reference before the pass device runs out of headroom. The headroom table was also labelled as a gate-source voltage when it gives ``VPRE``.
+     - medium
+     - M2 is at least 100 um wide (1.83 V at 2.75 V and 40 uA), M1 is cut off at the bottom of the input range, and the reference works from 1.70 V at ss and -40 C. The table was relabelled.
+     - the ``dc`` and ``dropout`` benches swept to 2.7 V input at ss and -40 C (``ldo:spec:vout``, ``ldo:spec:dropout``)
+     - added in step 6, pending as ``ldo:spec:vout`` and ``ldo:spec:dropout``
+   * - R5
+     - The quiescent current budget of 80 uA at tt did not close. Currents derived from the reference grow 1.57 times from tt at 27 C to ff with low resistance at 125 C, and R3's drop grows from about 0.8 to 3.0 V between 3.3 and 5.5 V input. That corner came to about 120 uA before any resistor temperature coefficient.
+     - high
+     - The budget is set at the worst corner (85 uA there, 53 uA at tt). Amplifier and driver bias come from ``VREF`` over a resistor, and R3 is at least 600 kOhm.
+     - ``ldo:spec:quiescent_current`` at ff, 125 C and 5.5 V, and the current budget of the sizing report
+     - added in steps 3 and 6, pending as ``ustile:sizing:sky130`` and ``ldo:spec:quiescent_current``
+   * - R6
+     - ngspice 45 ignores res_xhigh_po's temperature coefficients (tc1 = -2.47e-3/K), because the kit models the body as a voltage-dependent resistor. A 1.41 x 100 um body reads 147.75 kOhm at -40, 27 and 125 C alike. Every figure at -40 and 125 C misses the coefficient, including Iq, the Rz Cc zero and R3.
+     - high
+     - The limitation is stated in the plan. Voltages are set by ratios, the sizing budgets currents with the coefficient, and a study bench applies it by hand to the iq, loop and startup benches and lists any miss. Case S1 shows that ratios alone do not protect ``VREF``.
+     - ``ustile:study:resistor_tc``
+     - added in step 8, pending as ``ustile:study:resistor_tc``
+   * - R7
+     - No accuracy budget stood behind the 30-sample output row. The bandgap op amp's offset reaches ``VOUT`` about 21 times, and a pair that just meets the primitives' mismatch row gives an output sigma of 35 to 39 mV, and the largest of 30 samples reaches 70 to 95 mV against 75 mV. Core resistors of 1.41 x 7.5 um alone gave a sigma of 8.5 mV at ``VREF`` (ideal amplifier).
+     - high
+     - The plan carries an accuracy budget (*ustile architecture*, section Accuracy) with an op amp sigma of at most 0.6 mV, core resistors of at least 100 um2 and a total of 69 mV. The 30-sample run is made on the schematic before layout. Case S3 corrects the offset gain that this budget uses.
+     - ``ldo:spec:vout_mismatch`` and its 30-sample schematic run
+     - added in step 6, pending as ``ldo:spec:vout_mismatch``
+   * - R8
+     - At no load the pass device can only source current, and a start-up overshoot decays at about 5 mV/ms on 1 uF through the feedback string. A behavioural amplifier around the kit's pass device read 2.585 to 2.638 V 1 ms after the ramp against a limit of 2.575 V, with a no-load phase margin of 23 to 32 degrees.
+     - high
+     - The reference ramps into the amplifier (soft start), the amplifier does not wind up in dropout, and a pull-down on ``VOUT`` turns on only when ``VFB`` exceeds ``VREF`` by about 2 %. The no-load phase margin is printed as a stretch row.
+     - ``ldo:spec:startup`` at no load and the stretch row ``phase_margin_no_load``
+     - added in step 6, pending as ``ldo:spec:startup``
+   * - R9
+     - The undershoot budget left out 1/beta (the static term is 19 mV, not 9 mV) and used the 10 mA crossover for a step that starts at 0.1 mA, where the same formula gives 193 mV. At 2.8 V input the pass gate swings 0.7 to 0.9 V. An ideal amplifier around the kit's pass device gave 17 to 28 mV, worst at ss, 125 C and 2.8 V.
+     - low
+     - The formula was dropped. The undershoot is designed against a large-signal transient at ss, 125 C and 2.8 V, which is also the sizing's second simulation.
+     - ``ldo:spec:undershoot`` and the sizing's transient comparison
+     - added in steps 3 and 6, pending as ``ustile:sizing:sky130`` and ``ldo:spec:undershoot``
+   * - R10
+     - The geometric check failed only on a missing file or net. An expectation file with a misspelt section, or one that named nothing, printed GEOMETRY PASS.
+     - low
+     - The check fails on unknown keys, on zero items, and on any ring, row or group in the layout that the expectation does not name.
+     - tests of the geometric check with garbled and empty expectation files
+     - added in step 2, pending as ``ustile:check:centroid``, ``ustile:check:dummies`` and ``ustile:check:ring_closure``
+
+Second review
+-------------
+
+The second review's cases were found by reading the plan after the first review's fixes. All four concern parts that are not built yet. Their arithmetic was recomputed by hand, and only the central number of S1 was simulated. The fix of each case is the rule that the named later step must build, and the covering row is an existing pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 6 7 24 12 8
+
+   * - ID
+     - Finding and failing case
+     - Verdict
+     - Severity
+     - Rule for the later step
+     - Covered by
+     - Status
+   * - S1
+     - The core current is Delta Vbe over a resistor, and the card's coefficient makes that resistor 0.784 times its 27 C value at 125 C. The current rises 1.28 times. ``VREF`` is a Vbe plus a resistor ratio times Delta Vbe, and only the second term is set by ratios, while the Vbe follows the absolute current. By hand the shift is 34.3 mV x ln 1.28 = 8.47 mV at ``VREF``. Run by ``doc/runs/review_s1.spice`` (one pnp_05v5_W3p40L3p40 at tt and 125 C, 2.0 and 2.56 uA forced into the emitter): ``vbe_mv = 508.768``, ``dvbe_mv = 8.62546``, ``hand_mv = 8.46975``, which puts the model 1.8 % above the hand figure. At ``VOUT`` this is about +18 mV at 125 C, and about -7 mV at -40 C by hand (1.18 times the resistance). The accuracy budget already uses 69 of 75 mV. Signoff's models leave the coefficient out. ``vout`` and ``vout_mismatch`` can then pass while hot parts leave 2.425 to 2.575 V.
+     - held
+     - high
+     - The accuracy budget carries the resistor coefficient's Vbe shift as its own span term. The mismatch terms are cut until the total fits within 75 mV, which leaves about 32 mV for their root-sum-square when the other terms stay as planned. Together with S3 this holds the op amp term to about 23 mV (sigma about 0.15 mV at the offset gain of 52) unless the core resistor term is cut as well. The coefficient study also runs the ``dc`` bench with its 30 mismatch samples and the ``reference`` bench at -40 and 125 C, and lists any miss.
+     - ``ustile:study:resistor_tc``, ``ldo:spec:vout_mismatch``
+     - not built yet (budget in step 3, study in step 8)
+   * - S2
+     - After a load release from 10 to 0.1 mA the output rises about 28 mV, below the pull-down threshold of 50 mV (2 % of 2.5 V). At 0.1 mA the 1 uF output needs 280 us to fall back. The amplifier meanwhile sees 13 mV at its input, and 0.2 uA from gm1 = 15 uS charges Cc = 15 pF by about 1.7 V in the first 0.2 ms while the pass gate sits at ``VIN``. A 10 mA step 0.2 ms after the release must first undo that charge through Rz at a mid-band gain of 60, which needs about 30 mV at the amplifier's input, or about 60 mV at ``VOUT`` against the 50 mV limit. The planned bench steps only once from a settled 0.1 mA and would not see this. The 60 mV is a hand estimate and was not simulated.
+     - held
+     - medium
+     - The error amplifier must not wind up while ``VOUT`` is above its target and the pass gate is at ``VIN``, just as it must not in dropout. The ``load_step`` bench steps the load 0.1, 10, 0.1 and 10 mA with about 0.2 ms before the last step, and prints the larger of the two dips as ``undershoot_mv``.
+     - ``ldo:spec:undershoot``
+     - not built yet (step 6)
+   * - S3
+     - The bandgap op amp's inputs are taken from taps above the diodes. With ``VREF`` at 1.2 V, a hot Vbe of 0.45 V and the tap at 0.9 V, a tap passes (1.2 - 0.9)/(1.2 - 0.45) = 0.4 of the difference between the branches. The fraction is fixed by the resistor ratio and holds at all temperatures. The offset then reaches ``VREF`` 10/0.4 = 25 times and ``VOUT`` about 52 times, not 21. An op amp sigma of 0.6 mV gives about 94 mV at 3 sigma against the 38 mV budgeted.
+     - held
+     - high
+     - The sizing computes the op amp's offset gain with the tap fraction included and sizes its input and load devices for that gain. With the planned taps the 38 mV term needs a sigma of about 0.24 mV, about six times the planned area of 500 um2 for each device. S1 needs a smaller sigma still.
+     - ``ustile:sizing:sky130``, ``ldo:spec:vout_mismatch``
+     - not built yet (sizing in step 3, 30-sample run in step 6)
+   * - S4
+     - Near zero core current the diodes take all of ``VREF`` and the resistors drop almost nothing. The op amp's inputs then differ by microvolts. Its offset can be 1.8 mV at 3 sigma (0.72 mV after the S3 sizing). With one sign of offset the op amp holds the core at zero current once the start-up path lets go. The plan only asks for a start-up path that cannot hold the core at zero current. The startup row carries no mismatch samples, and ``vout_mismatch`` uses operating points, which can settle in either state.
+     - held
+     - high
+     - The start-up path keeps driving the core until ``VREF`` is close to its final value, well beyond the point where the core's input difference exceeds the worst op amp offset. The ``startup`` bench is also run over fixed-seed mismatch samples at -40 and 125 C (the locked row carries none), and any sample that misses is listed.
+     - ``ldo:spec:startup``
+     - not built yet (step 6)
