@@ -1,0 +1,4 @@
+* stand-in n mirror whose output is left open
+.subckt NAME IN OUT VSS
+Rdiode IN VSS 20k
+.ends
