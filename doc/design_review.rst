@@ -1,12 +1,12 @@
 Design review
 =============
 
-The design review checks the plan of the wide-input LDO and its primitives against the specification before the parts are built. A fault found this way is fixed in the plan and then held by a test, a signoff row or a run.
+The design review checks the architecture of the wide-input LDO and its primitives (*ustile architecture*) against the specification before the parts are built. A fault found this way is fixed in the architecture and then held by a test, a signoff row or a run.
 
 First review
 ------------
 
-The first review read the requirements and the plan, and the plan was changed for each finding. No limit of the specification was eased. Its figures come from the first review's decks, which are not part of the project, and a figure from an ideal or behavioural amplifier around the kit's devices is marked as such. The last column gives the step of the order of work (*ustile architecture*, section Order of work) that adds the covering test, together with the pending key under which it is listed until then.
+The first review read the requirements and the architecture, which was changed for each finding. No limit of the specification was eased. Its figures come from the first review's decks, which are not part of the project, and a figure from an ideal or behavioural amplifier around the kit's devices is marked as such. The last column gives the step of the order of work (*ustile architecture*, section Order of work) that adds the covering test, together with the pending key under which it is listed until then.
 
 .. list-table::
    :header-rows: 1
@@ -51,13 +51,13 @@ The first review read the requirements and the plan, and the plan was changed fo
    * - R6
      - ngspice 45 ignores res_xhigh_po's temperature coefficients (tc1 = -2.47e-3/K), because the kit models the body as a voltage-dependent resistor. A 1.41 x 100 um body reads 147.75 kOhm at -40, 27 and 125 C alike. Every figure at -40 and 125 C misses the coefficient, including Iq, the Rz Cc zero and R3.
      - high
-     - The limitation is stated in the plan. Voltages are set by ratios, the sizing budgets currents with the coefficient, and a study bench applies it by hand to the iq, loop and startup benches and lists any miss. Case S1 shows that ratios alone do not protect ``VREF``.
+     - The limitation is stated in the architecture. Voltages are set by ratios, the sizing budgets currents with the coefficient, and a study bench applies it by hand to the iq, loop and startup benches and lists any miss. Case S1 shows that ratios alone do not protect ``VREF``.
      - ``ustile:study:resistor_tc``
      - added in step 8, pending as ``ustile:study:resistor_tc``
    * - R7
      - No accuracy budget stood behind the 30-sample output row. The bandgap op amp's offset reaches ``VOUT`` about 21 times, and a pair that just meets the primitives' mismatch row gives an output sigma of 35 to 39 mV, and the largest of 30 samples reaches 70 to 95 mV against 75 mV. Core resistors of 1.41 x 7.5 um alone gave a sigma of 8.5 mV at ``VREF`` (ideal amplifier).
      - high
-     - The plan carries an accuracy budget (*ustile architecture*, section Accuracy) with an op amp sigma of at most 0.6 mV, core resistors of at least 100 um2 and a total of 69 mV. The 30-sample run is made on the schematic before layout. Case S3 corrects the offset gain that this budget uses.
+     - The architecture carries an accuracy budget (*ustile architecture*, section Accuracy) with an op amp sigma of at most 0.6 mV, core resistors of at least 100 um2 and a total of 69 mV. The 30-sample run is made on the schematic before layout. Case S3 corrects the offset gain that this budget uses.
      - ``ldo:spec:vout_mismatch`` and its 30-sample schematic run
      - added in step 6, pending as ``ldo:spec:vout_mismatch``
    * - R8
@@ -82,7 +82,7 @@ The first review read the requirements and the plan, and the plan was changed fo
 Second review
 -------------
 
-The second review's cases were found by reading the plan after the first review's fixes. All four concern parts that are not built yet. Their arithmetic was recomputed by hand, and only the central number of S1 was simulated. The fix of each case is the rule that the named later step must build, and the covering row is an existing pending row.
+The second review's cases were found by reading the architecture after the first review's fixes. All four concern parts that are not built yet. Their arithmetic was recomputed by hand, and only the central number of S1 was simulated. The fix of each case is the rule that the named later step must build, and the covering row is an existing pending row.
 
 .. list-table::
    :header-rows: 1
