@@ -108,7 +108,7 @@ The testbench forces the reference current into IN, holds OUT at the voltage of 
 Results
 -------
 
-The figures below are from ``signoff run signoff/primitives.toml`` on the extracted layouts (rc parasitics) of the change that added the test cells. The ratio rows run at tt, ss and ff at -40, 27 and 125 C, and the mismatch rows at tt and 27 C over 30 fixed-seed samples. The mismatch column gives mean minus and plus three sigma.
+The figures below are from ``signoff run signoff/primitives.toml`` on commit 9124e8a, with the layouts extracted with rc parasitics. The ratio rows run at tt, ss and ff at -40, 27 and 125 C, and the mismatch rows at tt and 27 C over 30 fixed-seed samples. The mismatch column gives mean minus and plus three sigma.
 
 .. list-table::
    :header-rows: 1
