@@ -25,7 +25,7 @@ gds: $(GDS)
 netlists: $(NETLISTS)
 benches: $(DECKS)
 
-build/gds/%.gds: cells/$$*/$$*.py $(wildcard ustile/*.py ustile/*/*.py)
+build/gds/%.gds: cells/$$*/$$*.py $$(wildcard cells/$$*/sizes.toml) $(wildcard ustile/*.py ustile/*/*.py)
 	@mkdir -p $(@D)
 	$(PYTHON) cells/$*/$*.py $@
 

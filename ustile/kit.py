@@ -137,9 +137,5 @@ def nm(um):
     return value
 
 
-def snap_up(value):
-    return -(-value // GRID) * GRID
-
-
 def snap_down(value):
     return value // GRID * GRID

@@ -18,10 +18,6 @@ class Port:
         left, bottom, right, top = self.box
         return ((left + right) // 2, (bottom + top) // 2)
 
-    def moved(self, dx, dy):
-        left, bottom, right, top = self.box
-        return Port(self.name, self.layer, (left + dx, bottom + dy, right + dx, top + dy))
-
 
 def new_layout():
     layout = kdb.Layout()
@@ -86,11 +82,6 @@ def mcon_array(cell, left, bottom, right, top):
                      kit.RULES["ct.1"], kit.RULES["ct.2"])
 
 
-def via1_array(cell, left, bottom, right, top):
-    return cut_array(cell, "via1", left, bottom, right, top,
-                     kit.RULES["via.1a"], kit.RULES["via.2"])
-
-
 def label(cell, name, text, x, y):
     check_grid(x, y)
     cell.shapes(layer(cell.layout(), name)).insert(kdb.Text(text, kdb.Trans(x, y)))
@@ -105,11 +96,6 @@ def label_ports(cell, ports):
         seen.add(port.name)
         x, y = port.centre
         label(cell, port.layer + "_label", port.name, kit.snap_down(x), kit.snap_down(y))
-
-
-def bounding_box(cell):
-    bbox = cell.bbox()
-    return (bbox.left, bbox.bottom, bbox.right, bbox.top)
 
 
 def write(layout, cell, path):

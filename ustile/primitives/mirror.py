@@ -86,9 +86,7 @@ def mirror(layout, device, w_um, l_um, pattern, drains, supply, substrate=None,
     strips = [drains.get(net, net) for net in strips]
     strips = [supply] * dummies + strips + [supply] * dummies
     name = f"mirror_{device}_w{w}_l{l}_{pattern}_d{dummies}"
-    row = mos.row(layout, name, device, w, l, labels, strips,
-                  gate_net=drains[REFERENCE], body_net=supply,
-                  substrate_net=substrate if info["polarity"] == "p" else None,
-                  dummy=DUMMY)
-    row.groups = {letter: drains[letter] for letter in groups}
-    return row
+    return mos.row(layout, name, device, w, l, labels, strips,
+                   gate_net=drains[REFERENCE], body_net=supply,
+                   substrate_net=substrate if info["polarity"] == "p" else None,
+                   dummy=DUMMY)
