@@ -1,0 +1,4 @@
+supplies = ["VSS"
+
+[centroid
+reference = IN

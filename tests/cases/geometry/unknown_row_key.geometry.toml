@@ -1,0 +1,10 @@
+supplies = ["VSS"]
+
+[centroid]
+reference = "IN"
+groups = ["OUT"]
+
+[[row]]
+name = "core"
+dummies = [1, 1]
+dummy_gate = "VSS"

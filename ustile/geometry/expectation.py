@@ -1,0 +1,173 @@
+"""The expectation file of a test cell: supplies, centroid groups, rows and rings."""
+
+import tomllib
+from dataclasses import dataclass, field
+
+from ustile import kit
+
+RING_LAYERS = ("tap", "nwell", "poly", "li", "met1", "met2", "met3", "met4")
+
+
+class ExpectationError(Exception):
+    def __init__(self, problems):
+        super().__init__("; ".join(problems))
+        self.problems = problems
+
+
+@dataclass
+class Row:
+    name: str
+    dummies: tuple
+
+
+@dataclass
+class Ring:
+    name: str
+    net: str
+    layers: tuple
+
+
+@dataclass
+class Expectation:
+    supplies: tuple
+    reference: str = None
+    groups: tuple = ()
+    rows: list = field(default_factory=list)
+    rings: list = field(default_factory=list)
+
+    @property
+    def item_count(self):
+        return len(self.groups) + len(self.rows) + len(self.rings)
+
+
+def _strings(value):
+    return isinstance(value, list) and all(isinstance(item, str) and item for item in value)
+
+
+def _unknown(table, known, where, problems):
+    for key in table:
+        if key not in known:
+            problems.append(f"unknown key {where}{key}")
+
+
+def _missing(table, required, where, problems):
+    for key in required:
+        if key not in table:
+            problems.append(f"missing key {where}{key}")
+
+
+def _unique(names, what, problems):
+    seen = set()
+    for name in names:
+        if name in seen:
+            problems.append(f"{what} {name} is named twice")
+        seen.add(name)
+
+
+def parse(data):
+    problems = []
+    _unknown(data, ("supplies", "centroid", "row", "ring"), "", problems)
+    _missing(data, ("supplies",), "", problems)
+
+    supplies = data.get("supplies", [])
+    if not _strings(supplies):
+        problems.append("supplies must be a list of net names")
+        supplies = []
+    _unique(supplies, "supply", problems)
+
+    # centroid groups
+    reference, groups = None, []
+    if "centroid" in data:
+        centroid = data["centroid"]
+        if not isinstance(centroid, dict):
+            problems.append("centroid must be a table")
+        else:
+            _unknown(centroid, ("reference", "groups"), "centroid.", problems)
+            _missing(centroid, ("reference", "groups"), "centroid.", problems)
+            reference = centroid.get("reference")
+            if "reference" in centroid and not (isinstance(reference, str) and reference):
+                problems.append("centroid.reference must be a net name")
+                reference = None
+            groups = centroid.get("groups", [])
+            if not _strings(groups):
+                problems.append("centroid.groups must be a list of net names")
+                groups = []
+            elif "groups" in centroid and not groups:
+                problems.append("centroid.groups names no group")
+            _unique(groups, "group", problems)
+            if reference is not None and reference in groups:
+                problems.append(f"group {reference} is also the reference")
+
+    # rows
+    rows = []
+    row_tables = data.get("row", [])
+    if not (isinstance(row_tables, list) and all(isinstance(t, dict) for t in row_tables)):
+        problems.append("row must be an array of tables ([[row]])")
+        row_tables = []
+    for index, table in enumerate(row_tables):
+        where = f"row[{index}]."
+        _unknown(table, ("name", "dummies"), where, problems)
+        _missing(table, ("name", "dummies"), where, problems)
+        name = table.get("name")
+        dummies = table.get("dummies")
+        if "name" in table and not (isinstance(name, str) and name):
+            problems.append(f"{where}name must be a string")
+        if "dummies" in table and not (
+            isinstance(dummies, list) and len(dummies) == 2
+            and all(type(count) is int and count >= 0 for count in dummies)
+        ):
+            problems.append(f"{where}dummies must be two counts, left and right")
+        elif isinstance(name, str) and name and "dummies" in table:
+            rows.append(Row(name, tuple(dummies)))
+    _unique([row.name for row in rows], "row", problems)
+
+    # rings
+    rings = []
+    ring_tables = data.get("ring", [])
+    if not (isinstance(ring_tables, list) and all(isinstance(t, dict) for t in ring_tables)):
+        problems.append("ring must be an array of tables ([[ring]])")
+        ring_tables = []
+    for index, table in enumerate(ring_tables):
+        where = f"ring[{index}]."
+        _unknown(table, ("name", "net", "layers"), where, problems)
+        _missing(table, ("name", "net", "layers"), where, problems)
+        name, net, layers = table.get("name"), table.get("net"), table.get("layers")
+        good = True
+        for key, value in (("name", name), ("net", net)):
+            if key in table and not (isinstance(value, str) and value):
+                problems.append(f"{where}{key} must be a string")
+                good = False
+        if "layers" in table:
+            if not _strings(layers) or not layers:
+                problems.append(f"{where}layers must be a list of layer names")
+                good = False
+            else:
+                for layer_name in layers:
+                    if layer_name not in kit.LAYERS:
+                        problems.append(f"{where}layers: {layer_name} is not a layer of the kit")
+                        good = False
+                    elif layer_name not in RING_LAYERS:
+                        problems.append(f"{where}layers: {layer_name} is not traced (one of {', '.join(RING_LAYERS)})")
+                        good = False
+                _unique(layers, f"{where}layers: layer", problems)
+        if good and all(key in table for key in ("name", "net", "layers")):
+            rings.append(Ring(name, net, tuple(layers)))
+    _unique([ring.name for ring in rings], "ring", problems)
+
+    expectation = Expectation(tuple(supplies), reference, tuple(groups), rows, rings)
+    if expectation.item_count == 0:
+        problems.append("names no item")
+    if problems:
+        raise ExpectationError(problems)
+    return expectation
+
+
+def load(path):
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise ExpectationError([f"missing: {path}"]) from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise ExpectationError([f"unreadable: {path} ({error})"]) from None
+    return parse(data)
