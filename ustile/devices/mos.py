@@ -1,9 +1,11 @@
 """Multi-finger MOS rows with shared source and drain strips.
 
 The row runs along x. Active gates join a poly bar above the diffusion,
-dummy gates are contacted below it and tied to the body, strips on the
-body net run down to the body tap, and every other strip net gets a met2
-track between the diffusion and the tap.
+or, where fingers have their own gate nets, each gate is contacted above
+the diffusion and joined to its net's met2 track there. Dummy gates are
+contacted below and tied to the body, strips on the body net run down to
+the body tap, and every other strip net gets a met2 track between the
+diffusion and the tap.
 """
 
 from dataclasses import dataclass, field
@@ -23,6 +25,8 @@ TRACK_PITCH = TRACK_HEIGHT + 160
 STRIP_METAL = kit.RULES["via.1a"] + 2 * kit.RULES["via.4a"]
 PAD_METAL = kit.RULES["ct.1"] + 2 * kit.RULES["m1.4"]
 TAP_CLEARANCE = 400
+GATE_PAD = CONTACT + 2 * kit.RULES["licon.8"]
+GATE_TRACK_GAP = 200
 
 
 @dataclass
@@ -32,6 +36,7 @@ class Row:
     layout: object = None
     gates: list = field(default_factory=list)     # (finger label, box)
     strips: list = field(default_factory=list)    # (net, box)
+    tracks: list = field(default_factory=list)    # (net, met2 box)
     width: int = 0
     height: int = 0
 
@@ -48,16 +53,90 @@ def validate(device, w, l, labels):
     return info
 
 
+def check_gate_nets(device, l, labels, gate_net, gate_nets, dummy):
+    if gate_net is not None:
+        raise ValueError("give either one gate net or a gate net for each finger letter, not both")
+    missing = sorted({label for label in labels if label != dummy} - set(gate_nets))
+    if missing:
+        raise ValueError(f"no gate net for finger {', '.join(missing)}")
+    pad = max(l, GATE_PAD)
+    gap = l + INNER_STRIP - pad
+    if gap < kit.RULES["poly.2"]:
+        raise ValueError(
+            f"{device}: L = {l} nm puts the gate contacts {gap} nm apart, "
+            f"below {kit.RULES['poly.2']} nm (poly.2)"
+        )
+
+
+def gate_contacts(cell, result, labels, gate_left, w, l, gate_nets, dummy, columns_metal):
+    """Contact each active gate above the row and join each net on a met2 track.
+
+    Returns the top of the poly.
+    """
+    pad_bottom = w + GATE_BAR_GAP
+    pad_top = pad_bottom + PAD_HEIGHT
+    nets = []
+    for label in labels:
+        if label != dummy and gate_nets[label] not in nets:
+            nets.append(gate_nets[label])
+    track_bottom = {net: pad_top + GATE_TRACK_GAP + k * TRACK_PITCH for k, net in enumerate(nets)}
+
+    # poly pads and contacts
+    cuts = []
+    for label, left in zip(labels, gate_left):
+        if label == dummy:
+            continue
+        net = gate_nets[label]
+        centre = left + l // 2
+        pad = max(l, GATE_PAD)
+        pad_left = kit.snap_down(centre - pad // 2)
+        shapes.box(cell, "poly", left, -kit.RULES["poly.8"], left + l, pad_bottom)
+        shapes.box(cell, "poly", pad_left, pad_bottom, pad_left + pad, pad_top)
+        contact_left = kit.snap_down(centre - CONTACT // 2)
+        cut = (contact_left, pad_bottom + kit.RULES["licon.8a"], contact_left + CONTACT, pad_top - kit.RULES["licon.8a"])
+        shapes.box(cell, "licon", *cut)
+        shapes.box(cell, "li", cut[0] - 10, pad_bottom, cut[2] + 10, pad_top)
+        shapes.box(cell, "mcon", *cut)
+        cuts.append(cut)
+
+        # met1 column up to the net's track
+        via_bottom = track_bottom[net] + kit.RULES["m2.4"]
+        via_left = kit.snap_down(centre - kit.RULES["via.1a"] // 2)
+        shapes.box(cell, "via1", via_left, via_bottom, via_left + kit.RULES["via.1a"], via_bottom + kit.RULES["via.1a"])
+        metal_left = kit.snap_down(centre - STRIP_METAL // 2)
+        columns_metal.append((metal_left, metal_left + STRIP_METAL, cut[1] - kit.RULES["m1.5"],
+                              via_bottom + kit.RULES["via.1a"] + kit.RULES["via.5a"], net))
+
+    # one npc box over every contact, so neighbours never leave a narrow gap (npc.2)
+    npc = kit.RULES["licon.15"]
+    shapes.box(cell, "npc", cuts[0][0] - npc, cuts[0][1] - npc, cuts[-1][2] + npc, cuts[-1][3] + npc)
+
+    # tracks
+    reach = kit.RULES["m2.5"] - kit.RULES["m2.4"]
+    for net in nets:
+        lefts = [column[0] for column in columns_metal if column[4] == net and column[2] > w]
+        bottom = track_bottom[net]
+        track = shapes.box(cell, "met2", min(lefts) - reach, bottom,
+                           max(lefts) + STRIP_METAL + reach, bottom + TRACK_HEIGHT)
+        result.tracks.append((net, track))
+        result.ports.append(shapes.Port(net, "met2", track))
+    return pad_top
+
+
 def row(layout, name, device, w, l, labels, strips, gate_net, body_net,
-        substrate_net=None, dummy="D"):
+        substrate_net=None, dummy="D", gate_nets=None):
     """Draw one row of fingers.
 
     labels: one letter a finger, `dummy` for a dummy finger.
     strips: one net a diffusion strip, len(labels) + 1 of them.
+    gate_nets: optional, the gate net of each finger letter; gate_net is
+    then None and every active gate gets its own contact.
     """
     info = validate(device, w, l, labels)
     if len(strips) != len(labels) + 1:
         raise ValueError(f"{len(labels)} fingers need {len(labels) + 1} strip nets, got {len(strips)}")
+    if gate_nets is not None:
+        check_gate_nets(device, l, labels, gate_net, gate_nets, dummy)
     polarity = info["polarity"]
     cell = layout.create_cell(name)
     pitch = l + INNER_STRIP
@@ -106,7 +185,9 @@ def row(layout, name, device, w, l, labels, strips, gate_net, body_net,
     bar_bottom = w + GATE_BAR_GAP
     bar_top = bar_bottom + PAD_HEIGHT
     columns_metal = []  # (left, right, bottom, top, net)
-    if active:
+    if active and gate_nets is not None:
+        bar_top = gate_contacts(cell, result, labels, gate_left, w, l, gate_nets, dummy, columns_metal)
+    elif active:
         bar_left, bar_right = min(active), max(active) + l
         for left in active:
             shapes.box(cell, "poly", left, -kit.RULES["poly.8"], left + l, bar_bottom)
@@ -192,7 +273,7 @@ def row(layout, name, device, w, l, labels, strips, gate_net, body_net,
         reach = kit.RULES["m2.5"] - kit.RULES["m2.4"]
         left = min(metal_reach[x][0] for x in xs) - reach
         right = max(metal_reach[x][1] for x in xs) + reach
-        shapes.box(cell, "met2", left, top - TRACK_HEIGHT, right, top)
+        result.tracks.append((net, shapes.box(cell, "met2", left, top - TRACK_HEIGHT, right, top)))
         x = xs[0]
         result.ports.append(shapes.Port(net, "met1", (metal_reach[x][0], 0, metal_reach[x][1], w)))
 
