@@ -87,6 +87,11 @@ RULES = {
     "nsdm.enclosure": 125, # implant around diffusion
     "npc.1": 270,          # npc width
     "nwell.1": 840,        # nwell width
+    "nwell.2a": 1270,      # nwell spacing
+    "nwell.5a": 400,       # nwell overlap of dnwell, outside
+    "nwell.6": 1030,       # dnwell enclosure of an nwell hole
+    "nwell.7": 4500,       # dnwell to other nwell
+    "dnwell.1": 3000,      # dnwell width
 }
 
 # drawn transistors

@@ -1,0 +1,31 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 200 -60 200 -30 {lab=D}
+N 200 -60 300 -60 {lab=D}
+N 100 0 160 0 {lab=G}
+N 200 30 200 60 {lab=VSS}
+N 200 0 220 0 {lab=VSS}
+N 100 60 200 60 {lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 0 0 0 {name=M1
+L=1
+W=8
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/iopin.sym} 300 -60 0 0 {name=p1 lab=D}
+C {devices/ipin.sym} 100 0 0 0 {name=p2 lab=G}
+C {devices/iopin.sym} 100 60 0 1 {name=p3 lab=VSS}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l1 lab=VSS}
