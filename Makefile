@@ -3,8 +3,8 @@ export PYTHONPATH := $(CURDIR)
 XSCHEM ?= xschem
 SIGNOFF ?= signoff
 
-CELLS := mirror_n5v mirror_p5v mirror_n1v8
-BENCHES := mirror_n5v mirror_p5v mirror_n1v8
+CELLS := mirror_n5v mirror_p5v mirror_n1v8 pair_n5v pair_p5v pair_n1v8 ptap_ring nwell_ring
+BENCHES := mirror_n5v mirror_p5v mirror_n1v8 pair_n5v pair_p5v pair_n1v8
 CONFIGS := primitives ldo
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -13,11 +13,11 @@ DECKS := $(BENCHES:%=build/bench/%.spice)
 
 XSCHEM_BATCH = $(XSCHEM) -n -s -q -x --rcfile xschemrc
 
-.PHONY: all views gds netlists benches signoff pytest test clean
+.PHONY: all views gds netlists benches signoff pytest geometry test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views signoff
+all: views geometry signoff
 
 views: gds netlists benches
 
@@ -46,7 +46,12 @@ signoff: views
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: views pytest signoff
+geometry: gds
+	@status=0; for cell in $(CELLS); do \
+		$(PYTHON) -m ustile.geometry $$cell || status=1; \
+	done; exit $$status
+
+test: views pytest geometry signoff
 
 clean:
 	rm -rf build

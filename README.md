@@ -1,15 +1,16 @@
 # ustile
 
-ustile draws SKY130 analog layout primitives with klayout.db and builds blocks from them. Every device is drawn by the library's own code from the kit's layers and rules; no kit PCell or fixed cell is copied or instanced. Each primitive has a test cell with a hand-drawn xschem schematic, an ngspice testbench and a layout script, and every test cell is signed off after Magic extraction. The first block, a wide-input PMOS LDO (2.5 V from 2.8 to 5.5 V at 10 mA), is built only from these primitives.
+ustile draws SKY130 analog layout primitives with klayout.db and builds blocks from them. Every device is drawn by the library's own code from the kit's layers and rules; no kit PCell or fixed cell is copied or instanced. Each primitive has a test cell with an xschem schematic, an ngspice testbench and a layout script, and every test cell is signed off after Magic extraction. The first block, a wide-input PMOS LDO (2.5 V from 2.8 to 5.5 V at 10 mA), is built only from these primitives.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout (`build/gds`), schematic netlist (`build/netlist`) and testbench deck (`build/bench`) from source, then runs `signoff run` on every configuration in `signoff/` |
+| `make` | builds every layout (`build/gds`), schematic netlist (`build/netlist`) and testbench deck (`build/bench`) from source, runs the geometric check of every test cell, then runs `signoff run` on every configuration in `signoff/` |
 | `make test` | the same, with pytest; this is what CI (`.ci/run`) calls |
+| `make geometry` | builds every layout and runs `python -m ustile.geometry CELL` on each test cell: centroid, dummy count and ring closure, read from the GDS alone |
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of what is not met or not built yet, which CI prints on every run.
+Only a run whose last line is `SIGNOFF PASS` is signed off. The geometric check is the project's own and ends each cell with `GEOMETRY PASS CELL` or `GEOMETRY FAIL CELL`; any FAIL fails `make`. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of what is not met or not built yet, which CI prints on every run.
 
 ## Tools and packages
 
@@ -30,10 +31,12 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 |---|---|
 | `ustile/kit.py` | layers, device models and rule values |
 | `ustile/shapes.py`, `ustile/devices/`, `ustile/primitives/` | boxes and cut arrays, drawn devices, primitives |
+| `ustile/geometry/` | the geometric check of matched groups, dummies and guard rings |
 | `ustile/sizing/` | the wide-range LDO paper's two-stage derivation |
-| `cells/NAME/` | one test cell: layout script, schematic, symbol and sizes |
+| `cells/NAME/` | one test cell: layout script, schematic, symbol, sizes and the geometric check's expectation |
 | `benches/` | xschem testbenches |
 | `signoff/` | configurations, the locked limits and `pending` |
-| `doc/` | datasheets and the design review |
+| `doc/` | datasheets of the primitives (`mirror.rst`, `pair.rst`, `guard_ring.rst`), the geometric check, the design review, and `runs/` with the decks of figures quoted there |
+| `tests/` | pytest; `cases/` holds the project's own inputs, `faults/` the planted patches |
 
 The locked limits files under `signoff/` are byte-equal copies of the project's locked specification and are never edited here.
