@@ -28,14 +28,14 @@ The first review read the requirements and the architecture, which was changed f
      - A test cell holding only a guard ring fails signoff's LVS, which refuses a schematic without a device (taps count as wires). No pending row may cover ``lvs``.
      - high
      - Each ring test cell encloses a device that is also in its schematic. The n-well ring holds the isolated-p-well nfet_g5v0d10v5 of the pre-regulator.
-     - ``signoff run signoff/primitives.toml`` on ``ptap_ring`` and ``nwell_ring``
-     - added in step 2, pending as ``ustile:cell:ptap_ring`` and ``ustile:cell:nwell_ring``
+     - the drc and lvs checks of ``signoff run signoff/primitives.toml`` on ``ptap_ring`` (an nfet_g5v0d10v5 inside the p-tap ring) and ``nwell_ring`` (the isolated-p-well follower inside the n-well ring), and ``tests/test_guard_ring.py``
+     - met in step 2 (commit 0a3efcc)
    * - R3
      - The geometric check grouped devices by net. A mirror's fingers share their gate, and its groups could not be told apart. An end dummy on shared diffusion has a terminal on a signal net, and the rule that every terminal sits on a supply counted no dummies.
      - medium
      - Groups are named by the terminal that separates them (drain, emitter, top plate or end nets). A dummy is a device with its gate and its outer terminal on supplies. Dummies that are not fully shorted are in the schematic.
-     - the geometric check's centroid and dummy items on the mirror and pair cells
-     - added in step 2, pending as ``ustile:check:centroid`` and ``ustile:check:dummies``
+     - the items ``centroid/OUT``, ``centroid/DN`` and ``dummies/ROW`` of ``make geometry`` on the mirror and pair cells, and the group and dummy cases of ``tests/test_geometry.py`` (a finger in two groups, an unnamed group, one dummy fewer and one more at each end, a dummy with its outer strip on a signal net)
+     - met in step 2 (commit 0a3efcc)
    * - R4
      - At the dropout reading point (2.75 V input, ss, -40 C) M2 at W/L = 50 and 30 to 40 uA leaves 1.77 to 1.78 V on ``VPRE``, only 15 to 30 mV above the reference's planned floor of 1.75 V. Any drop across R3 stops the reference before the pass device runs out of headroom. The headroom table was also labelled as a gate-source voltage when it gives ``VPRE``.
      - medium
@@ -76,8 +76,8 @@ The first review read the requirements and the architecture, which was changed f
      - The geometric check failed only on a missing file or net. An expectation file with a misspelt section, or one that named nothing, printed GEOMETRY PASS.
      - low
      - The check fails on unknown keys, on zero items, and on any ring, row or group in the layout that the expectation does not name.
-     - tests of the geometric check with garbled and empty expectation files
-     - added in step 2, pending as ``ustile:check:centroid``, ``ustile:check:dummies`` and ``ustile:check:ring_closure``
+     - ``tests/test_geometry.py``: missing, garbled (not TOML) and empty expectation files, an unknown key at the top and in a row, a file that names no item, and an unnamed group, row and ring in the layout, each of which must fail
+     - met in step 2 (commit 0a3efcc)
 
 Second review
 -------------

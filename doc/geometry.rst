@@ -141,25 +141,29 @@ One simplification of the connectivity can let a fault through. Because pieces w
 Results
 -------
 
-The mirror test cells were built with ``make build/gds/NAME.gds`` and checked with ``python -m ustile.geometry NAME`` on the working tree of 2026-12-24.
+Every test cell was built and checked by ``make test`` in the CI run of commit 0a3efcc on a fresh clone. Each centroid item reads 0.0000 um in x and in y.
 
 .. list-table::
    :header-rows: 1
    :widths: 20 32 28 20
 
    * - Cell
-     - ``centroid/OUT`` (dx, dy)
-     - ``dummies/mirror``
+     - Centroid item
+     - Dummy or ring items
      - Verdict
-   * - ``mirror_n5v``
-     - 0.0000 um, 0.0000 um
-     - 1 left, 1 right
+   * - ``mirror_n5v``, ``mirror_p5v``, ``mirror_n1v8``
+     - ``centroid/OUT`` against ``IN``
+     - ``dummies/mirror``: 1 left, 1 right
      - GEOMETRY PASS
-   * - ``mirror_p5v``
-     - 0.0000 um, 0.0000 um
-     - 1 left, 1 right
+   * - ``pair_n5v``, ``pair_p5v``, ``pair_n1v8``
+     - ``centroid/DN`` against ``DP``
+     - ``dummies/lower`` and ``dummies/upper``: 1 left, 1 right
      - GEOMETRY PASS
-   * - ``mirror_n1v8``
-     - 0.0000 um, 0.0000 um
-     - 1 left, 1 right
+   * - ``ptap_ring``
+     - none
+     - ``dummies/device``: 0, 0; ``ring/guard`` closed on tap, li and met1 around 4 gates
+     - GEOMETRY PASS
+   * - ``nwell_ring``
+     - none
+     - ``dummies/follower``: 0, 0; ``ring/guard`` closed on nwell, tap, li and met1 around 10 gates
      - GEOMETRY PASS

@@ -101,7 +101,7 @@ Both test cells have a geometry expectation, ``cells/NAME/NAME.geometry.toml``, 
 Results
 -------
 
-The figures below are from a signoff run of ``build/try/rings.toml`` (the two test cells with rc parasitics) with ``--only drc,lvs,pex``, and from ``python -m ustile.geometry``, on the working tree of 2026-12-24 with M2 at L = 0.5 um. The whole ``signoff run signoff/primitives.toml`` of the commit that adds the rings gives the same verdicts.
+The figures below are from ``signoff run signoff/primitives.toml`` and ``python -m ustile.geometry`` in the CI run of commit 0a3efcc on a fresh clone, with rc parasitics.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +134,7 @@ DRC covers the kit's KLayout deck and Magic's full rules. The isolation was also
 Isolated follower
 -----------------
 
-M2 is drawn at W = 100 um and L = 0.5 um, the follower that the *ustile architecture* (section Wide-input LDO, Headroom) asks for at the dropout reading point (1.83 V at 2.75 V input and 40 uA at ss and -40 C). The follower in nwell_ring was simulated after extraction (rc) with its gate at VIN and a current drawn out of its source, with the deck ``doc/runs/nwell_follower.spice`` through ``signoff sim`` on extra corners at ss and -40 C and at ff and 125 C, on the working tree of 2026-12-24.
+M2 is drawn at W = 100 um and L = 0.5 um, the follower that the *ustile architecture* (section Wide-input LDO, Headroom) asks for at the dropout reading point (1.83 V at 2.75 V input and 40 uA at ss and -40 C). The follower in nwell_ring was simulated after extraction (rc) with its gate at VIN and a current drawn out of its source, with the deck ``doc/runs/nwell_follower.spice`` through ``signoff sim doc/runs/nwell_follower.toml follower --corner NAME``, whose configuration adds corners at ss and -40 C (``ss_cold``) and at ff and 125 C (``ff_hot``), on commit 0a3efcc.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +157,7 @@ M2 is drawn at W = 100 um and L = 0.5 um, the follower that the *ustile architec
      - 1.831 V
      - 2.143 V
 
-At the dropout reading point the follower leaves 1.831 V, which is 0.13 V above the reference's 1.70 V floor. The schematic netlist gives VPRE within 2 mV of the extracted figure at 40 uA and 2.8 V (2.019, 1.883 and 2.193 V). As a hand check, halving the current lowers the gate-source voltage by about ln 2 over gm/Id near weak inversion, where the device sits (its gate-source voltage of 0.78 V at tt is below its threshold of 0.84 V). From the schematic operating point at 40 uA (``doc/runs/nwell_follower_hand.spice``) gm/Id is 17.6, 22.2 and 13.6 per volt at the three corners, which predicts a step of 39.3, 31.3 and 50.9 mV, against 37.4, 29.9 and 47.9 mV simulated.
+At the dropout reading point the follower leaves 1.831 V, which is 0.13 V above the reference's 1.70 V floor. The schematic netlist gives VPRE within 2 mV of the extracted figure at 40 uA and 2.8 V (2.019, 1.883 and 2.193 V). As a hand check, halving the current lowers the gate-source voltage by about ln 2 over gm/Id near weak inversion, where the device sits (its gate-source voltage of 0.78 V at tt is below its threshold of 0.84 V). From the schematic operating point at 40 uA (``doc/runs/nwell_follower_hand.spice``, the bench ``follower_hand`` of the same configuration with ``--schematic``) gm/Id is 17.6, 22.2 and 13.6 per volt at the three corners, which predicts a step of 39.3, 31.3 and 50.9 mV, against 37.4, 29.9 and 47.9 mV simulated.
 
 The headroom table of the architecture is measured at W/L = 50. On the kit's model alone (``doc/runs/nwell_follower_width.spice``, ss, -40 C, 2.75 V, 40 uA) the length sets most of the headroom:
 

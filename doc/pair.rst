@@ -147,7 +147,7 @@ The tail voltages are ngspice operating points of the schematic at tt, ss and ff
 Results
 -------
 
-The figures below are from the signoff run of ``build/try/pairs.toml`` (the three pair cells and benches with ``rc`` parasitics, including ``signoff/primitives.limits.toml``) on the working tree of 24 December 2026. The offset rows run at tt, ss and ff at -40, 27 and 125 C after extraction, and the mismatch rows at tt and 27 C over 30 fixed-seed samples. The mismatch column gives mean minus and plus three sigma.
+The figures below are from ``signoff run signoff/primitives.toml`` in the CI run of commit 0a3efcc on a fresh clone, with ``rc`` parasitics. The offset rows run at tt, ss and ff at -40, 27 and 125 C after extraction, and the mismatch rows at tt and 27 C over 30 fixed-seed samples. The mismatch column gives mean minus and plus three sigma.
 
 .. list-table::
    :header-rows: 1
@@ -170,9 +170,9 @@ The figures below are from the signoff run of ``build/try/pairs.toml`` (the thre
      - ff, -40 C
      - -0.54 to +0.54 mV
 
-DRC, LVS and extraction pass on all three cells, and every pair row is met. Four further layouts of the primitive passed DRC and LVS against netlists written for them in a scratch run on the same tree: the quad ``AB`` in nfet_g5v0d10v5 and pfet_g5v0d10v5 at 2 x 0.5 um, ``ABBA`` in nfet_01v8 at 0.42 x 0.49 um, and ``ABBAABBA`` in pfet_g5v0d10v5 with two dummies at each end. No bench was run on them. Each tail strip is shared by one A and one B finger, so the tail wiring adds the same drop to both groups and the extracted systematic offset stays in the nanovolt range.
+DRC, LVS and extraction pass on all three cells, and every pair row is met. Four further layouts of the primitive passed DRC and LVS against netlists written for them, in a scratch signoff run on the working tree that became commit d97b829 (those layouts are not part of the project): the quad ``AB`` in nfet_g5v0d10v5 and pfet_g5v0d10v5 at 2 x 0.5 um, ``ABBA`` in nfet_01v8 at 0.42 x 0.49 um, and ``ABBAABBA`` in pfet_g5v0d10v5 with two dummies at each end. No bench was run on them. Each tail strip is shared by one A and one B finger, so the tail wiring adds the same drop to both groups and the extracted systematic offset stays in the nanovolt range.
 
-The kit models threshold mismatch only, as a sigma of 8.2 mV um over the square root of the gate area for each nfet_g5v0d10v5 instance (12 mV um for pfet_g5v0d10v5, 3.356 mV um for nfet_01v8). The offset of the pair is the difference of the two thresholds, so its sigma is the square root of 2 times the coefficient over the square root of one side's gate area. The hand figures are compared below with the 30 extracted samples of the signoff run and with 300 samples of the schematic from ``signoff sim build/try/pairs.toml BENCH --corner tt --schematic --samples 300`` on the same tree.
+The kit models threshold mismatch only, as a sigma of 8.2 mV um over the square root of the gate area for each nfet_g5v0d10v5 instance (12 mV um for pfet_g5v0d10v5, 3.356 mV um for nfet_01v8). The offset of the pair is the difference of the two thresholds, so its sigma is the square root of 2 times the coefficient over the square root of one side's gate area. The hand figures are compared below with the 30 extracted samples of the signoff run and with 300 samples of the schematic from ``signoff sim signoff/primitives.toml BENCH --corner tt --schematic --samples 300`` on the same commit. The sample columns give half the span between mean minus and plus three sigma.
 
 .. list-table::
    :header-rows: 1

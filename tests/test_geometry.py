@@ -534,15 +534,17 @@ def test_dummy_gate_labelled_but_not_wired_fails(tmp_path):
     assert item(report, "dummies/core").startswith("FAIL")
 
 
-def test_p_tap_does_not_tie_the_well(tmp_path):
+@pytest.mark.parametrize("implant, passed", [("psdm", False), ("nsdm", True)])
+def test_only_an_n_tap_ties_the_well(tmp_path, implant, passed):
     layout, cell = core_layout()
     outer = kdb.Box(-3000, -3000, 9500, 4500)
     draw.ring(cell, outer, 1000, "", layers=("nwell",))
     draw.insert(cell, "tap", kdb.Box(-2800, -2800, -2200, -2200))
-    draw.insert(cell, "psdm", kdb.Box(-2925, -2925, -2075, -2075))
+    draw.insert(cell, implant, kdb.Box(-2925, -2925, -2075, -2075))
     draw.contact(cell, "VSS", -2500, -2500)
     report = judge(layout, tmp_path, expectation(tmp_path / "e.toml", rings=(("well", "VSS", ("nwell",)),)))
-    assert item(report, "ring/well").startswith("FAIL")
+    assert item(report, "ring/well").startswith("PASS" if passed else "FAIL")
+
 
 def test_run_that_judges_no_item_fails(tmp_path, monkeypatch):
     from ustile.geometry import check
