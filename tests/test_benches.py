@@ -1,54 +1,21 @@
 """The mirror testbenches measured on stand-ins of known ratio."""
 
-import os
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
-FIGURE = re.compile(r"^\s*ratio_error_pct\s*=\s*(\S+)\s*$", re.M)
+import standin
+from standin import simulate
 
 BENCHES = {"mirror_n5v": "n", "mirror_n1v8": "n", "mirror_p5v": "p"}
 
 
 def figure(output):
-    values = FIGURE.findall(output)
-    if len(values) != 1:
-        raise ValueError(f"expected one ratio_error_pct line, found {len(values)}")
-    return float(values[0])
+    return standin.figure(output, "ratio_error_pct")
 
 
-def deck_with(bench, standin, gain, folder):
-    """The netlisted bench with the kit models and the cell swapped for a stand-in."""
-    path = ROOT / "build" / "bench" / f"{bench}.spice"
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing: run 'make benches' first")
-    lines = []
-    inside = False
-    for line in path.read_text().splitlines():
-        if line.lower().startswith(".subckt " + bench.lower()):
-            inside = True
-        if not inside and not line.lower().startswith(".lib"):
-            lines.append(line)
-        if inside and line.lower().startswith(".ends"):
-            inside = False
-    text = (CASES / standin).read_text().replace("NAME", bench).replace("GAIN", repr(gain))
-    end = max(i for i, line in enumerate(lines) if line.strip().lower() == ".end")
-    lines[end:end] = text.splitlines()
-    deck = folder / f"{bench}.spice"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
-
-
-def simulate(deck):
-    (deck.parent / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
-                         capture_output=True, text=True, timeout=120)
-    return run.stdout + run.stderr
+def deck_with(bench, name, gain, folder):
+    return standin.deck_with(bench, name, folder, gain=gain)
 
 
 @pytest.mark.parametrize("bench", sorted(BENCHES))

@@ -1,25 +1,18 @@
 """The pair testbenches measured on stand-ins of known offset."""
 
-import os
 import re
-import subprocess
 import tomllib
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
-FIGURE = re.compile(r"^\s*offset_mv\s*=\s*(\S+)\s*$", re.M)
+import standin
+from standin import ROOT, bench_lines, simulate
 
 BENCHES = {"pair_n5v": "n", "pair_n1v8": "n", "pair_p5v": "p"}
 
 
 def figure(output):
-    values = FIGURE.findall(output)
-    if len(values) != 1:
-        raise ValueError(f"expected one offset_mv line, found {len(values)}")
-    return float(values[0])
+    return standin.figure(output, "offset_mv")
 
 
 def limits(row):
@@ -28,38 +21,8 @@ def limits(row):
     return rows[row]["min"], rows[row]["max"]
 
 
-def bench_lines(bench):
-    path = ROOT / "build" / "bench" / f"{bench}.spice"
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing: run 'make benches' first")
-    return path.read_text().splitlines()
-
-
-def deck_with(bench, standin, offset, folder):
-    """The netlisted bench without the kit models, its cell swapped for a stand-in."""
-    lines = []
-    inside = False
-    for line in bench_lines(bench):
-        if line.lower().startswith(".subckt " + bench.lower()):
-            inside = True
-        if not inside and not line.lower().startswith(".lib"):
-            lines.append(line)
-        if inside and line.lower().startswith(".ends"):
-            inside = False
-    text = (CASES / standin).read_text().replace("NAME", bench).replace("OFFSET", repr(offset))
-    end = max(i for i, line in enumerate(lines) if line.strip().lower() == ".end")
-    lines[end:end] = text.splitlines()
-    deck = folder / f"{bench}.spice"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
-
-
-def simulate(deck):
-    (deck.parent / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
-                         capture_output=True, text=True, timeout=120)
-    return run.stdout + run.stderr
+def deck_with(bench, name, offset, folder):
+    return standin.deck_with(bench, name, folder, offset=offset)
 
 
 # known offsets

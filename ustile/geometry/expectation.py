@@ -44,6 +44,21 @@ def _strings(value):
     return isinstance(value, list) and all(isinstance(item, str) and item for item in value)
 
 
+def _tables(data, key, fields, problems):
+    """Each table of an array of tables with its place, after the key checks."""
+    tables = data.get(key, [])
+    if not (isinstance(tables, list) and all(isinstance(table, dict) for table in tables)):
+        problems.append(f"{key} must be an array of tables ([[{key}]])")
+        return []
+    found = []
+    for index, table in enumerate(tables):
+        where = f"{key}[{index}]."
+        _unknown(table, fields, where, problems)
+        _missing(table, fields, where, problems)
+        found.append((where, table))
+    return found
+
+
 def _unknown(table, known, where, problems):
     for key in table:
         if key not in known:
@@ -100,14 +115,7 @@ def parse(data):
 
     # rows
     rows = []
-    row_tables = data.get("row", [])
-    if not (isinstance(row_tables, list) and all(isinstance(t, dict) for t in row_tables)):
-        problems.append("row must be an array of tables ([[row]])")
-        row_tables = []
-    for index, table in enumerate(row_tables):
-        where = f"row[{index}]."
-        _unknown(table, ("name", "dummies"), where, problems)
-        _missing(table, ("name", "dummies"), where, problems)
+    for where, table in _tables(data, "row", ("name", "dummies"), problems):
         name = table.get("name")
         dummies = table.get("dummies")
         if "name" in table and not (isinstance(name, str) and name):
@@ -123,14 +131,7 @@ def parse(data):
 
     # rings
     rings = []
-    ring_tables = data.get("ring", [])
-    if not (isinstance(ring_tables, list) and all(isinstance(t, dict) for t in ring_tables)):
-        problems.append("ring must be an array of tables ([[ring]])")
-        ring_tables = []
-    for index, table in enumerate(ring_tables):
-        where = f"ring[{index}]."
-        _unknown(table, ("name", "net", "layers"), where, problems)
-        _missing(table, ("name", "net", "layers"), where, problems)
+    for where, table in _tables(data, "ring", ("name", "net", "layers"), problems):
         name, net, layers = table.get("name"), table.get("net"), table.get("layers")
         good = True
         for key, value in (("name", name), ("net", net)):
