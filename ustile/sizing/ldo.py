@@ -1,0 +1,798 @@
+"""The wide-input LDO sized from operating-point tables, core runs and budgets."""
+
+import math
+from dataclasses import dataclass, field
+
+from . import bandgap, budget, spice
+from .tables import MAXIMUM_LENGTH_UM, TABLE_WIDTH_UM
+
+CORNERS = spice.CORNERS
+TEMPERATURES = spice.TEMPERATURES
+DRIFT_TEMPERATURES = (-40, -15, 10, 27, 50, 75, 100, 125)
+WORST = ("ff", 125)
+THREE_SIGMA = 3.0
+WORST_OF_30_SIGMA = 2.4
+
+
+class BudgetError(ValueError):
+    """A budget that does not close; says which term and by how much."""
+
+    def __init__(self, term, value, limit, unit):
+        self.term, self.value, self.limit, self.unit = term, value, limit, unit
+        super().__init__(f"{term}: {value:.4g} {unit} against {limit:.4g} {unit}, "
+                         f"{value - limit:.3g} {unit} over")
+
+
+def check(term, value, limit, unit):
+    if not (math.isfinite(value) and value <= limit):
+        raise BudgetError(term, value, limit, unit)
+    return value
+
+
+def check_floor(term, value, floor, unit):
+    if not (math.isfinite(value) and value >= floor):
+        raise BudgetError(term, floor, value, unit)
+    return value
+
+
+def worst(values, key=None):
+    """The entry of a mapping whose value is greatest, and that value."""
+    if not values:
+        raise ValueError("no values to pick the worst from")
+    chosen = max(values, key=lambda name: values[name] if key is None else key(values[name]))
+    return chosen, values[chosen]
+
+
+def least(values):
+    if not values:
+        raise ValueError("no values to pick the least from")
+    chosen = min(values, key=lambda name: values[name])
+    return chosen, values[chosen]
+
+
+def mos(device, width_um, length_um, fingers=None):
+    if length_um > MAXIMUM_LENGTH_UM:
+        raise ValueError(f"gate length {length_um} um of {device} is over {MAXIMUM_LENGTH_UM:g} um")
+    if fingers is None:
+        fingers = max(1, round(width_um / TABLE_WIDTH_UM))
+    return {"device": device, "w": round(width_um, 3), "l": length_um, "nf": fingers}
+
+
+def vt(temp_c):
+    return bandgap.thermal_voltage(temp_c)
+
+
+@dataclass
+class Sizing:
+    tables: object
+    coefficients: object
+    folder: object
+    strict: bool = True
+    misses: list = field(default_factory=list)
+
+    def check(self, term, value, limit, unit):
+        try:
+            return check(term, value, limit, unit)
+        except BudgetError as error:
+            if self.strict:
+                raise
+            self.misses.append(error)
+            return value
+
+    def check_floor(self, term, value, floor, unit):
+        try:
+            return check_floor(term, value, floor, unit)
+        except BudgetError as error:
+            if self.strict:
+                raise
+            self.misses.append(error)
+            return value
+
+    def point(self, device, corner, temp, length, vds, current_a, width_um):
+        return self.tables.curve(device, corner, temp, length, vds).at_density(current_a / width_um)
+
+
+# pass device and gate hold
+
+def size_pass(s):
+    width, length = budget.PASS_WIDTH_UM, budget.PASS_LENGTH_UM
+    gate_drive = budget.DROPOUT_READ_VIN_V - budget.DRIVER_LOW_V
+    density = {}
+    for corner in CORNERS:
+        for temp in TEMPERATURES:
+            curve = s.tables.curve("pfet_g5v0d10v5", corner, temp, length, 0.3)
+            density[f"{corner} {temp}"] = curve.at_vgs(gate_drive).id_per_um
+    worst_case, worst_density = least(density)
+    best_case, best_density = worst(density)
+    minimum_width = budget.LOAD_MAX_A / worst_density
+    margin = width * worst_density / budget.LOAD_MAX_A
+    quarter_best = width / 4 * best_density
+    s.check_floor("pass device margin at the dropout point", margin, budget.PASS_MARGIN_MIN, "x")
+    s.check("quarter-width pass device at its best corner", quarter_best, budget.LOAD_MAX_A * 0.999, "A")
+
+    loop = {}
+    for load in (budget.LOAD_MIN_A, 1e-3, budget.LOAD_MAX_A):
+        p = s.point("pfet_g5v0d10v5", "tt", 27, length, 0.3, load, width)
+        loop[load] = {"vsg": p.vgs, "gm": p.gm_id * load, "gds": p.gds_id * load,
+                      "cgg": p.cgg_per_um * width}
+    return {"device": mos("pfet_g5v0d10v5", width, length),
+            "dropout_gate_drive_v": gate_drive,
+            "dropout_current_a": width * worst_density, "dropout_worst": worst_case,
+            "minimum_width_um": minimum_width, "margin": margin,
+            "quarter_width_best_a": quarter_best, "quarter_width_best": best_case,
+            "loop": loop}
+
+
+def size_string(s, vref):
+    target = budget.VOUT_V / vref
+    options = {}
+    for total in range(10, 61):
+        for bottom in range(1, total):
+            options[(bottom, total)] = abs(vref * total / bottom - budget.VOUT_V)
+    (bottom, total), _ = least(options)
+    current = budget.CURRENTS_A["feedback string"][0]
+    segment_ohm = budget.VOUT_V / current / total
+    width = 5.73
+    length = bandgap.unit_length(width, segment_ohm)
+    ratio = bottom / total
+    area = width * length
+    coefficient = s.coefficients.body_long_pct_um / 100
+    sigma_ratio = (1 - ratio) * coefficient * math.sqrt(1 / (bottom * area) + 1 / ((total - bottom) * area))
+    term = THREE_SIGMA * budget.VOUT_V * sigma_ratio
+    return {"segments": total, "bottom_segments": bottom, "width_um": width, "length_um": length,
+            "segment_ohm": bandgap.resistance(width, length),
+            "vout_nominal_v": vref * total / bottom, "target_ratio": target,
+            "current_a": budget.VOUT_V / (total * bandgap.resistance(width, length)),
+            "mismatch_3sigma_v": term}
+
+
+def size_hold(s, passes, string):
+    replica_ratio = 4
+    width = passes["device"]["w"] / replica_ratio
+    hold_current = string["current_a"] / 2
+    replica_current = hold_current / replica_ratio
+    level = {}
+    for corner in CORNERS:
+        for temp in TEMPERATURES:
+            p = s.point("pfet_g5v0d10v5", corner, temp, budget.PASS_LENGTH_UM, 1.2,
+                        replica_current, width)
+            level[f"{corner} {temp}"] = p.vgs
+    shift = mos("pfet_g5v0d10v5", 10.0, 1.0)
+    return {"replica": mos("pfet_g5v0d10v5", width, budget.PASS_LENGTH_UM),
+            "replica_current_a": replica_current, "pass_current_at_hold_a": hold_current,
+            "shift": shift, "hold_vsg_v": level,
+            "hold_vsg_ss_125_v": level["ss 125"]}
+
+
+# error amplifier, driver and compensation
+
+def size_error_amp(s, passes, hold, string, vref):
+    tail = budget.CURRENTS_A["error amplifier first stage"][0]
+    half = tail / 2
+    pull_up = 10e-6
+    pair = mos("pfet_g5v0d10v5", 80.0, 4.0)
+    load = mos("nfet_g5v0d10v5", 20.0, 10.0)
+    p_pair = s.point("pfet_g5v0d10v5", "tt", 27, pair["l"], 1.2, half, pair["w"])
+    p_load = s.point("nfet_g5v0d10v5", "tt", 27, load["l"], 0.5, half, load["w"])
+    gm1 = p_pair.gm_id * half
+
+    # headroom of the pmos pair at the lowest regulating input
+    tail_drop = 0.2
+    headroom = {}
+    for corner in CORNERS:
+        for temp in TEMPERATURES:
+            vsg = s.point("pfet_g5v0d10v5", corner, temp, pair["l"], 1.2, half, pair["w"]).vgs
+            headroom[f"{corner} {temp}"] = vref + vsg + tail_drop
+    headroom_case, lowest_input = worst(headroom)
+    s.check("error amplifier input range at the lowest input", lowest_input, budget.VIN_MIN_V, "V")
+
+    # driver matched to the load's gate voltage at tt
+    driver_length = 1.0
+    curve = s.tables.curve("nfet_g5v0d10v5", "tt", 27, driver_length, 1.2)
+    driver_density = curve.at_vgs(p_load.vgs).id_per_um
+    driver_width = round(pull_up / driver_density * 2) / 2
+    driver = mos("nfet_g5v0d10v5", driver_width, driver_length)
+    p_driver = s.point("nfet_g5v0d10v5", "tt", 27, driver_length, 1.2, pull_up, driver_width)
+    source = mos("pfet_g5v0d10v5", 10.0, 2.0)
+    p_source = s.point("pfet_g5v0d10v5", "tt", 27, source["l"], 1.2, pull_up, source["w"])
+    systematic = {}
+    for corner in CORNERS:
+        for temp in TEMPERATURES:
+            gate = s.point("nfet_g5v0d10v5", corner, temp, load["l"], 0.5, half, load["w"]).vgs
+            need = s.point("nfet_g5v0d10v5", corner, temp, driver_length, 1.2, pull_up, driver_width).vgs
+            systematic[f"{corner} {temp}"] = need - gate
+
+    # dc gain
+    first = gm1 / (p_pair.gds_id * half + p_load.gds_id * half)
+    second = p_driver.gm_id / (p_driver.gds_id + p_source.gds_id)
+    s.check_floor("error amplifier dc gain", first * second, budget.AMPLIFIER_DC_GAIN_MIN, "")
+    input_offset = {name: value / first for name, value in systematic.items()}
+
+    # compensation from the loop budget
+    beta = vref / string["vout_nominal_v"]
+    light = passes["loop"][budget.LOAD_MIN_A]
+    heavy = passes["loop"][budget.LOAD_MAX_A]
+    rz = budget.MID_BAND_GAIN / gm1
+    crossover_light = budget.MID_BAND_GAIN * beta * light["gm"] / (2 * math.pi * budget.COUT_F)
+    crossover_heavy = budget.MID_BAND_GAIN * beta * heavy["gm"] / (2 * math.pi * budget.COUT_F)
+    zero = crossover_light / budget.ZERO_BELOW_CROSSOVER
+    cc = 1 / (2 * math.pi * rz * zero)
+    node_capacitance = p_driver.cgg_per_um * driver_width
+    gate_capacitance = heavy["cgg"]
+    gate_pole = p_driver.gm_id * pull_up / (2 * math.pi * (gate_capacitance + node_capacitance))
+    s.check_floor("pass gate pole over the 10 mA crossover", gate_pole / crossover_heavy,
+                budget.GATE_POLE_ABOVE_CROSSOVER, "x")
+
+    cc_unit_side = 30.0
+    cc_unit = 2e-15 * (cc_unit_side + 0.15) ** 2
+    cc_units = math.ceil(cc / cc_unit)
+    rz_width = 0.69
+    rz_length = bandgap.unit_length(rz_width, rz)
+
+    amplifier = {"gm1": gm1, "first_stage_gain": first, "second_stage_gain": second,
+                 "rz": bandgap.resistance(rz_width, rz_length), "cc": cc_units * cc_unit,
+                 "driver_gm": p_driver.gm_id * pull_up, "pull_up_a": pull_up,
+                 "first_stage_r": 1 / (p_pair.gds_id * half + p_load.gds_id * half),
+                 "second_stage_r": 1 / (p_driver.gds_id * pull_up + p_source.gds_id * pull_up),
+                 "node_capacitance": node_capacitance, "beta": beta}
+    margins = {}
+    for load_a, op in passes["loop"].items():
+        margins[load_a] = phase_margin(amplifier, op, load_a, string)
+    for load_a, result in margins.items():
+        s.check_floor(f"phase margin at {load_a * 1e3:g} mA", result["pm_deg"],
+                    budget.PHASE_MARGIN_MIN_DEG, "deg")
+
+    return {"tail_a": tail, "pair": pair, "load": load, "driver": driver, "pull_up": source,
+            "pair_op": op_dict(p_pair), "load_op": op_dict(p_load), "driver_op": op_dict(p_driver),
+            "pull_up_op": op_dict(p_source),
+            "gm1_s": gm1, "dc_gain": first * second, "first_stage_gain": first,
+            "second_stage_gain": second, "lowest_input_v": lowest_input,
+            "lowest_input_case": headroom_case,
+            "systematic_offset_v": input_offset,
+            "rz_ohm": amplifier["rz"], "rz_width_um": rz_width, "rz_length_um": rz_length,
+            "cc_f": amplifier["cc"], "cc_unit_side_um": cc_unit_side, "cc_units": cc_units,
+            "zero_hz": 1 / (2 * math.pi * amplifier["rz"] * amplifier["cc"]),
+            "crossover_light_hz": crossover_light, "crossover_heavy_hz": crossover_heavy,
+            "gate_pole_hz": gate_pole, "amplifier": amplifier, "margins": margins}
+
+
+def op_dict(point):
+    return {"vgs": point.vgs, "gm_id": point.gm_id, "id_per_um": point.id_per_um,
+            "gds_id": point.gds_id}
+
+
+def loop_gain(amplifier, op, load_a, string, frequency):
+    """Loop gain of the small-signal model: Miller amplifier with Rz, pass device, 1 uF."""
+    s = 2j * math.pi * frequency
+    a = amplifier
+    first = a["gm1"] * a["first_stage_r"]
+    miller = a["second_stage_r"] * a["driver_gm"] * a["cc"] * a["first_stage_r"]
+    gate = a["driver_gm"] / (a["node_capacitance"] + op["cgg"])
+    amp = (first * a["second_stage_r"] * a["driver_gm"] * (1 + s * a["rz"] * a["cc"])
+           / ((1 + s * miller) * (1 + s / gate)))
+    string_conductance = 1 / (string["segments"] * string["segment_ohm"])
+    output = 1 / (op["gds"] + load_a / budget.VOUT_V + string_conductance
+                  + s * budget.COUT_F / (1 + s * budget.COUT_F * budget.ESR_OHM))
+    return a["beta"] * amp * op["gm"] * output
+
+
+def phase_margin(amplifier, op, load_a, string):
+    low, high = 1.0, 1e9
+    if abs(loop_gain(amplifier, op, load_a, string, low)) < 1:
+        raise ValueError(f"the loop gain at {load_a} A is below 1 at {low} Hz")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(loop_gain(amplifier, op, load_a, string, middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    value = loop_gain(amplifier, op, load_a, string, low)
+    phase = math.degrees(math.atan2(value.imag, value.real))
+    return {"crossover_hz": low, "pm_deg": 180 + phase if phase < 0 else phase - 180}
+
+
+def undershoot(s, error_amp, passes, hold, string):
+    """Dip at the last 10 mA step at ss, 125 C and 2.8 V.
+
+    The gate must travel from the hold to its 10 mA level, and below Rz Cc the
+    amplifier gives it only the mid-band gain, so the output falls until
+    travel / (gm1 Rz beta) stands at the input. Cc's integration during the few
+    microseconds to the peak is left out, which errs high.
+    """
+    width = passes["device"]["w"]
+    full = s.point("pfet_g5v0d10v5", "ss", 125, budget.PASS_LENGTH_UM, 0.3, budget.LOAD_MAX_A, width)
+    travel = full.vgs - hold["hold_vsg_ss_125_v"]
+    amplifier = error_amp["amplifier"]
+    dip = travel / (amplifier["rz"] * error_amp["gm1_s"] * amplifier["beta"])
+    return {"full_load_vsg_v": full.vgs, "hold_vsg_v": hold["hold_vsg_ss_125_v"],
+            "gate_travel_v": travel, "dip_v": dip,
+            "time_to_peak_s": dip * budget.COUT_F / budget.LOAD_MAX_A}
+
+
+# bandgap core
+
+def drift_span(values):
+    return max(values) - min(values)
+
+
+def run_cores(s, name, cores, corner, temperatures, seed=None):
+    output = spice.run(bandgap.core_deck(cores, corner, temperatures, seed=seed),
+                       s.folder / "runs" / name)
+    return {prefix: bandgap.read_core(output, prefix, temperatures) for prefix in cores}
+
+
+def core_current(core, values):
+    return (values["vref"] - values["qa"]) / (core.units * core.unit_ohm)
+
+
+def core_for(width, units, tap, series, parallel, current):
+    delta_vbe = vt(27) * math.log(8)
+    length = bandgap.unit_length(width, delta_vbe / current * parallel / series)
+    return bandgap.Core(width, length, units, tap, series, parallel)
+
+
+def resistor_term(s, core, current, temp=27):
+    gains = bandgap.linear_gains(core, current, temp, 1.0)
+    coefficient = s.coefficients.body_long_pct_um / 100
+    areas = core.areas_um2()
+    sigma = math.sqrt(sum((gains[name] * coefficient / math.sqrt(areas[name])) ** 2
+                          for name in areas))
+    return sigma, gains
+
+
+def zero_drift_ratio(s, width, current, name):
+    """R2/R1 whose VREF is equal at -40 and 125 C, from two plain cores at tt."""
+    probes = {f"r{units}": (core_for(width, units, units - 1, 1, 1, current), 0.0, None)
+              for units in (9, 10)}
+    values = run_cores(s, name, probes, "tt", (-40, 125))
+    slopes = {probe[0].ratio: values[name_][125]["vref"] - values[name_][-40]["vref"]
+              for name_, probe in probes.items()}
+    (r_low, slope_low), (r_high, slope_high) = sorted(slopes.items())
+    return r_low - slope_low * (r_high - r_low) / (slope_high - slope_low)
+
+
+def arrangements(ratio):
+    """Unit arrangements within 1.5 % of the ratio, taps at f of at least 0.9, nearest first."""
+    options = []
+    for units in range(10, 25):
+        tap = math.ceil(budget.TAP_FRACTION_MIN * units)
+        if tap >= units:
+            continue
+        for series in range(1, 7):
+            for parallel in range(1, 7):
+                candidate = units * parallel / series
+                count = 2 * units + series * parallel
+                if abs(candidate / ratio - 1) <= 0.015 and count <= 64:
+                    options.append((abs(candidate / ratio - 1), count, units, tap, series, parallel))
+    options.sort()
+    if not options:
+        raise ValueError(f"no unit arrangement lies within 1.5 % of the ratio {ratio:.3f}")
+    return [option[2:] for option in options]
+
+
+def core_term(s, core, current, vout_over_vref):
+    return THREE_SIGMA * vout_over_vref * max(
+        resistor_term(s, core, current * (temp + 273.15) / 300.15, temp)[0] for temp in TEMPERATURES)
+
+
+def size_core(s, vout_over_vref=budget.VOUT_V / 1.2):
+    width = 5.73
+    limit = budget.MISMATCH_TERMS_V["core resistor mismatch"]
+
+    # branch current from the resistor budget, since area goes as 1/current at a fixed width
+    current = 2.5e-6
+    ratio = zero_drift_ratio(s, width, current, "core_ratio_first")
+    units, tap, series, parallel = arrangements(ratio)[0]
+    term = core_term(s, core_for(width, units, tap, series, parallel, current), current, vout_over_vref)
+    if term > 0.95 * limit:
+        current *= (0.95 * limit / term) ** 2
+        ratio = zero_drift_ratio(s, width, current, "core_ratio")
+
+    chosen = {}
+    for units, tap, series, parallel in arrangements(ratio)[:6]:
+        core = core_for(width, units, tap, series, parallel, current)
+        if core_term(s, core, current, vout_over_vref) <= limit:
+            chosen[f"c{units}s{series}p{parallel}"] = (core, 0.0, None)
+    if not chosen:
+        raise BudgetError("core resistor mismatch of every arrangement", term, limit, "V")
+    values = run_cores(s, "core_choice", chosen, "tt", DRIFT_TEMPERATURES)
+    spans = {name: drift_span([values[name][t]["vref"] for t in DRIFT_TEMPERATURES]) for name in chosen}
+    best, _ = least({name: (span, chosen[name][0].unit_count) for name, span in spans.items()})
+    core = chosen[best][0]
+
+    # the chosen core at every corner, and with the resistor coefficient applied by hand
+    groups = ("ra_top", "ra_bottom", "rb_top", "rb_bottom", "r1")
+    jobs, names = [], []
+    for corner in CORNERS:
+        cores = {"c": (core, 0.0, None)}
+        jobs.append((bandgap.core_deck(cores, corner, DRIFT_TEMPERATURES), s.folder / "runs" / f"core_{corner}"))
+        names.append((corner, None))
+    for temp in (-40, 125):
+        scale = {group: budget.resistor_factor(temp) for group in groups}
+        cores = {"c": (core, 0.0, scale)}
+        folder = s.folder / "runs" / f"core_coefficient_{temp}".replace("-", "m")
+        jobs.append((bandgap.core_deck(cores, "tt", (temp,)), folder))
+        names.append(("tt", temp))
+    outputs = spice.run_all(jobs)
+    final, coefficient_runs = {}, {}
+    for (corner, temp), output in zip(names, outputs):
+        if temp is None:
+            final[corner] = bandgap.read_core(output, "c", DRIFT_TEMPERATURES)
+        else:
+            coefficient_runs[temp] = bandgap.read_core(output, "c", (temp,))[temp]
+    return {"core": core, "ratio_target": ratio, "choices": spans, "runs": final,
+            "coefficient": coefficient_runs}
+
+
+def bandgap_figures(s, core_result):
+    core = core_result["core"]
+    runs = core_result["runs"]
+    nominal = runs["tt"][27]
+    vref = nominal["vref"]
+    current = core_current(core, nominal)
+    delta_vbe = nominal["qa"] - nominal["qb"]
+    ideality = delta_vbe / (vt(27) * math.log(8))
+    gains = {}
+    for temp in TEMPERATURES:
+        op = runs["tt"][temp]
+        gains[temp] = bandgap.linear_gains(core, core_current(core, op), temp, ideality)
+    spans = {corner: drift_span([runs[corner][t]["vref"] for t in DRIFT_TEMPERATURES])
+             for corner in CORNERS}
+    return {"vref_v": vref, "branch_current_a": current, "delta_vbe_v": delta_vbe,
+            "ideality": ideality, "gains": gains, "drift_span_v": spans,
+            "tap_v": {f"{corner} {temp}": runs[corner][temp]["ta"]
+                      for corner in CORNERS for temp in TEMPERATURES}}
+
+
+def size_opamp(s, figures, vout_over_vref):
+    half = 1e-6
+    limit = budget.MISMATCH_TERMS_V["bandgap op amp offset"]
+    gain = max(abs(g["offset"]) for g in figures["gains"].values())
+    a_n = s.coefficients.threshold("nfet_01v8") * 1e-3
+    a_p = s.coefficients.threshold("pfet_g5v0d10v5") * 1e-3
+    pair_length, load_length = 10.0, 20.0
+    options = {}
+    for pair_width in (100.0, 150.0, 200.0, 300.0):
+        for load_width in [60.0 + 20 * k for k in range(18)]:
+            ratios = []
+            for temp in TEMPERATURES:
+                n = s.point("nfet_01v8", "tt", temp, pair_length, 0.3, half, pair_width)
+                p = s.point("pfet_g5v0d10v5", "tt", temp, load_length, 1.2, half, load_width)
+                ratios.append(p.gm_id / n.gm_id)
+            ratio = max(ratios)
+            sigma = math.sqrt(2 * a_n ** 2 / (pair_width * pair_length)
+                              + 2 * (a_p * ratio) ** 2 / (load_width * load_length))
+            term = THREE_SIGMA * sigma * gain * vout_over_vref
+            if term <= limit:
+                area = 2 * pair_width * pair_length + 2 * load_width * load_length
+                options[(pair_width, load_width)] = (area, sigma, term, ratio)
+    if not options:
+        raise BudgetError("bandgap op amp offset at the largest pair and loads", term, limit, "V")
+    (pair_width, load_width), (_, sigma, term, ratio) = least(options)
+    pair = mos("nfet_01v8", pair_width, pair_length)
+    load = mos("pfet_g5v0d10v5", load_width, load_length)
+
+    # first stage at the 1.70 V floor (ss, -40 C) and the tail at ff, 125 C
+    cold_tap = figures["tap_v"]["ss -40"]
+    cold_gate = s.point("nfet_01v8", "ss", -40, pair_length, 0.3, half, pair_width).vgs
+    cold_load = s.point("pfet_g5v0d10v5", "ss", -40, load_length, 1.2, half, load_width).vgs
+    cold_tail = cold_tap - cold_gate
+    cold_drain = budget.VPRE_FLOOR_V - cold_load
+    cold_window = cold_drain - cold_tail - 4 * vt(-40)
+    hot_tap = figures["tap_v"]["ff 125"]
+    hot_gate = s.point("nfet_01v8", "ff", 125, pair_length, 0.3, half, pair_width).vgs
+    hot_tail = hot_tap - hot_gate
+    hot_window = hot_tail - 4 * vt(125)
+    s.check("bandgap pfet load at the floor", cold_load, budget.LOAD_HEADROOM_V, "V")
+    s.check_floor("bandgap pair drain-source window at the floor", cold_window, 0.0, "V")
+    s.check_floor("bandgap tail window at ff, 125 C", hot_window, 0.0, "V")
+
+    # output device sourcing the core at the load's gate voltage
+    core_current_a = 2 * figures["branch_current_a"]
+    output_length = 2.0
+    curve = s.tables.curve("pfet_g5v0d10v5", "tt", 27, output_length, 0.5)
+    load_tt = s.point("pfet_g5v0d10v5", "tt", 27, load_length, 1.2, half, load_width)
+    output_width = round(core_current_a / curve.at_vgs(load_tt.vgs).id_per_um * 2) / 2
+    output = mos("pfet_g5v0d10v5", output_width, output_length)
+    pair_tt = s.point("nfet_01v8", "tt", 27, pair_length, 0.3, half, pair_width)
+    first_gain = pair_tt.gm_id / (pair_tt.gds_id + load_tt.gds_id)
+    output_tt = s.point("pfet_g5v0d10v5", "tt", 27, output_length, 0.5, core_current_a, output_width)
+    systematic = {}
+    for corner in CORNERS:
+        for temp in TEMPERATURES:
+            need = s.point("pfet_g5v0d10v5", corner, temp, output_length, 0.5, core_current_a,
+                           output_width).vgs
+            have = s.point("pfet_g5v0d10v5", corner, temp, load_length, 1.2, half, load_width).vgs
+            systematic[f"{corner} {temp}"] = (need - have) / first_gain
+
+    return {"tail_a": 2 * half, "pair": pair, "load": load, "output": output,
+            "pair_op": op_dict(pair_tt), "load_op": op_dict(load_tt), "output_op": op_dict(output_tt),
+            "input_sigma_v": sigma, "gm_ratio": ratio, "offset_gain": gain,
+            "term_3sigma_v": term, "first_stage_gain": first_gain,
+            "output_gm_s": output_tt.gm_id * core_current_a,
+            "cold": {"tap_v": cold_tap, "pair_vgs_v": cold_gate, "tail_v": cold_tail,
+                     "load_vsg_v": cold_load, "drain_v": cold_drain,
+                     "pair_vds_v": cold_drain - cold_tail, "window_v": cold_window},
+            "hot": {"tap_v": hot_tap, "pair_vgs_v": hot_gate, "tail_v": hot_tail,
+                    "window_v": hot_window},
+            "systematic_offset_v": systematic}
+
+
+# start-up
+
+def size_startup(s, opamp, figures):
+    pull_up_ohm = 5e6
+    width_pu = 0.35
+    pull_up_length = bandgap.unit_length(width_pu, pull_up_ohm)
+    inject = mos("nfet_g5v0d10v5", 2.0, 4.0, 1)
+    currents = {}
+    for corner, temp, vpre in (("ss", -40, budget.VPRE_FLOOR_V), ("ff", 125, budget.VPRE_CEILING_V)):
+        midway = 0.6
+        curve = s.tables.curve("nfet_g5v0d10v5", corner, temp, inject["l"], 0.5)
+        currents[f"{corner} {temp}"] = curve.at_vgs(vpre - midway).id_per_um * inject["w"]
+    release = {}
+    for corner in CORNERS:
+        for temp in TEMPERATURES:
+            vpre = budget.VPRE_TARGET_V
+            release[f"{corner} {temp}"] = vpre / (pull_up_ohm * resistor_ratio(corner)) / opamp["tail_a"]
+    leak = max(s.tables.curve("nfet_g5v0d10v5", corner, temp, inject["l"], 1.2).at_vgs(0.0).id_per_um
+               for corner in CORNERS for temp in TEMPERATURES) * inject["w"]
+    shift = leak / (opamp["output_gm_s"] * opamp["first_stage_gain"]) * opamp["offset_gain"]
+    return {"inject": inject, "pull_up_ohm": pull_up_ohm, "pull_up_width_um": width_pu,
+            "pull_up_length_um": pull_up_length, "copy_ratio": 1,
+            "inject_current_a": currents, "release_fraction_of_tail": release,
+            "residual_bound_a": leak, "vref_shift_v": shift,
+            "pull_up_current_a": budget.VPRE_TARGET_V / pull_up_ohm}
+
+
+def resistor_ratio(corner, temp=None):
+    """res_xhigh_po resistance at a corner over tt, and the card's coefficient if temp is given."""
+    sheet = {"tt": 2000.0, "ss": 2300.0, "ff": 1700.0}[corner]
+    ratio = sheet / 2000.0
+    if temp is not None:
+        ratio *= budget.resistor_factor(temp)
+    return ratio
+
+
+# pre-regulator
+
+PREREG_VIN = (2.66, 5.54, 0.02)
+
+
+def prereg_lines(prereg, load_a):
+    m1, m2 = prereg["m1"], prereg["m2"]
+    return [
+        "vin vin 0 3.3",
+        f"xr3 vin vr3 0 {bandgap.RESISTOR} w={prereg['r3_width_um']} l={prereg['r3_length_um']}",
+        "vr3 vr3 vg 0",
+        f"xm1 vg vsense 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={m1['w']} l={m1['l']} nf={m1['nf']}",
+        f"xm2 vin vg vpre vpre sky130_fd_pr__nfet_g5v0d10v5 w={m2['w']} l={m2['l']} nf={m2['nf']}",
+        f"xrt vpre vsense 0 {bandgap.RESISTOR} w={prereg['divider_width_um']} l={prereg['top_length_um']}",
+        f"xrb vsense 0 0 {bandgap.RESISTOR} w={prereg['divider_width_um']} l={prereg['bottom_length_um']}",
+        f"iload vpre 0 {load_a:.6g}",
+    ]
+
+
+def prereg_deck(prereg, corner, temperatures, load_a):
+    start, stop, step = PREREG_VIN
+    lines = [f"* pre-regulator at {corner}", spice.header(corner)] + prereg_lines(prereg, load_a)
+    lines.append(".control")
+    for temp in temperatures:
+        tag = f"{temp}".replace("-", "m")
+        lines += [f"option temp={temp}", f"dc vin {start} {stop} {step}",
+                  f"meas dc vpre_floor_{tag} find v(vpre) at={budget.VPRE_FLOOR_VIN_V}",
+                  f"meas dc vpre_max_{tag} max v(vpre) from={budget.VPRE_FLOOR_VIN_V} to={budget.VIN_MAX_V}",
+                  f"meas dc vpre_low_{tag} min v(vpre) from={budget.VPRE_REGULATION_FROM_V} to={budget.VIN_MAX_V}",
+                  f"meas dc vpre_high_{tag} max v(vpre) from={budget.VPRE_REGULATION_FROM_V} to={budget.VIN_MAX_V}",
+                  f"meas dc r3_top_{tag} find i(vr3) at={budget.VIN_MAX_V}",
+                  f"meas dc r3_tt_{tag} find i(vr3) at=3.3",
+                  f"meas dc vpre_tt_{tag} find v(vpre) at=3.3",
+                  f"meas dc vpre_top_{tag} find v(vpre) at={budget.VIN_MAX_V}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def size_prereg(s, load_a, vpre_guess=budget.VPRE_TARGET_V):
+    m1 = mos("nfet_g5v0d10v5", 10.0, 10.0, 1)
+    m2 = mos("nfet_g5v0d10v5", budget.M2_MIN_WIDTH_UM, budget.PASS_LENGTH_UM, 10)
+    r3 = 1e6
+    s.check_floor("R3", r3, budget.R3_MIN_OHM, "Ohm")
+    divider = 4e6
+
+    # divider from M1's gate voltage at its mid-range current, tt 27 C
+    vg = vpre_guess + s.point("nfet_g5v0d10v5", "tt", 27, m2["l"], 1.2, load_a, m2["w"]).vgs
+    middle = (budget.VPRE_REGULATION_FROM_V + budget.VIN_MAX_V) / 2
+    m1_current = (middle - vg) / r3
+    gate = s.point("nfet_g5v0d10v5", "tt", 27, m1["l"], 1.2, m1_current, m1["w"]).vgs
+    fraction = gate / budget.VPRE_TARGET_V
+    width = 0.35
+    prereg = {"m1": m1, "m2": m2, "r3_ohm": r3, "r3_width_um": width,
+              "r3_length_um": bandgap.unit_length(width, r3),
+              "divider_ohm": divider, "divider_fraction": fraction, "divider_width_um": width,
+              "top_length_um": bandgap.unit_length(width, divider * (1 - fraction)),
+              "bottom_length_um": bandgap.unit_length(width, divider * fraction),
+              "load_a": load_a, "m1_current_a": m1_current,
+              "m1_op": op_dict(s.point("nfet_g5v0d10v5", "tt", 27, m1["l"], 1.2, m1_current, m1["w"])),
+              "m2_op": op_dict(s.point("nfet_g5v0d10v5", "tt", 27, m2["l"], 1.2, load_a, m2["w"]))}
+
+    jobs = [(prereg_deck(prereg, corner, TEMPERATURES, load_a), s.folder / "runs" / f"prereg_{corner}")
+            for corner in CORNERS]
+    outputs = spice.run_all(jobs)
+    figures = {}
+    for corner, output in zip(CORNERS, outputs):
+        for temp in TEMPERATURES:
+            tag = f"{temp}".replace("-", "m")
+            names = [f"{key}_{tag}" for key in ("vpre_floor", "vpre_max", "vpre_low", "vpre_high",
+                                                "r3_top", "r3_tt", "vpre_tt", "vpre_top")]
+            found = spice.figures(output, names)
+            figures[f"{corner} {temp}"] = {name.rsplit("_", 1)[0]: value for name, value in found.items()}
+    prereg["runs"] = figures
+    floor = figures["ss -40"]["vpre_floor"]
+    s.check_floor("VPRE at 2.7 V input, ss, -40 C", floor, budget.VPRE_FLOOR_V, "V")
+    ceiling_case, ceiling = worst({name: f["vpre_max"] for name, f in figures.items()})
+    s.check("highest VPRE at any input and corner", ceiling, budget.VPRE_CEILING_V, "V")
+    prereg.update({"vpre_floor_v": floor, "vpre_ceiling_v": ceiling, "vpre_ceiling_case": ceiling_case,
+                   "vpre_regulated_tt_v": (figures["tt 27"]["vpre_low"], figures["tt 27"]["vpre_high"])})
+    return prereg
+
+
+# bias
+
+def size_bias(vref):
+    reference = 1e-6
+    width = 0.35
+    ohms = vref / reference
+    return {"reference_a": reference, "resistor_ohm": ohms, "resistor_width_um": width,
+            "resistor_length_um": bandgap.unit_length(width, ohms),
+            "amplifier_a": 1e-6, "return_branch_a": 1e-6}
+
+
+# currents
+
+def currents(s, result):
+    """Input current by consumer at tt, 27 C, 3.3 V and at ff, low resistance, 125 C, 5.5 V,
+    the latter without and with the resistor coefficient."""
+    core = result["bandgap"]
+    prereg = result["prereg"]
+    bias = result["bias"]
+    string = result["string"]
+    runs = core["runs"]
+    vref_tt = runs["tt"][27]["vref"]
+    vref_hot = runs["ff"][125]["vref"]
+    core_tt = 2 * core_current(core["core"], runs["tt"][27])
+    core_hot = 2 * core_current(core["core"], runs["ff"][125])
+    coefficient = 1 / budget.resistor_factor(125)
+    low = 1 / resistor_ratio("ff")
+    bias_scale = vref_hot / vref_tt * low
+    opamp = result["opamp"]["tail_a"]
+    pull_up = result["startup"]["pull_up_current_a"]
+    hold = result["hold"]["replica_current_a"]
+    bias_total = bias["reference_a"] + bias["amplifier_a"] + bias["return_branch_a"]
+    divider = prereg["runs"]["tt 27"]["vpre_tt"] / prereg["divider_ohm"]
+    divider_hot = prereg["runs"]["ff 125"]["vpre_top"] / prereg["divider_ohm"] * low
+
+    rows = {
+        "bandgap core and its op amp": (core_tt + opamp + pull_up,
+                                        core_hot + opamp * bias_scale + pull_up * low, True),
+        "pre-regulator": (prereg["runs"]["tt 27"]["r3_tt"] + divider,
+                          prereg["runs"]["ff 125"]["r3_top"] + divider_hot, True),
+        "error amplifier first stage": (result["error_amp"]["tail_a"],
+                                        result["error_amp"]["tail_a"] * bias_scale, True),
+        "driver stage": (result["error_amp"]["amplifier"]["pull_up_a"],
+                         result["error_amp"]["amplifier"]["pull_up_a"] * bias_scale, True),
+        "feedback string": (string["current_a"], string["current_a"] * low, True),
+        "pass gate hold": (hold, hold * bias_scale, True),
+        "bias": (bias_total, bias_total * bias_scale, True),
+    }
+    table = {}
+    for name, (typical, hot, scales) in rows.items():
+        table[name] = {"tt_a": typical, "worst_a": hot,
+                       "worst_with_coefficient_a": hot * (coefficient if scales else 1),
+                       "budget_tt_a": budget.CURRENTS_A[name][0],
+                       "budget_worst_a": budget.CURRENTS_A[name][1]}
+    totals = {key: sum(row[key] for row in table.values())
+              for key in ("tt_a", "worst_a", "worst_with_coefficient_a")}
+    for name, row in table.items():
+        s.check(f"current of {name} at the worst corner", row["worst_a"], row["budget_worst_a"], "A")
+    s.check("quiescent current at the worst corner", totals["worst_a"], budget.CURRENT_TOTAL_A[1], "A")
+    s.check("quiescent current at the worst corner with the resistor coefficient",
+          totals["worst_with_coefficient_a"], budget.IQ_MAX_A, "A")
+    return {"rows": table, "totals": totals}
+
+
+# accuracy
+
+def accuracy(s, result):
+    bg = result["bandgap_figures"]
+    core = result["bandgap"]
+    string = result["string"]
+    scale = string["vout_nominal_v"] / bg["vref_v"]
+
+    resistor_sigma = max(resistor_term(s, core["core"], core_current(core["core"], core["runs"]["tt"][temp]),
+                                       temp)[0] for temp in TEMPERATURES)
+    pnp = s.coefficients.pnp_mv * 1e-3
+    pnp_sigma = abs(max(abs(g["offset"]) for g in bg["gains"].values())) * pnp * math.sqrt(1 + 1 / 8)
+    amp = result["error_amp"]
+    a_p = s.coefficients.threshold("pfet_g5v0d10v5") * 1e-3
+    a_n = s.coefficients.threshold("nfet_g5v0d10v5") * 1e-3
+    ratio = amp["load_op"]["gm_id"] / amp["pair_op"]["gm_id"]
+    ea_sigma = math.sqrt(2 * a_p ** 2 / (amp["pair"]["w"] * amp["pair"]["l"])
+                         + 2 * (a_n * ratio) ** 2 / (amp["load"]["w"] * amp["load"]["l"]))
+
+    mismatch = {
+        "bandgap op amp offset": result["opamp"]["term_3sigma_v"],
+        "core resistor mismatch": THREE_SIGMA * resistor_sigma * scale,
+        "pnp mismatch": THREE_SIGMA * pnp_sigma * scale,
+        "error amplifier offset": THREE_SIGMA * ea_sigma * scale,
+        "feedback string ratio": string["mismatch_3sigma_v"],
+    }
+
+    runs = core["runs"]
+    target = budget.VOUT_V
+    excursion = max(abs(runs[c][t]["vref"] * scale - target) for c in CORNERS for t in DRIFT_TEMPERATURES)
+    nominal = runs["tt"]
+    shift = max(abs(core["coefficient"][t]["vref"] - nominal[t]["vref"]) for t in (-40, 125)) * scale
+    passes = result["pass"]
+    light, heavy = passes["loop"][budget.LOAD_MIN_A], passes["loop"][budget.LOAD_MAX_A]
+    load_regulation = (heavy["vsg"] - light["vsg"]) / (amp["dc_gain"] * amp["amplifier"]["beta"])
+    line = (budget.VIN_MAX_V - budget.VIN_MIN_V) * heavy["gds"] / heavy["gm"] / (
+        amp["dc_gain"] * amp["amplifier"]["beta"])
+    systematic = max(abs(v) for v in amp["systematic_offset_v"].values()) * scale
+    spans = {
+        "reference over corners and temperature": excursion,
+        "resistor coefficient Vbe shift at 125 C": shift,
+        "line and load regulation": load_regulation + line + systematic,
+        "start-up branch current": result["startup"]["vref_shift_v"] * scale,
+    }
+    rss = math.sqrt(sum(v * v for v in mismatch.values()))
+    total = rss + sum(spans.values())
+    for name, value in mismatch.items():
+        if name in budget.MISMATCH_TERMS_V:
+            s.check(f"accuracy term {name}", value, budget.MISMATCH_TERMS_V[name], "V")
+    for name, value in spans.items():
+        s.check(f"accuracy term {name}", value, budget.SPAN_TERMS_V[name], "V")
+    s.check("accuracy total", total, budget.ACCURACY_TOTAL_V, "V")
+    largest, largest_value = worst({**mismatch, **spans})
+    return {"mismatch_3sigma_v": mismatch, "spans_v": spans, "rss_v": rss, "total_v": total,
+            "largest": largest, "largest_v": largest_value,
+            "worst_of_30_v": rss / THREE_SIGMA * WORST_OF_30_SIGMA + sum(spans.values()),
+            "parts": {"load_regulation_v": load_regulation, "line_v": line,
+                      "amplifier_systematic_v": systematic}}
+
+
+# whole sizing
+
+def size(folder, tables_, coefficients, strict=True):
+    """Every block's sizes and budgets; with strict, the first budget that fails is raised,
+    otherwise every miss is listed under "misses"."""
+    s = Sizing(tables_, coefficients, folder, strict)
+    result = {}
+    result["pass"] = size_pass(s)
+    result["bandgap"] = size_core(s)
+    result["bandgap_figures"] = bandgap_figures(s, result["bandgap"])
+    vref = result["bandgap_figures"]["vref_v"]
+    result["string"] = size_string(s, vref)
+    scale = result["string"]["vout_nominal_v"] / vref
+    result["hold"] = size_hold(s, result["pass"], result["string"])
+    result["error_amp"] = size_error_amp(s, result["pass"], result["hold"], result["string"], vref)
+    shift = result["hold"]["shift"]
+    clamp_ratio = result["error_amp"]["amplifier"]["pull_up_a"] / result["hold"]["replica_current_a"]
+    result["hold"]["clamp"] = mos("pfet_g5v0d10v5", shift["w"] * round(clamp_ratio), shift["l"])
+    result["hold"]["shift_op"] = op_dict(s.point("pfet_g5v0d10v5", "tt", 27, shift["l"], 1.2,
+                                                 result["hold"]["replica_current_a"], shift["w"]))
+    result["hold"]["replica_op"] = op_dict(s.point("pfet_g5v0d10v5", "tt", 27, budget.PASS_LENGTH_UM, 1.2,
+                                                   result["hold"]["replica_current_a"],
+                                                   result["hold"]["replica"]["w"]))
+    result["undershoot"] = undershoot(s, result["error_amp"], result["pass"], result["hold"],
+                                      result["string"])
+    s.check("undershoot estimate", result["undershoot"]["dip_v"], budget.UNDERSHOOT_MAX_V, "V")
+    result["opamp"] = size_opamp(s, result["bandgap_figures"], scale)
+    result["startup"] = size_startup(s, result["opamp"], result["bandgap_figures"])
+    load = (2 * result["bandgap_figures"]["branch_current_a"] + result["opamp"]["tail_a"]
+            + result["startup"]["pull_up_current_a"])
+    result["prereg"] = size_prereg(s, load)
+    result["bias"] = size_bias(vref)
+    result["currents"] = currents(s, result)
+    result["accuracy"] = accuracy(s, result)
+    result["misses"] = [str(error) for error in s.misses]
+    return result
