@@ -13,7 +13,7 @@ DECKS := $(BENCHES:%=build/bench/%.spice)
 
 XSCHEM_BATCH = $(XSCHEM) -n -s -q -x --rcfile xschemrc
 
-.PHONY: all views gds netlists benches signoff pytest geometry test clean
+.PHONY: all views gds netlists benches signoff pytest geometry sizing test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -50,6 +50,9 @@ geometry: gds
 	@status=0; for cell in $(CELLS); do \
 		$(PYTHON) -m ustile.geometry $$cell || status=1; \
 	done; exit $$status
+
+sizing:
+	$(PYTHON) -m ustile.sizing
 
 test: views pytest geometry signoff
 

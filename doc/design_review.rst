@@ -82,7 +82,7 @@ The first review read the requirements and the architecture, which was changed f
 Second review
 -------------
 
-The second review's cases were found by reading the architecture after the first review's fixes. All four concern parts that are not built yet. Their arithmetic was recomputed by hand, and only the central number of S1 was simulated. The fix of each case is the rule that the named later step must build, and the covering row is an existing pending row.
+The second review's cases were found by reading the architecture after the first review's fixes. All four concern parts that are not built yet. Their arithmetic was recomputed by hand, and only the central number of S1 was simulated. The fix of each case is the rule that the named later step must build, and the covering row is an existing pending row. The sizing (step 3, ``doc/sizing.rst``) met S3 and carries S1's shift in its accuracy budget. S2 and S4 have their parts sized there, and their benches come with the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -100,29 +100,29 @@ The second review's cases were found by reading the architecture after the first
      - held
      - high
      - The accuracy budget carries the resistor coefficient's Vbe shift as its own span term. The mismatch terms are cut until the total fits within 75 mV, which leaves about 32 mV for their root-sum-square when the other terms stay as planned. Together with S3 this holds the op amp term to about 23 mV (sigma about 0.15 mV at the offset gain of 52) unless the core resistor term is cut as well. The coefficient study also runs the ``dc`` bench with its 30 mismatch samples and the ``reference`` bench at -40 and 125 C, and lists any miss.
-     - ``ustile:review:s1_reference_tc``, ``ustile:study:resistor_tc``, ``ldo:spec:vout_mismatch``
-     - not built yet (budget in step 3, study in step 8)
+     - ``ustile:review:s1_reference_tc``, ``ustile:study:resistor_tc``, ``ldo:spec:vout_mismatch``; the sizing's accuracy budget (``doc/sizing.rst``)
+     - budget in step 3: the shift is simulated by scaling the sized core's resistors by the card's coefficient at each corner, 19.3 mV at ``VOUT`` at ss and 125 C, 1.3 mV over its 18 mV line while the total closes; study in step 8
    * - S2
      - After a load release from 10 to 0.1 mA the output rises about 28 mV, below the pull-down threshold of 50 mV (2 % of 2.5 V). At 0.1 mA the 1 uF output needs 280 us to fall back. The amplifier meanwhile sees 13 mV at its input, and 0.2 uA from gm1 = 15 uS charges Cc = 15 pF by about 1.7 V in the first 0.2 ms while the pass gate sits at ``VIN``. A 10 mA step 0.2 ms after the release must first undo that charge through Rz at a mid-band gain of 60, which needs about 30 mV at the amplifier's input, or about 60 mV at ``VOUT`` against the 50 mV limit. The planned bench steps only once from a settled 0.1 mA and would not see this. The 60 mV is a hand estimate and was not simulated.
      - held
      - medium
      - The error amplifier must not wind up while ``VOUT`` is above its target and the pass gate is at ``VIN``, just as it must not in dropout. The ``load_step`` bench steps the load 0.1, 10, 0.1 and 10 mA with about 0.2 ms before the last step, and prints the larger of the two dips as ``undershoot_mv``.
-     - ``ustile:review:s2_windup``, ``ldo:spec:undershoot``
-     - not built yet (step 6)
+     - ``ustile:review:s2_windup``, ``ldo:spec:undershoot``; ``tests/test_sizing_loop.py`` runs the sequence on a transistor-level stand-in of the sized amplifier
+     - sized in step 3, bench in step 6
    * - S3
      - The bandgap op amp's inputs are taken from taps above the diodes. With ``VREF`` at 1.2 V, a hot Vbe of 0.45 V and the tap at 0.9 V, a tap passes (1.2 - 0.9)/(1.2 - 0.45) = 0.4 of the difference between the branches. The fraction is fixed by the resistor ratio and holds at all temperatures. The offset then reaches ``VREF`` 10/0.4 = 25 times and ``VOUT`` about 52 times, not 21. An op amp sigma of 0.6 mV gives about 94 mV at 3 sigma against the 38 mV budgeted.
      - held
      - high
      - The sizing computes the op amp's offset gain with the tap fraction included and sizes its input and load devices for that gain. With the planned taps the 38 mV term needs a sigma of about 0.24 mV, about six times the planned area of 500 um2 for each device. S1 needs a smaller sigma still.
-     - ``ustile:review:s3_offset_gain``, ``ustile:sizing:sky130``, ``ldo:spec:vout_mismatch``
-     - not built yet (sizing in step 3, 30-sample run in step 6)
+     - ``ldo:spec:vout_mismatch``; the sizing's accuracy budget (``doc/sizing.rst``) and ``tests/test_sizing_bandgap.py``, which compares the linear model's offset gain with a run of the sized core with an offset source
+     - met in step 3: offset gain 13.0 at ``VREF`` with the taps at f = 0.94, input sigma 0.25 mV, 19.6 mV at ``VOUT``; the 30-sample run of the LDO is step 6
    * - S4
      - Near zero core current the diodes take all of ``VREF`` and the resistors drop almost nothing. The op amp's inputs then differ by microvolts. Its offset can be 1.8 mV at 3 sigma (0.72 mV after the S3 sizing). With one sign of offset the op amp holds the core at zero current once the start-up path lets go. The plan only asks for a start-up path that cannot hold the core at zero current. The startup row carries no mismatch samples, and ``vout_mismatch`` uses operating points, which can settle in either state.
      - held
      - high
      - The start-up path keeps driving the core until ``VREF`` is close to its final value, well beyond the point where the core's input difference exceeds the worst op amp offset. The ``startup`` bench is also run over fixed-seed mismatch samples at -40 and 125 C (the locked row carries none), and any sample that misses is listed.
      - ``ustile:review:s4_startup_offset``, ``ldo:spec:startup``
-     - not built yet (step 6)
+     - start-up path sized in step 3 (it injects into ``VREF`` and lets go on the op amp's tail current); mismatch runs in step 8
 
 Third review
 ------------
@@ -142,17 +142,17 @@ The third review read the second review's fixes with only the requirements and t
      - The op amp forces the two taps equal, so a ratio error of either tap divider acts as an offset and is magnified by 1/f like the op amp's own. At f = 0.4 a 30-sample run of the core (300 um2 resistors, ideal op amp) gave a sigma of 17.5 to 30.3 mV at ``VREF``, against 2.1 to 3.5 mV for the same core without taps. The offset gain with the current-ratio term is 28 at ``VREF``, not 25. The locked row has no statistic, so all 30 samples must hold. An Avt of 9.9 mV um read for nfet_g5v0d10v5 did not stand, since 120 diode-connected instances at W = L = 10 um gave 7.95 mV um, close to the card's 8.2.
      - high
      - Taps at f of at least 0.9 with an nfet_01v8 input pair (common mode 0.52 to 0.84 V, gate-source voltage 0.40 to 0.57 V), core resistors sized for the tapped sensitivity of 1.7 V (about 2,400 um2 each), and the accuracy budget rebuilt on the model library's coefficients and on the worst of 30 samples.
-     - ``ustile:review:t1_tap_resistor_gain``, ``ldo:spec:vout_mismatch``
+     - ``ustile:review:t1_tap_resistor_gain``, ``ldo:spec:vout_mismatch``; sized in step 3 (taps at f = 0.94, resistors from the core's linear sensitivities), and ``tests/test_sizing_bandgap.py`` holds the resistor and pnp term against a 30-sample run of the sized core with an ideal op amp
    * - T2
      - The kit's models that signoff loads stop near L = 20 um, so the planned long loads of low gm/Id do not exist. Five 40/20 devices in series for a gm/Id of 3.8 need 1.68 V at ss and -40 C, which leaves 22 mV for the input drains above the 1.70 V floor.
      - high
      - Every MOS at L of at most 20 um. The loads take at most about 1.33 V at ss and -40 C, and their gm_p/gm_n of about 0.4 is carried in the budget.
-     - ``ustile:review:t2_load_headroom``, ``ustile:sizing:sky130``
+     - ``ustile:review:t2_load_headroom``; the sizing shows the first stage at the 1.70 V floor from operating points (loads 1.23 V, 0.13 V beyond 4 kT/q on the pair's drains, 15 mV on the tail at ff and 125 C); the ``dc`` bench at 2.7 V is step 6
    * - T3
      - After a load release the pass gate sits at ``VIN``, so the last 10 mA step must move it by the whole gate-source voltage (1.77 V at ss, 125 C and 2.8 V). An ideal amplifier around the kit's pass device dipped 26.5 mV on a single step but 53.3 mV on the last step of the sequence, with or without a first-stage clamp.
      - high
      - ``VGATE`` is held one pass-replica gate-source voltage below ``VIN`` (replica at about half the feedback string's current). The same stand-in held 0.64 V below ``VIN`` dipped 38.6 mV. The sequence is run again at transistor level at ss, 125 C and 2.8 V.
-     - ``ustile:review:t3_gate_hold``, ``ldo:spec:undershoot``
+     - ``ustile:review:t3_gate_hold``, ``ldo:spec:undershoot``; the hold is sized in step 3 and ``tests/test_sizing_loop.py`` runs the sequence at ss, 125 C and 2.8 V
    * - T4
      - A synthetic deck of about the LDO's size took 167 s on one thread for a 1.1 ms start-up. A start-up mismatch sweep of 120 transients would need about 340 core-minutes against the LDO's 70.
      - high
@@ -162,4 +162,4 @@ The third review read the second review's fixes with only the requirements and t
      - Releasing the start-up path within 100 mV of the final ``VREF`` cannot be set, because a threshold detector moves 0.29 V between corners (0.877 V at ss and -40 C, 0.592 V at ff and 125 C). A subthreshold detector still carries about 3 % of its drive at the final point, about 40 mV at ``VOUT`` if it pulls on the op amp.
      - medium
      - The path injects into ``VREF`` alone and lets go on the op amp's own tail current. The startup bench prints the branch current left at the final point, which is held against a 3 mV term of the accuracy budget.
-     - ``ustile:review:t5_startup_release``, ``ldo:spec:startup``
+     - ``ustile:review:t5_startup_release``, ``ldo:spec:startup``; the release is sized in step 3 (at most 26 % of the tail's final current)

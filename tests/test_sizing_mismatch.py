@@ -149,6 +149,9 @@ def test_result_names_its_run(measured):
     assert measured.relative_error == pytest.approx(0.0501, rel=1e-3)
     assert measured.standard_error("pfet_g5v0d10v5_mv_um") == pytest.approx(
         measured.pfet_g5v0d10v5_mv_um * measured.relative_error)
+    assert measured.passive_samples == 3 * measured.samples
+    assert measured.standard_error("body_long_pct_um") == pytest.approx(
+        measured.body_long_pct_um * mismatch.relative_error(measured.passive_samples))
     assert measured.threshold("nfet_g5v0d10v5") == measured.nfet_g5v0d10v5_mv_um
     assert (measured.mos_width_um, measured.mos_length_um) == (10, 10)
     assert (measured.resistor_width_um, measured.resistor_long_um,
@@ -168,10 +171,10 @@ def test_seed_repeats_and_differs(tmp_path):
 
 def test_stale_output_is_not_read(tmp_path, monkeypatch):
     folder = tmp_path / "run"
-    folder.mkdir()
     for group in mismatch.GROUPS:
-        names = mismatch.vectors(group, 30)
-        (folder / f"{group}.dat").write_text(
+        names = mismatch.vectors(group, mismatch.group_samples(group, 30))
+        mismatch.run_folder(folder, group).mkdir(parents=True, exist_ok=True)
+        (mismatch.run_folder(folder, group) / f"{group}.dat").write_text(
             "scale " + " ".join(names) + "\n0 " + " ".join("1.0" for _ in names) + "\n")
     monkeypatch.setattr(spice, "run", lambda deck, folder: "")
     with pytest.raises(spice.SimulationError, match="not written"):

@@ -25,12 +25,16 @@ def main(argv=None):
         print("sizing failed: nothing written", file=sys.stderr)
         return 1
 
+    for line in result["lines_over"]:
+        print(f"budget line exceeded, the total still closes: {line}", file=sys.stderr)
+    sizes_text = report.toml(report.sizes(result))
+    report_text = report.report(result, coefficients)
     sizes_path = (arguments.out or ROOT / "cells" / "ldo") / "sizes.toml"
     report_path = (arguments.out or ROOT / "doc") / "sizing.rst"
     sizes_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.parent.mkdir(parents=True, exist_ok=True)
-    sizes_path.write_text(report.toml(report.sizes(result)))
-    report_path.write_text(report.report(result, coefficients))
+    sizes_path.write_text(sizes_text)
+    report_path.write_text(report_text)
     print(f"wrote {sizes_path} and {report_path}")
     return 0
 

@@ -170,7 +170,8 @@ def _solve(matrix, vector):
 
 
 def linear_gains(core, branch_current_a, temp_c, ideality):
-    """dVREF per volt of op amp offset, and per unit relative error of each resistor.
+    """dVREF per volt of op amp offset, per unit relative error of each resistor,
+    and per volt added to Q1's Vbe (pnp).
 
     Unknowns dVREF, dIA, dIB. Branch A: VREF - IA (Ra1 + Ra2) = Vbe(IA).
     Branch B: VREF - IB (Rb1 + Rb2) = Vbe(IB/8) + IB R1. The op amp holds
@@ -187,8 +188,8 @@ def linear_gains(core, branch_current_a, temp_c, ideality):
               [1, 0, -(top + bottom + emitter + r1)],
               [0, -top, top]]
 
-    def response(a1=0.0, a2=0.0, b1=0.0, b2=0.0, one=0.0, offset=0.0):
-        vector = [current * (top * a1 + bottom * a2),
+    def response(a1=0.0, a2=0.0, b1=0.0, b2=0.0, one=0.0, offset=0.0, pnp=0.0):
+        vector = [current * (top * a1 + bottom * a2) + pnp,
                   current * (top * b1 + bottom * b2 + r1 * one),
                   offset - current * top * (b1 - a1)]
         return _solve(matrix, vector)[0]
@@ -196,4 +197,4 @@ def linear_gains(core, branch_current_a, temp_c, ideality):
     return {"offset": response(offset=1.0),
             "ra_top": response(a1=1.0), "ra_bottom": response(a2=1.0),
             "rb_top": response(b1=1.0), "rb_bottom": response(b2=1.0),
-            "r1": response(one=1.0)}
+            "r1": response(one=1.0), "pnp": response(pnp=1.0)}

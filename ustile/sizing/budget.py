@@ -70,15 +70,21 @@ SPAN_TERMS_V = {
 }
 ACCURACY_TOTAL_V = 70e-3
 
-# res_xhigh_po temperature coefficient that ngspice drops
-RES_TC1 = -2.47e-3
+# res_xhigh_po temperature coefficient that ngspice drops: tc1 = -1.47e-3 - 5e-7 Rs,
+# so it follows the sheet resistance of the corner
+RES_SHEET_OHM = {"tt": 2000.0, "ss": 2300.0, "ff": 1700.0}
 RES_TC2 = 2.7e-6
 RES_TNOM_C = 25.0
 
 
-def resistor_factor(temp_c):
-    """res_xhigh_po body resistance at temp_c over its value at 27 C, by the card."""
-    def factor(t):
-        dt = t - RES_TNOM_C
-        return 1 + RES_TC1 * dt + RES_TC2 * dt * dt
-    return factor(temp_c) / factor(27.0)
+def resistor_tc1(corner="tt"):
+    if corner not in RES_SHEET_OHM:
+        raise ValueError(f"unknown corner {corner!r}")
+    return -1.47e-3 - 5e-7 * RES_SHEET_OHM[corner]
+
+
+def resistor_factor(temp_c, corner="tt"):
+    """res_xhigh_po body resistance at temp_c over the value ngspice simulates at every
+    temperature, which is the card's value at its tnom of 25 C."""
+    dt = temp_c - RES_TNOM_C
+    return 1 + resistor_tc1(corner) * dt + RES_TC2 * dt * dt

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass, field
 
-from . import bandgap, budget, spice
+from . import bandgap, budget, spice, tables
 from .tables import MAXIMUM_LENGTH_UM, TABLE_WIDTH_UM
 
 CORNERS = spice.CORNERS
@@ -17,10 +17,11 @@ WORST_OF_30_SIGMA = 2.4
 class BudgetError(ValueError):
     """A budget that does not close; says which term and by how much."""
 
-    def __init__(self, term, value, limit, unit):
-        self.term, self.value, self.limit, self.unit = term, value, limit, unit
+    def __init__(self, term, value, limit, unit, floor=False):
+        self.term, self.value, self.limit, self.unit, self.floor = term, value, limit, unit, floor
+        amount = limit - value if floor else value - limit
         super().__init__(f"{term}: {value:.4g} {unit} against {limit:.4g} {unit}, "
-                         f"{value - limit:.3g} {unit} over")
+                         f"{amount:.3g} {unit} {'under' if floor else 'over'}")
 
 
 def check(term, value, limit, unit):
@@ -31,26 +32,38 @@ def check(term, value, limit, unit):
 
 def check_floor(term, value, floor, unit):
     if not (math.isfinite(value) and value >= floor):
-        raise BudgetError(term, floor, value, unit)
+        raise BudgetError(term, value, floor, unit, floor=True)
     return value
+
+
+def _finite(values, what):
+    if not values:
+        raise ValueError(f"no values to pick the {what} from")
+    for name, value in values.items():
+        for item in (value if isinstance(value, tuple) else (value,)):
+            if isinstance(item, bool) or not isinstance(item, (int, float)) or not math.isfinite(item):
+                raise ValueError(f"{name}: {value!r} is not a finite number")
 
 
 def worst(values, key=None):
     """The entry of a mapping whose value is greatest, and that value."""
-    if not values:
-        raise ValueError("no values to pick the worst from")
+    _finite(values if key is None else {name: key(value) for name, value in values.items()}, "worst")
     chosen = max(values, key=lambda name: values[name] if key is None else key(values[name]))
     return chosen, values[chosen]
 
 
 def least(values):
-    if not values:
-        raise ValueError("no values to pick the least from")
+    _finite(values, "least")
     chosen = min(values, key=lambda name: values[name])
     return chosen, values[chosen]
 
 
 def mos(device, width_um, length_um, fingers=None):
+    tables.device(device)
+    for name, value in (("width", width_um), ("length", length_um)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not (
+                math.isfinite(value) and value > 0):
+            raise ValueError(f"gate {name} {value!r} of {device} is not a positive number")
     if length_um > MAXIMUM_LENGTH_UM:
         raise ValueError(f"gate length {length_um} um of {device} is over {MAXIMUM_LENGTH_UM:g} um")
     if fingers is None:
@@ -69,6 +82,15 @@ class Sizing:
     folder: object
     strict: bool = True
     misses: list = field(default_factory=list)
+    lines_over: list = field(default_factory=list)
+
+    def line(self, term, value, limit, unit):
+        """A budget line of a table whose total is the gate: an overrun is reported, not raised."""
+        try:
+            check(term, value, limit, unit)
+        except BudgetError as error:
+            self.lines_over.append(error)
+        return value
 
     def check(self, term, value, limit, unit):
         try:
@@ -280,6 +302,8 @@ def phase_margin(amplifier, op, load_a, string):
     low, high = 1.0, 1e9
     if abs(loop_gain(amplifier, op, load_a, string, low)) < 1:
         raise ValueError(f"the loop gain at {load_a} A is below 1 at {low} Hz")
+    if abs(loop_gain(amplifier, op, load_a, string, high)) >= 1:
+        raise ValueError(f"the loop gain at {load_a} A is still above 1 at {high:g} Hz")
     for _ in range(200):
         middle = math.sqrt(low * high)
         if abs(loop_gain(amplifier, op, load_a, string, middle)) > 1:
@@ -407,19 +431,22 @@ def size_core(s, vout_over_vref=budget.VOUT_V / 1.2):
         cores = {"c": (core, 0.0, None)}
         jobs.append((bandgap.core_deck(cores, corner, DRIFT_TEMPERATURES), s.folder / "runs" / f"core_{corner}"))
         names.append((corner, None))
-    for temp in (-40, 125):
-        scale = {group: budget.resistor_factor(temp) for group in groups}
-        cores = {"c": (core, 0.0, scale)}
-        folder = s.folder / "runs" / f"core_coefficient_{temp}".replace("-", "m")
-        jobs.append((bandgap.core_deck(cores, "tt", (temp,)), folder))
-        names.append(("tt", temp))
+    for corner in CORNERS:
+        cores = {f"t{temp}".replace("-", "m"): (core, 0.0, {group: budget.resistor_factor(temp, corner)
+                                                           for group in groups})
+                 for temp in (-40, 125)}
+        folder = s.folder / "runs" / f"core_coefficient_{corner}"
+        jobs.append((bandgap.core_deck(cores, corner, (-40, 125)), folder))
+        names.append((corner, "coefficient"))
     outputs = spice.run_all(jobs)
     final, coefficient_runs = {}, {}
-    for (corner, temp), output in zip(names, outputs):
-        if temp is None:
+    for (corner, kind), output in zip(names, outputs):
+        if kind is None:
             final[corner] = bandgap.read_core(output, "c", DRIFT_TEMPERATURES)
         else:
-            coefficient_runs[temp] = bandgap.read_core(output, "c", (temp,))[temp]
+            for temp in (-40, 125):
+                prefix = f"t{temp}".replace("-", "m")
+                coefficient_runs[f"{corner} {temp}"] = bandgap.read_core(output, prefix, (-40, 125))[temp]
     return {"core": core, "ratio_target": ratio, "choices": spans, "runs": final,
             "coefficient": coefficient_runs}
 
@@ -530,11 +557,8 @@ def size_startup(s, opamp, figures):
         midway = 0.6
         curve = s.tables.curve("nfet_g5v0d10v5", corner, temp, inject["l"], 0.5)
         currents[f"{corner} {temp}"] = curve.at_vgs(vpre - midway).id_per_um * inject["w"]
-    release = {}
-    for corner in CORNERS:
-        for temp in TEMPERATURES:
-            vpre = budget.VPRE_TARGET_V
-            release[f"{corner} {temp}"] = vpre / (pull_up_ohm * resistor_ratio(corner)) / opamp["tail_a"]
+    # the tail is VREF over a resistor of the same kind, so the resistor corner cancels
+    release = budget.VPRE_CEILING_V / pull_up_ohm / opamp["tail_a"]
     leak = max(s.tables.curve("nfet_g5v0d10v5", corner, temp, inject["l"], 1.2).at_vgs(0.0).id_per_um
                for corner in CORNERS for temp in TEMPERATURES) * inject["w"]
     shift = leak / (opamp["output_gm_s"] * opamp["first_stage_gain"]) * opamp["offset_gain"]
@@ -550,7 +574,7 @@ def resistor_ratio(corner, temp=None):
     sheet = {"tt": 2000.0, "ss": 2300.0, "ff": 1700.0}[corner]
     ratio = sheet / 2000.0
     if temp is not None:
-        ratio *= budget.resistor_factor(temp)
+        ratio *= budget.resistor_factor(temp, corner)
     return ratio
 
 
@@ -661,7 +685,7 @@ def currents(s, result):
     vref_hot = runs["ff"][125]["vref"]
     core_tt = 2 * core_current(core["core"], runs["tt"][27])
     core_hot = 2 * core_current(core["core"], runs["ff"][125])
-    coefficient = 1 / budget.resistor_factor(125)
+    coefficient = 1 / budget.resistor_factor(125, "ff")
     low = 1 / resistor_ratio("ff")
     bias_scale = vref_hot / vref_tt * low
     opamp = result["opamp"]["tail_a"]
@@ -693,7 +717,9 @@ def currents(s, result):
     totals = {key: sum(row[key] for row in table.values())
               for key in ("tt_a", "worst_a", "worst_with_coefficient_a")}
     for name, row in table.items():
-        s.check(f"current of {name} at the worst corner", row["worst_a"], row["budget_worst_a"], "A")
+        s.line(f"current of {name} at tt", row["tt_a"], row["budget_tt_a"], "A")
+        s.line(f"current of {name} at the worst corner", row["worst_a"], row["budget_worst_a"], "A")
+    s.check("quiescent current at tt", totals["tt_a"], budget.CURRENT_TOTAL_A[0], "A")
     s.check("quiescent current at the worst corner", totals["worst_a"], budget.CURRENT_TOTAL_A[1], "A")
     s.check("quiescent current at the worst corner with the resistor coefficient",
           totals["worst_with_coefficient_a"], budget.IQ_MAX_A, "A")
@@ -711,7 +737,7 @@ def accuracy(s, result):
     resistor_sigma = max(resistor_term(s, core["core"], core_current(core["core"], core["runs"]["tt"][temp]),
                                        temp)[0] for temp in TEMPERATURES)
     pnp = s.coefficients.pnp_mv * 1e-3
-    pnp_sigma = abs(max(abs(g["offset"]) for g in bg["gains"].values())) * pnp * math.sqrt(1 + 1 / 8)
+    pnp_sigma = max(abs(g["pnp"]) for g in bg["gains"].values()) * pnp * math.sqrt(1 + 1 / 8)
     amp = result["error_amp"]
     a_p = s.coefficients.threshold("pfet_g5v0d10v5") * 1e-3
     a_n = s.coefficients.threshold("nfet_g5v0d10v5") * 1e-3
@@ -729,9 +755,14 @@ def accuracy(s, result):
 
     runs = core["runs"]
     target = budget.VOUT_V
+    opamp_systematic = max(abs(v) for v in result["opamp"]["systematic_offset_v"].values()) * max(
+        abs(g["offset"]) for g in bg["gains"].values())
     excursion = max(abs(runs[c][t]["vref"] * scale - target) for c in CORNERS for t in DRIFT_TEMPERATURES)
+    excursion += opamp_systematic * scale
     nominal = runs["tt"]
-    shift = max(abs(core["coefficient"][t]["vref"] - nominal[t]["vref"]) for t in (-40, 125)) * scale
+    shifts = {name: (value["vref"] - runs[name.split()[0]][int(name.split()[1])]["vref"]) * scale
+              for name, value in core["coefficient"].items()}
+    shift_case, shift = worst({name: abs(value) for name, value in shifts.items()})
     passes = result["pass"]
     light, heavy = passes["loop"][budget.LOAD_MIN_A], passes["loop"][budget.LOAD_MAX_A]
     load_regulation = (heavy["vsg"] - light["vsg"]) / (amp["dc_gain"] * amp["amplifier"]["beta"])
@@ -748,15 +779,18 @@ def accuracy(s, result):
     total = rss + sum(spans.values())
     for name, value in mismatch.items():
         if name in budget.MISMATCH_TERMS_V:
-            s.check(f"accuracy term {name}", value, budget.MISMATCH_TERMS_V[name], "V")
+            s.line(f"accuracy term {name}", value, budget.MISMATCH_TERMS_V[name], "V")
     for name, value in spans.items():
-        s.check(f"accuracy term {name}", value, budget.SPAN_TERMS_V[name], "V")
+        s.line(f"accuracy term {name}", value, budget.SPAN_TERMS_V[name], "V")
     s.check("accuracy total", total, budget.ACCURACY_TOTAL_V, "V")
+    s.check("accuracy total against the specification", total, budget.ACCURACY_V, "V")
     largest, largest_value = worst({**mismatch, **spans})
     return {"mismatch_3sigma_v": mismatch, "spans_v": spans, "rss_v": rss, "total_v": total,
             "largest": largest, "largest_v": largest_value,
             "worst_of_30_v": rss / THREE_SIGMA * WORST_OF_30_SIGMA + sum(spans.values()),
+            "coefficient_shifts_v": shifts, "coefficient_case": shift_case,
             "parts": {"load_regulation_v": load_regulation, "line_v": line,
+                      "opamp_systematic_v": opamp_systematic * scale,
                       "amplifier_systematic_v": systematic}}
 
 
@@ -791,8 +825,15 @@ def size(folder, tables_, coefficients, strict=True):
     load = (2 * result["bandgap_figures"]["branch_current_a"] + result["opamp"]["tail_a"]
             + result["startup"]["pull_up_current_a"])
     result["prereg"] = size_prereg(s, load)
+    opamp = result["opamp"]
+    drains = {name: run["vpre_max"] - s.point("pfet_g5v0d10v5", *name.split()[:1], int(name.split()[1]),
+                                                opamp["load"]["l"], 1.2, opamp["tail_a"] / 2,
+                                                opamp["load"]["w"]).vgs
+              for name, run in result["prereg"]["runs"].items()}
+    opamp["drain_case"], opamp["drain_max_v"] = worst(drains)
     result["bias"] = size_bias(vref)
     result["currents"] = currents(s, result)
     result["accuracy"] = accuracy(s, result)
     result["misses"] = [str(error) for error in s.misses]
+    result["lines_over"] = [str(error) for error in s.lines_over]
     return result

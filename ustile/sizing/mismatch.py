@@ -13,6 +13,7 @@ from . import spice, tables
 
 SEED = 4242
 SAMPLES = 200
+PASSIVE_FACTOR = 3
 MINIMUM_SAMPLES = 30
 CURRENT_A = 1e-6
 
@@ -28,6 +29,7 @@ RESISTOR_SHORT_UM = 10.0
 PNP_MODEL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 
 GROUPS = THRESHOLD_DEVICES + ("body_long", "body_short", "head", "pnp")
+PASSIVE_GROUPS = ("body_long", "body_short", "head", "pnp")
 
 
 @dataclass(frozen=True)
@@ -40,6 +42,7 @@ class Coefficients:
     head_pct_sqrt_um: float
     pnp_mv: float
     samples: int
+    passive_samples: int
     seed: int
     current_a: float
     mos_width_um: float
@@ -59,7 +62,8 @@ class Coefficients:
         return getattr(self, f"{device}_mv_um")
 
     def standard_error(self, name):
-        return getattr(self, name) * self.relative_error
+        passive = name.startswith(("body", "head", "pnp"))
+        return getattr(self, name) * relative_error(self.passive_samples if passive else self.samples)
 
 
 # statistics
@@ -108,11 +112,27 @@ def vectors(group, samples):
     return [f"v({group}_{index})" for index in range(samples)]
 
 
-def deck(samples, seed):
-    lines = [f"* mismatch samples at tt, seed {seed}", spice.header("tt", seed=seed)]
+def group_samples(group, samples):
+    # resistors and pnps cost little against the mos expansion, so they take more samples
+    return samples if group in THRESHOLD_DEVICES else samples * PASSIVE_FACTOR
+
+
+def run_folder(folder, group):
+    return Path(folder) / ("passive" if group in PASSIVE_GROUPS else "mos")
+
+
+def deck(samples, seed, part="mos"):
+    """The mos part or the passive part; they run apart, since ngspice's subcircuit
+    expansion grows faster than the instance count."""
+    if part not in ("mos", "passive"):
+        raise ValueError(f"unknown part {part!r}")
+    lines = [f"* mismatch samples at tt, seed {seed}, {part}", spice.header("tt", seed=seed)]
+    passive = group_samples("pnp", samples)
+    devices = THRESHOLD_DEVICES if part == "mos" else ()
+    groups = [group for group in GROUPS if (group in PASSIVE_GROUPS) == (part == "passive")]
 
     # diode-connected mos, body on source
-    for name in THRESHOLD_DEVICES:
+    for name in devices:
         device = tables.device(name)
         for index in range(samples):
             node = f"{name}_{index}"
@@ -122,21 +142,23 @@ def deck(samples, seed):
             lines.append(f"i{node} {source} {sink} {CURRENT_A:g}")
 
     # resistors, r1 and substrate grounded
-    for group, length in (("body_long", RESISTOR_LONG_UM), ("body_short", RESISTOR_SHORT_UM)):
-        for index in range(samples):
+    resistors = (("body_long", RESISTOR_LONG_UM), ("body_short", RESISTOR_SHORT_UM)) if part == "passive" else ()
+    for group, length in resistors:
+        for index in range(passive):
             node = f"{group}_{index}"
             lines.append(f"x{node} {node} 0 0 {RESISTOR_MODEL} "
                          f"w={RESISTOR_WIDTH_UM:g} l={length:g}")
             lines.append(f"i{node} 0 {node} {CURRENT_A:g}")
 
     # pnp, collector and base grounded
-    for index in range(samples):
+    for index in range(passive if part == "passive" else 0):
         node = f"pnp_{index}"
         lines.append(f"x{node} 0 0 {node} {PNP_MODEL}")
         lines.append(f"i{node} 0 {node} {CURRENT_A:g}")
 
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "op"]
-    lines += [f"wrdata {group}.dat " + " ".join(vectors(group, samples)) for group in GROUPS]
+    lines += [f"wrdata {group}.dat " + " ".join(vectors(group, group_samples(group, samples)))
+              for group in groups]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -169,9 +191,10 @@ def measure(folder, samples=SAMPLES, seed=SEED):
     # remove an earlier run's files, so a run that writes none fails
     folder = Path(folder)
     for group in GROUPS:
-        (folder / f"{group}.dat").unlink(missing_ok=True)
-    spice.run(deck(samples, seed), folder)
-    values = {group: read_samples(folder / f"{group}.dat", vectors(group, samples))
+        (run_folder(folder, group) / f"{group}.dat").unlink(missing_ok=True)
+    spice.run_all([(deck(samples, seed, part), folder / part) for part in ("mos", "passive")])
+    values = {group: read_samples(run_folder(folder, group) / f"{group}.dat",
+                                  vectors(group, group_samples(group, samples)))
               for group in GROUPS}
 
     thresholds = {f"{name}_mv_um": 1e3 * coefficient(sigma(values[name]), MOS_WIDTH_UM,
@@ -186,6 +209,7 @@ def measure(folder, samples=SAMPLES, seed=SEED):
         head_pct_sqrt_um=100 * relative_sigma(values["head"]) * math.sqrt(RESISTOR_WIDTH_UM),
         pnp_mv=1e3 * sigma(values["pnp"]),
         samples=samples,
+        passive_samples=group_samples("pnp", samples),
         seed=seed,
         current_a=CURRENT_A,
         mos_width_um=MOS_WIDTH_UM,

@@ -97,6 +97,12 @@ def _table(header, rows, widths=None):
     return "\n".join(lines) + "\n"
 
 
+def _g(value, digits=4):
+    if not math.isfinite(value):
+        raise ValueError(f"{value!r} is not a finite number")
+    return f"{value:.{digits}g}"
+
+
 def _si(value, unit, digits=3):
     prefixes = ((1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1, ""),
                 (1e3, "k"), (1e6, "M"), (1e9, "G"))
@@ -105,19 +111,19 @@ def _si(value, unit, digits=3):
     for candidate, name in prefixes:
         if magnitude >= candidate * 0.9995:
             scale, prefix = candidate, name
-    return f"{number(value / scale, digits)} {prefix}{unit}"
+    return f"{_g(value / scale, digits)} {prefix}{unit}"
 
 
 def _mv(value):
-    return number(value * 1e3, 3)
+    return _g(value * 1e3, 3)
 
 
 def _size(entry):
-    return f"{number(float(entry['w']), 4)} / {number(float(entry['l']), 3)} ({entry['nf']})"
+    return f"{_g(float(entry['w']), 4)} / {_g(float(entry['l']), 3)} ({entry['nf']})"
 
 
 def _op(op, current):
-    return [_si(current, "A"), number(op["vgs"], 3), number(op["gm_id"], 3)]
+    return [_si(current, "A"), _g(op["vgs"], 3), _g(op["gm_id"], 3)]
 
 
 def report(result, coefficients):
@@ -170,21 +176,21 @@ def report(result, coefficients):
     out.append(_table(["Device", "Type", "W / L (nf)", "Id", "VGS", "gm/Id"], rows, (26, 16, 20, 12, 10, 10)))
     rows = [
         ["feedback string", f"{string['segments']} segments, VFB after {string['bottom_segments']} from ground",
-         f"{number(string['width_um'])} x {number(string['length_um'])}", _si(string["segment_ohm"], "Ohm")],
+         f"{_g(string['width_um'])} x {_g(string['length_um'])}", _si(string["segment_ohm"], "Ohm")],
         ["core unit", f"{core.units} units a branch, tapped after {core.tap_units}; R1 {core.series} in series "
-         f"by {core.parallel} in parallel", f"{number(core.width_um)} x {number(core.length_um)}",
+         f"by {core.parallel} in parallel", f"{_g(core.width_um)} x {_g(core.length_um)}",
          _si(core.unit_ohm, "Ohm")],
-        ["Rz", "one body", f"{number(amp['rz_width_um'])} x {number(amp['rz_length_um'])}", _si(amp["rz_ohm"], "Ohm")],
-        ["R3", "one body", f"{number(prereg['r3_width_um'])} x {number(prereg['r3_length_um'])}",
+        ["Rz", "one body", f"{_g(amp['rz_width_um'])} x {_g(amp['rz_length_um'])}", _si(amp["rz_ohm"], "Ohm")],
+        ["R3", "one body", f"{_g(prereg['r3_width_um'])} x {_g(prereg['r3_length_um'])}",
          _si(prereg["r3_ohm"], "Ohm")],
-        ["pre-regulator divider", f"fraction {number(prereg['divider_fraction'])} of VPRE at M1's gate",
-         f"{number(prereg['divider_width_um'])} x {number(prereg['top_length_um'])} over "
-         f"{number(prereg['bottom_length_um'])}", _si(prereg["divider_ohm"], "Ohm")],
-        ["start-up pull-up", "one body", f"{number(startup['pull_up_width_um'])} x "
-         f"{number(startup['pull_up_length_um'])}", _si(startup["pull_up_ohm"], "Ohm")],
-        ["bias resistor", "VREF over it sets the 1 uA reference", f"{number(result['bias']['resistor_width_um'])} x "
-         f"{number(result['bias']['resistor_length_um'])}", _si(result["bias"]["resistor_ohm"], "Ohm")],
-        ["Cc", f"{amp['cc_units']} cap_mim_m3_1 units of {number(amp['cc_unit_side_um'])} um square", "",
+        ["pre-regulator divider", f"fraction {_g(prereg['divider_fraction'])} of VPRE at M1's gate",
+         f"{_g(prereg['divider_width_um'])} x {_g(prereg['top_length_um'])} over "
+         f"{_g(prereg['bottom_length_um'])}", _si(prereg["divider_ohm"], "Ohm")],
+        ["start-up pull-up", "one body", f"{_g(startup['pull_up_width_um'])} x "
+         f"{_g(startup['pull_up_length_um'])}", _si(startup["pull_up_ohm"], "Ohm")],
+        ["bias resistor", "VREF over it sets the 1 uA reference", f"{_g(result['bias']['resistor_width_um'])} x "
+         f"{_g(result['bias']['resistor_length_um'])}", _si(result["bias"]["resistor_ohm"], "Ohm")],
+        ["Cc", f"{amp['cc_units']} cap_mim_m3_1 units of {_g(amp['cc_unit_side_um'])} um square", "",
          _si(amp["cc_f"], "F")],
     ]
     out.append("The res_xhigh_po resistors and the Miller capacitor (W x L in um, value at tt):\n")
@@ -194,20 +200,20 @@ def report(result, coefficients):
     out.append("Pass device and gate hold\n-------------------------\n")
     out.append(
         f"The dropout row reads near {budget.DROPOUT_READ_VIN_V} V of input, where the driver can pull the gate to "
-        f"about {budget.DRIVER_LOW_V} V, so the pass device sees {number(passes['dropout_gate_drive_v'], 3)} V of "
+        f"about {budget.DRIVER_LOW_V} V, so the pass device sees {_g(passes['dropout_gate_drive_v'], 3)} V of "
         f"gate drive and 0.3 V across it. Its weakest case is {passes['dropout_worst']} C, where 800 um carry "
-        f"{_si(passes['dropout_current_a'], 'A')}, {number(passes['margin'], 3)} times the 10 mA load. The least "
-        f"width that carries 10 mA there is {number(passes['minimum_width_um'], 3)} um. A quarter width carries at "
+        f"{_si(passes['dropout_current_a'], 'A')}, {_g(passes['margin'], 3)} times the 10 mA load. The least "
+        f"width that carries 10 mA there is {_g(passes['minimum_width_um'], 3)} um. A quarter width carries at "
         f"most {_si(passes['quarter_width_best_a'], 'A')} (at {passes['quarter_width_best']} C), so "
         "``pass_quarter_width`` fails the dropout row at every corner.\n")
     out.append(
-        f"The gate hold is a pass-device replica of {number(hold['replica']['w'])} um (a quarter of the pass width) "
+        f"The gate hold is a pass-device replica of {_g(hold['replica']['w'])} um (a quarter of the pass width) "
         f"run at {_si(hold['replica_current_a'], 'A')}, the density at which the pass device carries half the "
         f"feedback string's current ({_si(hold['pass_current_at_hold_a'], 'A')}). A level-shift diode under "
         "the replica and a clamp device with its source on ``VGATE`` hold the gate one replica gate-source "
         "voltage below ``VIN``. The clamp is sized to the shift diode's density at the driver's pull-up current, "
         "so it absorbs the whole pull-up at that level. The held gate-source voltage is:\n")
-    rows = [[f"{c}", *[number(hold["hold_vsg_v"][f"{c} {t}"], 3) for t in (-40, 27, 125)]] for c in ("tt", "ss", "ff")]
+    rows = [[f"{c}", *[_g(hold["hold_vsg_v"][f"{c} {t}"], 3) for t in (-40, 27, 125)]] for c in ("tt", "ss", "ff")]
     out.append(_table(["Corner", "-40 C", "27 C", "125 C"], rows))
 
     # loop
@@ -223,47 +229,47 @@ def report(result, coefficients):
         "10 mOhm.\n")
     margins = amp["margins"]
     rows = [
-        ["mid-band gain gm1 Rz", f"about {number(budget.MID_BAND_GAIN)}",
-         number(amplifier["gm1"] * amplifier["rz"], 3)],
+        ["mid-band gain gm1 Rz", f"about {_g(budget.MID_BAND_GAIN)}",
+         _g(amplifier["gm1"] * amplifier["rz"], 3)],
         ["gm1", "", _si(amp["gm1_s"], "S")],
         ["Rz, Cc", "Rz Cc from the zero", f"{_si(amp['rz_ohm'], 'Ohm')}, {_si(amp['cc_f'], 'F')}"],
         ["crossover at 0.1 mA", "about 8 kHz", _si(amp["crossover_light_hz"], "Hz")],
         ["crossover at 10 mA", "about 150 kHz", _si(amp["crossover_heavy_hz"], "Hz")],
         ["zero 1/(2 pi Rz Cc)", "at or below a third of the 0.1 mA crossover", _si(amp["zero_hz"], "Hz")],
         ["gate pole", "above three times the 10 mA crossover", _si(amp["gate_pole_hz"], "Hz")],
-        ["amplifier dc gain", "above 60 dB", f"{number(20 * math.log10(amp['dc_gain']), 3)} dB"],
+        ["amplifier dc gain", "above 60 dB", f"{_g(20 * math.log10(amp['dc_gain']), 3)} dB"],
         ["lowest input for the pair", f"at most {budget.VIN_MIN_V} V",
-         f"{number(amp['lowest_input_v'], 3)} V ({amp['lowest_input_case']} C)"],
-    ] + [[f"phase margin at {number(load * 1e3)} mA", f"at least {budget.PHASE_MARGIN_MIN_DEG} deg",
-          f"{number(margins[load]['pm_deg'], 3)} deg at {_si(margins[load]['crossover_hz'], 'Hz')}"]
+         f"{_g(amp['lowest_input_v'], 3)} V ({amp['lowest_input_case']} C)"],
+    ] + [[f"phase margin at {_g(load * 1e3)} mA", f"at least {budget.PHASE_MARGIN_MIN_DEG} deg",
+          f"{_g(margins[load]['pm_deg'], 3)} deg at {_si(margins[load]['crossover_hz'], 'Hz')}"]
          for load in sorted(margins)]
     out.append(_table(["Quantity", "Budget", "Sized"], rows, (34, 36, 30)))
     under = result["undershoot"]
     out.append(
         f"The undershoot is estimated for the last step of the load_step sequence at ss, 125 C and 2.8 V. The gate "
-        f"must travel from the hold ({number(under['hold_vsg_v'], 3)} V) to the 10 mA gate-source voltage "
-        f"({number(under['full_load_vsg_v'], 3)} V). Within Rz Cc the amplifier gives only its mid-band gain, so "
+        f"must travel from the hold ({_g(under['hold_vsg_v'], 3)} V) to the 10 mA gate-source voltage "
+        f"({_g(under['full_load_vsg_v'], 3)} V). Within Rz Cc the amplifier gives only its mid-band gain, so "
         f"the output falls by the travel over gm1 Rz beta, {_mv(under['dip_v'])} mV, reached after about "
-        f"{number(under['time_to_peak_s'] * 1e6, 2)} us against the 50 mV limit. Cc's integration over that time "
+        f"{_g(under['time_to_peak_s'] * 1e6, 2)} us against the 50 mV limit. Cc's integration over that time "
         "is left out, which errs high.\n")
 
     # pre-regulator
     out.append("Pre-regulator\n-------------\n")
     runs = prereg["runs"]
     out.append(
-        f"M2 is the isolated-p-well follower of the ``nwell_ring`` cell, {number(prereg['m2']['w'])} um at "
-        f"{number(prereg['m2']['l'])} um with its body on its source. R3 is {_si(prereg['r3_ohm'], 'Ohm')}. M1 "
-        f"senses {number(prereg['divider_fraction'], 3)} of ``VPRE``, the fraction that puts its gate voltage at "
-        f"{_si(prereg['m1_current_a'], 'A')} at 2.2 V of ``VPRE`` at tt. The table comes from a sweep of the "
+        f"M2 is the isolated-p-well follower of the ``nwell_ring`` cell, {_g(prereg['m2']['w'])} um at "
+        f"{_g(prereg['m2']['l'])} um with its body on its source. R3 is {_si(prereg['r3_ohm'], 'Ohm')}. M1 "
+        f"senses {_g(prereg['divider_fraction'], 3)} of ``VPRE``, the fraction at which its gate reaches its "
+        f"gate-source voltage at {_si(prereg['m1_current_a'], 'A')} when ``VPRE`` is 2.2 V, at tt. The table comes from a sweep of the "
         f"sized pre-regulator from 2.66 to 5.54 V of input with {_si(prereg['load_a'], 'A')} drawn from ``VPRE`` "
         "(the bandgap core, its op amp and the start-up pull-up at tt).\n")
-    rows = [[name, number(f["vpre_floor"], 3), f"{number(f['vpre_low'], 3)} to {number(f['vpre_high'], 3)}",
-             number(f["vpre_max"], 3), _si(f["r3_top"], "A")] for name, f in runs.items()]
+    rows = [[name, _g(f["vpre_floor"], 3), f"{_g(f['vpre_low'], 3)} to {_g(f['vpre_high'], 3)}",
+             _g(f["vpre_max"], 3), _si(f["r3_top"], "A")] for name, f in runs.items()]
     out.append(_table(["Corner", "VPRE at 2.7 V", "VPRE from 3.2 to 5.5 V", "highest VPRE", "R3 current at 5.5 V"],
                       rows))
     out.append(f"``VPRE`` stays above the reference's {budget.VPRE_FLOOR_V} V floor at 2.7 V, ss and -40 C "
-               f"({number(prereg['vpre_floor_v'], 3)} V), and below {budget.VPRE_CEILING_V} V at every input and "
-               f"corner (at most {number(prereg['vpre_ceiling_v'], 3)} V, {prereg['vpre_ceiling_case']} C).\n")
+               f"({_g(prereg['vpre_floor_v'], 3)} V), and below {budget.VPRE_CEILING_V} V at every input and "
+               f"corner (at most {_g(prereg['vpre_ceiling_v'], 3)} V, {prereg['vpre_ceiling_case']} C).\n")
 
     # bandgap
     out.append("Bandgap\n-------\n")
@@ -271,43 +277,44 @@ def report(result, coefficients):
     out.append(
         f"The core runs {_si(figures['branch_current_a'], 'A')} a branch at tt and 27 C. Each branch is "
         f"{core.units} res_xhigh_po units from ``VREF``, tapped after {core.tap_units} (f = "
-        f"{number(core.tap_fraction, 3)}), over the unit pnp under branch A and R1 and the eight pnps under "
+        f"{_g(core.tap_fraction, 3)}), over the unit pnp under branch A and R1 and the eight pnps under "
         f"branch B. R1 is {core.series} units in series by {core.parallel} in parallel, so R2/R1 is "
-        f"{number(core.ratio, 4)}, the arrangement nearest the zero-drift ratio "
-        f"({number(core_result['ratio_target'], 4)}) that gave the least drift. The op amp's "
+        f"{_g(core.ratio, 4)}, the arrangement nearest the zero-drift ratio "
+        f"({_g(core_result['ratio_target'], 4)}) that gave the least drift. The op amp's "
         "inputs are the taps. The branch current was lowered until the core resistor term fitted its budget, "
         "because at a fixed width the area of every resistor goes as one over the current.\n")
-    rows = [[corner, number(core_result["runs"][corner][27]["vref"], 4),
+    rows = [[corner, _g(core_result["runs"][corner][27]["vref"], 4),
              _mv(figures["drift_span_v"][corner]),
-             f"{number(figures['tap_v'][corner + ' -40'], 3)} to {number(figures['tap_v'][corner + ' 125'], 3)}"]
+             f"{_g(figures['tap_v'][corner + ' -40'], 3)} to {_g(figures['tap_v'][corner + ' 125'], 3)}"]
             for corner in ("tt", "ss", "ff")]
     out.append(_table(["Corner", "VREF at 27 C (V)", "VREF span -40 to 125 C (mV)", "tap voltage -40 to 125 C (V)"],
                       rows))
     out.append(
         "The offset gain and the resistor sensitivities come from the core's linear model: the op amp holds "
         "the taps equal, each branch sits on its diode's small-signal resistance (ideality "
-        f"{number(figures['ideality'], 4)} from the simulated Delta Vbe), and the branch currents may differ, "
+        f"{_g(figures['ideality'], 4)} from the simulated Delta Vbe), and the branch currents may differ, "
         "which gives the current-ratio term. They are per volt of offset and per unit relative error, at "
         "``VREF``:\n")
-    names = ("offset", "ra_top", "ra_bottom", "rb_top", "rb_bottom", "r1")
-    rows = [[str(t)] + [number(gains[t][n], 3) for n in names] for t in sorted(gains)]
-    out.append(_table(["Temperature (C)", "op amp offset", "A top", "A bottom", "B top", "B bottom", "R1"], rows))
+    names = ("offset", "pnp", "ra_top", "ra_bottom", "rb_top", "rb_bottom", "r1")
+    rows = [[str(t)] + [_g(gains[t][n], 3) for n in names] for t in sorted(gains)]
+    out.append(_table(["Temperature (C)", "op amp offset", "Q1 Vbe", "A top", "A bottom", "B top", "B bottom", "R1"],
+                      rows))
     cold, hot = opamp["cold"], opamp["hot"]
     out.append(
         f"The op amp's first stage is an nfet_01v8 pair of {_size(opamp['pair'])} on pfet_g5v0d10v5 loads of "
         f"{_size(opamp['load'])}, {_si(opamp['tail_a'] / 2, 'A')} a side. These are the smallest tried that "
-        f"hold the op amp term within its budget at an offset gain of {number(opamp['offset_gain'], 3)}: the "
-        f"input sigma is {_mv(opamp['input_sigma_v'] * 1e3)} uV with gm_p/gm_n of {number(opamp['gm_ratio'], 3)}. "
+        f"hold the op amp term within its budget at an offset gain of {_g(opamp['offset_gain'], 3)}: the "
+        f"input sigma is {_mv(opamp['input_sigma_v'] * 1e3)} uV with gm_p/gm_n of {_g(opamp['gm_ratio'], 3)}. "
         "At the 1.70 V floor (ss, -40 C) the first stage stands as follows, where the pair needs 4 kT/q of "
         "drain-source voltage and the tail sink the same at ff and 125 C:\n")
     rows = [
-        ["tap (input common mode)", number(cold["tap_v"], 3), number(hot["tap_v"], 3)],
-        ["pair gate-source voltage", number(cold["pair_vgs_v"], 3), number(hot["pair_vgs_v"], 3)],
-        ["tail", number(cold["tail_v"], 3), number(hot["tail_v"], 3)],
-        ["load source-gate voltage", f"{number(cold['load_vsg_v'], 3)} (at most {budget.LOAD_HEADROOM_V})", ""],
-        ["pair drain", number(cold["drain_v"], 3), ""],
-        ["pair drain-source voltage", number(cold["pair_vds_v"], 3), ""],
-        ["window beyond 4 kT/q", number(cold["window_v"], 3), number(hot["window_v"], 3)],
+        ["tap (input common mode)", _g(cold["tap_v"], 3), _g(hot["tap_v"], 3)],
+        ["pair gate-source voltage", _g(cold["pair_vgs_v"], 3), _g(hot["pair_vgs_v"], 3)],
+        ["tail", _g(cold["tail_v"], 3), _g(hot["tail_v"], 3)],
+        ["load source-gate voltage", f"{_g(cold['load_vsg_v'], 3)} (at most {budget.LOAD_HEADROOM_V})", ""],
+        ["pair drain", _g(cold["drain_v"], 3), ""],
+        ["pair drain-source voltage", _g(cold["pair_vds_v"], 3), ""],
+        ["window beyond 4 kT/q", _g(cold["window_v"], 3), _g(hot["window_v"], 3)],
     ]
     out.append(_table(["Node (V)", "ss, -40 C, VPRE 1.70 V", "ff, 125 C"], rows))
     out.append(
@@ -318,8 +325,8 @@ def report(result, coefficients):
         f"The start-up injector ({_size(startup['inject'])}) sources current from ``VPRE`` into ``VREF`` alone while "
         f"its gate is pulled up by the {_si(startup['pull_up_ohm'], 'Ohm')} pull-up. A copy of the op amp's tail "
         "current pulls that gate to ground, so the path lets go once the tail carries "
-        f"{number(100 * max(startup['release_fraction_of_tail'].values()), 3)} % of its final current at most "
-        "(ss and ff with their resistor corners). At rest the injector's gate sits about one ``VREF`` below its "
+        f"{_g(100 * startup['release_fraction_of_tail'], 3)} % of its final current at most (with ``VPRE`` at "
+        "2.6 V; the tail is ``VREF`` over a resistor of the same kind, so the resistor corner cancels). At rest the injector's gate sits about one ``VREF`` below its "
         f"source, so it carries less than its zero-bias current, {_si(startup['residual_bound_a'], 'A')} at the "
         f"worst corner, which moves ``VREF`` by {_si(startup['vref_shift_v'], 'V')} through the op amp's loop. "
         "With the gate at ``VPRE``, it injects "
@@ -332,7 +339,8 @@ def report(result, coefficients):
         "The worst corner is ff with low resistance, 125 C and 5.5 V. Bias currents are ``VREF`` over a "
         "resistor, the core's current is its simulated Delta Vbe over R1, and R3's current comes from the "
         "pre-regulator sweep. The last column applies res_xhigh_po's temperature coefficient, which ngspice "
-        "drops, by hand (the resistors read 0.784 times their 27 C value at 125 C).\n")
+        "drops, by hand (at ff and 125 C the card's coefficient puts the resistors at "
+        f"{_g(budget.resistor_factor(125, 'ff'), 3)} times the value ngspice simulates).\n")
     rows = [[name, _si(row["tt_a"], "A"), _si(row["budget_tt_a"], "A"), _si(row["worst_a"], "A"),
              _si(row["budget_worst_a"], "A"), _si(row["worst_with_coefficient_a"], "A")]
             for name, row in currents["rows"].items()]
@@ -341,38 +349,51 @@ def report(result, coefficients):
                  _si(budget.CURRENT_TOTAL_A[1], "A"), _si(totals["worst_with_coefficient_a"], "A")])
     out.append(_table(["Consumer", "tt", "budget tt", "worst", "budget worst", "worst with coefficient"], rows))
     out.append(f"The quiescent current limit is {_si(budget.IQ_MAX_A, 'A')}.\n")
+    over = [line for line in result["lines_over"] if line.startswith("current of")]
+    if over:
+        out.append("These budget lines are exceeded while the totals close:\n")
+        out.append("\n".join(f"- {line}" for line in over) + "\n")
 
     # accuracy
     out.append("Accuracy\n--------\n")
     out.append(
         "Mismatch terms are 3 sigma at ``VOUT`` and add as a root-sum-square; spans add. The coefficients are "
         "measured from the kit's own mismatch models over 200 instances of each device "
-        f"(seed {coefficients.seed}, standard error {number(100 * coefficients.relative_error, 2)} %), "
+        f"(seed {coefficients.seed}, standard error {_g(100 * coefficients.relative_error, 2)} %), "
         "listed at the end. The mismatch rows read at -40 and 125 C, so each term takes the worse of the two "
-        "and 27 C. The pnp term is the kit's Is and beta mismatch through the offset gain.\n")
+        "and 27 C. The pnp term is the kit's Is and beta mismatch of Q1 and the eight units of Q8, as a "
+        "Vbe error under branch A through the core's linear model.\n")
     rows = [[name, _mv(value), _mv(budget.MISMATCH_TERMS_V[name]) if name in budget.MISMATCH_TERMS_V else "none"]
             for name, value in accuracy["mismatch_3sigma_v"].items()]
     rows.append(["root-sum-square", _mv(accuracy["rss_v"]), ""])
     rows += [[name, _mv(value), _mv(budget.SPAN_TERMS_V[name])] for name, value in accuracy["spans_v"].items()]
     rows.append(["total", _mv(accuracy["total_v"]), _mv(budget.ACCURACY_TOTAL_V)])
     out.append(_table(["Term", "Sized (mV)", "Budget (mV)"], rows, (50, 25, 25)))
+    over = [line for line in result["lines_over"] if line.startswith("accuracy term")]
+    if over:
+        out.append("The total closes, but these budget lines are exceeded. The lines are not eased, and the "
+                   "overrun is carried by the other terms' slack:\n")
+        out.append("\n".join(f"- {line}" for line in over) + "\n")
     parts = accuracy["parts"]
     out.append(
         f"The largest term is the {accuracy['largest']} ({_mv(accuracy['largest_v'])} mV). The reference term is "
         "the largest distance of ``VREF`` times the string's ratio from 2.5 V over the three corners and "
-        "-40 to 125 C, with the string's rounding included. The coefficient term is the simulated shift of "
-        "``VREF`` when every core resistor is scaled by the card's coefficient at -40 and 125 C. Line and load "
+        "-40 to 125 C, with the string's rounding included, plus the bandgap op amp's systematic offset "
+        f"through the offset gain ({_mv(parts['opamp_systematic_v'])} mV). The coefficient term is the simulated shift of "
+        "``VREF`` when every core resistor is scaled by the card's coefficient (tc1 follows the corner's sheet "
+        "resistance) at -40 and 125 C, at each corner, against the simulated value; the largest is at "
+        f"{accuracy['coefficient_case']} C. Line and load "
         f"add the load term ({_mv(parts['load_regulation_v'])} mV), the pass device's line term "
         f"({_mv(parts['line_v'])} mV) and the amplifier's systematic offset ({_mv(parts['amplifier_systematic_v'])} mV); "
         "the reference's own line sensitivity is not estimated here. With the mismatch terms at the 2.4 sigma "
         f"that the largest of 30 samples averages, the total is {_mv(accuracy['worst_of_30_v'])} mV against the "
         "75 mV limit.\n")
     rows = [
-        ["nfet_01v8 threshold", f"{number(coefficients.nfet_01v8_mv_um, 3)} mV um", "3.356 mV um"],
-        ["nfet_g5v0d10v5 threshold", f"{number(coefficients.nfet_g5v0d10v5_mv_um, 3)} mV um", "8.2 mV um"],
-        ["pfet_g5v0d10v5 threshold", f"{number(coefficients.pfet_g5v0d10v5_mv_um, 3)} mV um", "12 mV um"],
-        ["res_xhigh_po body (1.41 x 100 um)", f"{number(coefficients.body_long_pct_um, 3)} % um", "4.64 % um"],
-        ["pnp_05v5 emitter-base voltage, one unit at 1 uA", f"{number(coefficients.pnp_mv * 1e3, 3)} uV", ""],
+        ["nfet_01v8 threshold", f"{_g(coefficients.nfet_01v8_mv_um, 3)} mV um", "3.356 mV um"],
+        ["nfet_g5v0d10v5 threshold", f"{_g(coefficients.nfet_g5v0d10v5_mv_um, 3)} mV um", "8.2 mV um"],
+        ["pfet_g5v0d10v5 threshold", f"{_g(coefficients.pfet_g5v0d10v5_mv_um, 3)} mV um", "12 mV um"],
+        ["res_xhigh_po body (1.41 x 100 um)", f"{_g(coefficients.body_long_pct_um, 3)} % um", "4.64 % um"],
+        ["pnp_05v5 emitter-base voltage, one unit at 1 uA", f"{_g(coefficients.pnp_mv * 1e3, 3)} uV", ""],
     ]
     out.append(_table(["Coefficient (one device)", "Measured", "Card"], rows))
 
@@ -381,6 +402,13 @@ def report(result, coefficients):
     out.append(
         "The tables use a 10 um finger. A finger far from that width moves the gate voltage by up to about "
         "10 mV and gds by tens of percent, so the schematic step checks every device at its drawn finger. "
-        "The bias mirrors, the bandgap op amp's compensation, the pre-regulator's local loop and the "
-        "thin-oxide stress of the nfet_01v8 pair across start-up are not sized here.\n")
+        "The bias mirrors, the bandgap op amp's compensation and the pre-regulator's local loop are not sized "
+        "here, and ideal current sources stand for the bias in the second simulations of the loop.\n")
+    out.append(
+        "In regulation the nfet_01v8 pair's drains sit one load gate-source voltage below ``VPRE``, at most "
+        f"{_g(opamp['drain_max_v'], 3)} V above ground ({opamp['drain_case']} C, at the highest ``VPRE``). When the op "
+        "amp's output stage is driven off, as it can be during start-up, the output side's drain can rise "
+        f"towards ``VPRE`` ({_g(result['prereg']['vpre_ceiling_v'], 3)} V at most), beyond the 1.8 V that "
+        "the thin_oxide_stress row allows. The stress bench of the schematic step must show this node, and a "
+        "clamp on it may be needed.\n")
     return "\n".join(out)

@@ -9,6 +9,7 @@ ustile draws SKY130 analog layout primitives with klayout.db and builds blocks f
 | `make` | builds every layout (`build/gds`), schematic netlist (`build/netlist`) and testbench deck (`build/bench`) from source, runs the geometric check of every test cell, then runs `signoff run` on every configuration in `signoff/` |
 | `make test` | the same, with pytest; this is what CI (`.ci/run`) calls |
 | `make geometry` | builds every layout and runs `python -m ustile.geometry CELL` on each test cell: centroid, dummy count and ring closure, read from the GDS alone |
+| `python -m ustile.sizing` | sizes the LDO from ngspice operating points and writes `cells/ldo/sizes.toml` and `doc/sizing.rst`; it writes nothing and exits 1 when a budget does not close (`make sizing` runs it) |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. The geometric check is the project's own and ends each cell with `GEOMETRY PASS CELL` or `GEOMETRY FAIL CELL`; any FAIL fails `make`. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of what is not met or not built yet, which CI prints on every run.
 
@@ -21,6 +22,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. The geometric check 
 | xschem, ngspice 45, Magic, netgen, KLayout | on the machine | schematics and netlists, simulation, extraction and checks |
 | klayout (Python module) | PyPI | drawing the layouts |
 | pytest | PyPI | the unit tests |
+| matplotlib | PyPI (extra `doc`) | the sizing report's gm/Id figure, drawn by `doc/plot_gm_id.py` |
 | make, rsync | Debian | the build and the lock copy |
 
 `.ci/run` installs the Debian and PyPI packages that are missing, creates `$HOME/.xschem` (xschem needs it, and CI runs with an empty HOME) and fails when a machine tool is absent. Every package that the specification names is served.
@@ -32,11 +34,11 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. The geometric check 
 | `ustile/kit.py` | layers, device models and rule values |
 | `ustile/shapes.py`, `ustile/devices/`, `ustile/primitives/` | boxes and cut arrays, drawn devices, primitives |
 | `ustile/geometry/` | the geometric check of matched groups, dummies and guard rings |
-| `ustile/sizing/` | the wide-range LDO paper's two-stage derivation |
-| `cells/NAME/` | one test cell: layout script, schematic, symbol, sizes and the geometric check's expectation |
+| `ustile/sizing/` | the wide-range LDO paper's two-stage derivation, operating-point tables, mismatch coefficients and the LDO sizing |
+| `cells/NAME/` | one test cell: layout script, schematic, symbol, sizes and the geometric check's expectation; `cells/ldo/sizes.toml` holds the LDO's generated sizes |
 | `benches/` | xschem testbenches |
 | `signoff/` | configurations, the locked limits and `pending` |
-| `doc/` | datasheets of the primitives (`mirror.rst`, `pair.rst`, `guard_ring.rst`), the geometric check, the design review, and `runs/` with the decks of figures quoted there |
+| `doc/` | datasheets of the primitives (`mirror.rst`, `pair.rst`, `guard_ring.rst`), the geometric check, the LDO sizing report (`sizing.rst`, generated), the design review, and `runs/` with the decks of figures quoted there |
 | `tests/` | pytest; `cases/` holds the project's own inputs, `faults/` the planted patches |
 
 The locked limits files under `signoff/` are byte-equal copies of the project's locked specification and are never edited here.
