@@ -108,7 +108,7 @@ The second review's cases were found by reading the architecture after the first
      - medium
      - The error amplifier must not wind up while ``VOUT`` is above its target and the pass gate is at ``VIN``, just as it must not in dropout. The ``load_step`` bench steps the load 0.1, 10, 0.1 and 10 mA with about 0.2 ms before the last step, and prints the larger of the two dips as ``undershoot_mv``.
      - ``ustile:review:s2_windup``, ``ldo:spec:undershoot``; ``tests/test_sizing_loop.py`` runs the sequence on a transistor-level stand-in of the sized amplifier
-     - sized in step 3, bench in step 6
+     - sized in step 3: the first stage is clamped where the driver still carries 5 % of its pull-up, gm1 Rz is raised to 75 for the hot corners, and the stand-in dips 35.7 mV at ss and 34.9 mV at ff, 125 C and 2.8 V; bench in step 6
    * - S3
      - The bandgap op amp's inputs are taken from taps above the diodes. With ``VREF`` at 1.2 V, a hot Vbe of 0.45 V and the tap at 0.9 V, a tap passes (1.2 - 0.9)/(1.2 - 0.45) = 0.4 of the difference between the branches. The fraction is fixed by the resistor ratio and holds at all temperatures. The offset then reaches ``VREF`` 10/0.4 = 25 times and ``VOUT`` about 52 times, not 21. An op amp sigma of 0.6 mV gives about 94 mV at 3 sigma against the 38 mV budgeted.
      - held
@@ -152,7 +152,7 @@ The third review read the second review's fixes with only the requirements and t
      - After a load release the pass gate sits at ``VIN``, so the last 10 mA step must move it by the whole gate-source voltage (1.77 V at ss, 125 C and 2.8 V). An ideal amplifier around the kit's pass device dipped 26.5 mV on a single step but 53.3 mV on the last step of the sequence, with or without a first-stage clamp.
      - high
      - ``VGATE`` is held one pass-replica gate-source voltage below ``VIN`` (replica at about half the feedback string's current). The same stand-in held 0.64 V below ``VIN`` dipped 38.6 mV. The sequence is run again at transistor level at ss, 125 C and 2.8 V.
-     - ``ustile:review:t3_gate_hold``, ``ldo:spec:undershoot``; the hold is sized in step 3 and ``tests/test_sizing_loop.py`` runs the sequence at ss, 125 C and 2.8 V
+     - ``ustile:review:t3_gate_hold``, ``ldo:spec:undershoot``; the hold is sized in step 3 and ``tests/test_sizing_loop.py`` runs the sequence at ss and ff, 125 C and 2.8 V
    * - T4
      - A synthetic deck of about the LDO's size took 167 s on one thread for a 1.1 ms start-up. A start-up mismatch sweep of 120 transients would need about 340 core-minutes against the LDO's 70.
      - high

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # model's margin by 8 to 12 degrees; a factor of 2 in gm1 moves the crossover
 # by 1.8 to 1.9 times, while one in Cc barely moves it
 LOOP_POINT = ("tt", 27, 2.8, budget.LOAD_MIN_A)
-PM_TOLERANCE_DEG = 4.0
+PM_TOLERANCE_DEG = 3.5
 CROSSOVER_FACTOR = 1.3
 UNDERSHOOT_RATIO = (0.7, 1.4)
 
@@ -234,32 +234,22 @@ def test_cc_tenth_loses_the_margin(sizing, loop):
                                   abs=PM_TOLERANCE_DEG)
 
 
-def test_undershoot_against_the_sizing(sizing, steps):
-    estimate_mv = sizing["result"]["undershoot"]["dip_v"] * 1e3
-    measured = steps[("ss", 125)]
+@pytest.mark.parametrize("corner, temp", [("ss", 125), ("ff", 125)])
+def test_undershoot_against_the_sizing(sizing, steps, corner, temp):
+    estimate_mv = sizing["result"]["undershoot"]["cases"][f"{corner} {temp}"]["dip_v"] * 1e3
     low, high = UNDERSHOOT_RATIO
-    assert low < measured["undershoot_mv"] / estimate_mv < high
+    assert low < steps[(corner, temp)]["undershoot_mv"] / estimate_mv < high
 
 
-def test_undershoot_within_the_limit_at_ss_125(steps):
-    assert steps[("ss", 125)]["undershoot_mv"] < budget.UNDERSHOOT_MAX_V * 1e3
+@pytest.mark.parametrize("corner, temp", [("ss", 125), ("ff", 125)])
+def test_undershoot_within_the_limit(steps, corner, temp):
+    assert steps[(corner, temp)]["undershoot_mv"] < budget.UNDERSHOOT_MAX_V * 1e3
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "ff, 125 C, 2.8 V dips 65.6 mV on the last step (34.1 mV on the first): the low resistance corner "
-    "cuts Rz, so gm1 Rz is about 41 instead of 60, and the first stage winds N1 down to 0.2 V while "
-    "the clamp holds the gate, which costs about 3 us before the driver answers"))
-def test_undershoot_within_the_limit_at_ff_125(steps):
-    assert steps[("ff", 125)]["undershoot_mv"] < budget.UNDERSHOOT_MAX_V * 1e3
-
-
-@pytest.mark.xfail(strict=True, reason=(
-    "the sizing estimates ss, 125 C with the tt gm1 Rz and finds 40.1 mV, but ff, 125 C dips "
-    "65.6 mV, 1.6 times the estimate"))
-def test_undershoot_estimate_covers_ff_125(sizing, steps):
-    estimate_mv = sizing["result"]["undershoot"]["dip_v"] * 1e3
-    low, high = UNDERSHOOT_RATIO
-    assert low < steps[("ff", 125)]["undershoot_mv"] / estimate_mv < high
+def test_sizing_estimates_its_worst_case(sizing):
+    under = sizing["result"]["undershoot"]
+    assert under["dip_v"] == max(case["dip_v"] for case in under["cases"].values())
+    assert under["dip_v"] <= 0.8 * budget.UNDERSHOOT_MAX_V
 
 
 def test_swapped_input_sense_fails(sized, tmp_path):

@@ -1,8 +1,8 @@
-"""Transistor-level decks of the sized error amplifier, gate hold and pass device.
+"""Kit-level decks of the sized error amplifier, gate hold and pass device.
 
-The bias is not sized yet, so the tail, the pull-up bias and the hold current
-are ideal sources. The decks check the sizing's loop model and undershoot
-estimate against the kit's devices.
+The bias mirrors are not sized yet, so the tail, the pull-up bias and the
+clamp currents are ideal current-controlled sources copying VREF over the sized
+res_xhigh_po bias resistor, which tracks the resistor corner as the LDO's bias will.
 """
 
 import math
@@ -74,11 +74,25 @@ def pass_lines(sizes):
     return [mos("pass", "vout", "vgate", "vin", "vin", _section(sizes, "pass"), "pass", PFET)]
 
 
+def bias_lines(sizes):
+    """VREF over the bias resistor; its current is read by vbiassense."""
+    bias = _section(sizes, "bias")
+    return ["ebias biasref 0 vref 0 1",
+            "vbiassense biasref biasr 0",
+            f"xbias biasr 0 0 {bandgap.RESISTOR} w={_number(bias, 'resistor_w'):g} l={_number(bias, 'resistor_l'):g}"]
+
+
+def copy(name, source, sink, current, sizes):
+    """A bias current that scales with the reference current through the bias resistor."""
+    reference = _number(_section(sizes, "bias"), "reference_current_a")
+    return f"f{name} {source} {sink} vbiassense {current / reference:.6g}"
+
+
 def hold_lines(sizes):
     hold = _section(sizes, "hold")
     return [mos("replica", "h", "h", "vin", "vin", hold, "replica", PFET),
             mos("shift", "h2", "h2", "h", "h", hold, "shift", PFET),
-            f"ihold h2 0 {_number(hold, 'replica_current_a'):.6g}",
+            copy("hold", "h2", "0", _number(hold, "replica_current_a"), sizes),
             mos("clamp", "0", "h2", "vgate", "vgate", hold, "clamp", PFET)]
 
 
@@ -87,8 +101,8 @@ def amplifier_lines(sizes, feedback="vfb", cc_scale=1.0):
     amp = _section(sizes, "error_amp")
     if not (isinstance(cc_scale, (int, float)) and math.isfinite(cc_scale) and cc_scale > 0):
         raise ValueError(f"cc_scale {cc_scale!r} is not a positive number")
-    lines = [f"vref vref 0 {vref(sizes):.6g}",
-             f"itail vin tail {_number(amp, 'tail_current_a'):.6g}",
+    lines = [f"vref vref 0 {vref(sizes):.6g}"] + bias_lines(sizes) + [
+             copy("tail", "vin", "tail", _number(amp, "tail_current_a"), sizes),
              mos("m1a", "mirror", "vref", "tail", "tail", amp, "pair", PFET),
              mos("m1b", "n1", feedback, "tail", "tail", amp, "pair", PFET),
              mos("m3a", "mirror", "mirror", "0", "0", amp, "load", NFET),
@@ -98,7 +112,14 @@ def amplifier_lines(sizes, feedback="vfb", cc_scale=1.0):
     lines += [mos("driver", "vgate", "n1", "0", "0", amp, "driver", NFET),
               mos("pullup", "vgate", "pbias", "vin", "vin", amp, "pull_up", PFET),
               mos("pullbias", "pbias", "pbias", "vin", "vin", amp, "pull_up", PFET),
-              f"ipullbias pbias 0 {_number(amp, 'pull_up_current_a'):.6g}"]
+              copy("pullbias", "pbias", "0", _number(amp, "pull_up_current_a"), sizes)]
+
+    # first-stage clamp: a follower from vin holds n1 at a driver replica's gate voltage
+    clamp_current = _number(amp, "n1_clamp_current_a")
+    lines += [copy("clampbias", "vin", "nk", clamp_current, sizes),
+              mos("clampref", "nk", "nk", "nr", "0", amp, "n1_clamp", NFET),
+              mos("clampreplica", "nr", "nr", "0", "0", amp, "n1_replica", NFET),
+              mos("clamp1", "vin", "nk", "n1", "0", amp, "n1_clamp", NFET)]
 
     # compensation
     lines.append(f"xrz vgate nz 0 {bandgap.RESISTOR} w={_number(amp, 'rz_w'):g} l={_number(amp, 'rz_l'):g}")
@@ -153,9 +174,10 @@ def guess_deck(sizes, corner, temp, vin, load_a):
     """The closed loop with plain string resistors, whose operating point seeds the kit's.
 
     A string of the kit's res_xhigh_po often sends ngspice's first Newton steps
-    to a false solution with the string's inner nodes near -2 kV (the body
-    model's resistance turns negative above about 170 V), so every deck here
-    takes its .nodeset from this run.
+    to a false solution, with the string's inner nodes near -2 kV or the pass
+    gate at 0 V, because the body model's resistance turns negative beyond
+    about 160 V across a segment. The kit-level decks therefore take their
+    .nodeset from this run.
     """
     lines = [f"* ldo operating-point guess at {corner}, {temp} C, {vin:g} V, {load_a:g} A",
              spice.header(corner)]

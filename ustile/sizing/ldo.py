@@ -11,6 +11,7 @@ TEMPERATURES = spice.TEMPERATURES
 DRIFT_TEMPERATURES = (-40, -15, 10, 27, 50, 75, 100, 125)
 WORST = ("ff", 125)
 THREE_SIGMA = 3.0
+UNDERSHOOT_TARGET_V = 0.8 * budget.UNDERSHOOT_MAX_V
 WORST_OF_30_SIGMA = 2.4
 
 
@@ -176,7 +177,8 @@ def size_hold(s, passes, string):
     level = {}
     for corner in CORNERS:
         for temp in TEMPERATURES:
-            p = s.point("pfet_g5v0d10v5", corner, temp, budget.PASS_LENGTH_UM, 1.2,
+            # the replica is a diode near 0.5 V, so it is read at that drain voltage
+            p = s.point("pfet_g5v0d10v5", corner, temp, budget.PASS_LENGTH_UM, 0.5,
                         replica_current, width)
             level[f"{corner} {temp}"] = p.vgs
     shift = mos("pfet_g5v0d10v5", 10.0, 1.0)
@@ -230,13 +232,23 @@ def size_error_amp(s, passes, hold, string, vref):
     s.check_floor("error amplifier dc gain", first * second, budget.AMPLIFIER_DC_GAIN_MIN, "")
     input_offset = {name: value / first for name, value in systematic.items()}
 
-    # compensation from the loop budget
+    # mid-band gain: the plan's, or more where the undershoot needs it. The bias is VREF
+    # over a resistor of Rz's kind, so gm1 Rz follows the pair's gm/Id alone.
     beta = vref / string["vout_nominal_v"]
+    needs = {}
+    for corner in CORNERS:
+        for temp in TEMPERATURES:
+            travel = (s.point("pfet_g5v0d10v5", corner, temp, budget.PASS_LENGTH_UM, 0.3, budget.LOAD_MAX_A,
+                              passes["device"]["w"]).vgs - hold["hold_vsg_v"][f"{corner} {temp}"])
+            gm_id = s.point("pfet_g5v0d10v5", corner, temp, pair["l"], 1.2, half, pair["w"]).gm_id
+            needs[f"{corner} {temp}"] = travel / (UNDERSHOOT_TARGET_V * beta) * p_pair.gm_id / gm_id
+    need_case, need = worst(needs)
+    mid_band = max(budget.MID_BAND_GAIN, 5 * math.ceil(need / 5))
     light = passes["loop"][budget.LOAD_MIN_A]
     heavy = passes["loop"][budget.LOAD_MAX_A]
-    rz = budget.MID_BAND_GAIN / gm1
-    crossover_light = budget.MID_BAND_GAIN * beta * light["gm"] / (2 * math.pi * budget.COUT_F)
-    crossover_heavy = budget.MID_BAND_GAIN * beta * heavy["gm"] / (2 * math.pi * budget.COUT_F)
+    rz = mid_band / gm1
+    crossover_light = mid_band * beta * light["gm"] / (2 * math.pi * budget.COUT_F)
+    crossover_heavy = mid_band * beta * heavy["gm"] / (2 * math.pi * budget.COUT_F)
     zero = crossover_light / budget.ZERO_BELOW_CROSSOVER
     cc = 1 / (2 * math.pi * rz * zero)
     node_capacitance = p_driver.cgg_per_um * driver_width
@@ -264,7 +276,22 @@ def size_error_amp(s, passes, hold, string, vref):
         s.check_floor(f"phase margin at {load_a * 1e3:g} mA", result["pm_deg"],
                     budget.PHASE_MARGIN_MIN_DEG, "deg")
 
+    # first-stage clamp: N1 stops where the driver still carries a few percent of the pull-up,
+    # so the driver answers the next step at once
+    clamp_current = 0.25e-6
+    driver_at_clamp = 0.05 * pull_up
+    n1_clamp = mos("nfet_g5v0d10v5", 10.0, driver_length)
+    n1_replica = mos("nfet_g5v0d10v5", driver_width * clamp_current / driver_at_clamp, driver_length)
+    k_gate = s.point("nfet_g5v0d10v5", "tt", 27, driver_length, 1.2, clamp_current, n1_clamp["w"]).vgs
+    level = s.point("nfet_g5v0d10v5", "tt", 27, driver_length, 1.2, driver_at_clamp, driver_width).vgs
+    standing = s.tables.curve("nfet_g5v0d10v5", "tt", 27, driver_length, 1.2).at_vgs(
+        k_gate + level - p_driver.vgs).id_per_um * n1_clamp["w"]
+
     return {"tail_a": tail, "pair": pair, "load": load, "driver": driver, "pull_up": source,
+            "mid_band_gain": mid_band, "mid_band_need": need, "mid_band_case": need_case,
+            "n1_clamp": n1_clamp, "n1_replica": n1_replica, "n1_clamp_current_a": clamp_current,
+            "n1_clamp_level_v": level, "n1_clamp_standing_a": standing,
+            "n1_clamp_offset_v": standing / gm1,
             "pair_op": op_dict(p_pair), "load_op": op_dict(p_load), "driver_op": op_dict(p_driver),
             "pull_up_op": op_dict(p_source),
             "gm1_s": gm1, "dc_gain": first * second, "first_stage_gain": first,
@@ -316,21 +343,33 @@ def phase_margin(amplifier, op, load_a, string):
 
 
 def undershoot(s, error_amp, passes, hold, string):
-    """Dip at the last 10 mA step at ss, 125 C and 2.8 V.
+    """Dip at the last step of the load_step sequence at 2.8 V, at every corner.
 
     The gate must travel from the hold to its 10 mA level, and below Rz Cc the
     amplifier gives it only the mid-band gain, so the output falls until
-    travel / (gm1 Rz beta) stands at the input. Cc's integration during the few
-    microseconds to the peak is left out, which errs high.
+    travel / (gm1 Rz beta) stands at the input. The bias is VREF over a resistor
+    of Rz's kind, so gm1 Rz follows the pair's gm/Id. Cc's integration during the
+    few microseconds to the peak is left out, which errs high; the first stage's
+    return from its clamp is left out, which errs low.
     """
     width = passes["device"]["w"]
-    full = s.point("pfet_g5v0d10v5", "ss", 125, budget.PASS_LENGTH_UM, 0.3, budget.LOAD_MAX_A, width)
-    travel = full.vgs - hold["hold_vsg_ss_125_v"]
     amplifier = error_amp["amplifier"]
-    dip = travel / (amplifier["rz"] * error_amp["gm1_s"] * amplifier["beta"])
-    return {"full_load_vsg_v": full.vgs, "hold_vsg_v": hold["hold_vsg_ss_125_v"],
-            "gate_travel_v": travel, "dip_v": dip,
-            "time_to_peak_s": dip * budget.COUT_F / budget.LOAD_MAX_A}
+    pair = error_amp["pair"]
+    typical = error_amp["pair_op"]["gm_id"]
+    cases = {}
+    for corner in CORNERS:
+        for temp in TEMPERATURES:
+            name = f"{corner} {temp}"
+            full = s.point("pfet_g5v0d10v5", corner, temp, budget.PASS_LENGTH_UM, 0.3, budget.LOAD_MAX_A, width)
+            gm_id = s.point("pfet_g5v0d10v5", corner, temp, pair["l"], 1.2, error_amp["tail_a"] / 2, pair["w"]).gm_id
+            gain = error_amp["mid_band_gain"] * gm_id / typical
+            travel = full.vgs - hold["hold_vsg_v"][name]
+            cases[name] = {"full_load_vsg_v": full.vgs, "hold_vsg_v": hold["hold_vsg_v"][name],
+                           "gate_travel_v": travel, "mid_band_gain": gain,
+                           "dip_v": travel / (gain * amplifier["beta"])}
+    case, _ = worst({name: value["dip_v"] for name, value in cases.items()})
+    return {**cases[case], "case": case, "cases": cases,
+            "time_to_peak_s": cases[case]["dip_v"] * budget.COUT_F / budget.LOAD_MAX_A}
 
 
 # bandgap core
@@ -772,7 +811,7 @@ def accuracy(s, result):
     spans = {
         "reference over corners and temperature": excursion,
         "resistor coefficient Vbe shift at 125 C": shift,
-        "line and load regulation": load_regulation + line + systematic,
+        "line and load regulation": load_regulation + line + systematic + amp["n1_clamp_offset_v"] * scale,
         "start-up branch current": result["startup"]["vref_shift_v"] * scale,
     }
     rss = math.sqrt(sum(v * v for v in mismatch.values()))
@@ -791,7 +830,8 @@ def accuracy(s, result):
             "coefficient_shifts_v": shifts, "coefficient_case": shift_case,
             "parts": {"load_regulation_v": load_regulation, "line_v": line,
                       "opamp_systematic_v": opamp_systematic * scale,
-                      "amplifier_systematic_v": systematic}}
+                      "amplifier_systematic_v": systematic,
+                      "first_stage_clamp_v": amp["n1_clamp_offset_v"] * scale}}
 
 
 # whole sizing

@@ -58,6 +58,8 @@ def sizes(result):
                  "replica_current_a": hold["replica_current_a"]},
         "error_amp": {**device("pair", amp["pair"]), **device("load", amp["load"]),
                       **device("driver", amp["driver"]), **device("pull_up", amp["pull_up"]),
+                      **device("n1_clamp", amp["n1_clamp"]), **device("n1_replica", amp["n1_replica"]),
+                      "n1_clamp_current_a": amp["n1_clamp_current_a"],
                       "tail_current_a": amp["tail_a"],
                       "pull_up_current_a": amp["amplifier"]["pull_up_a"],
                       "rz_ohm": amp["rz_ohm"], "rz_w": amp["rz_width_um"], "rz_l": amp["rz_length_um"],
@@ -164,6 +166,8 @@ def report(result, coefficients):
         ["error amplifier load", "nfet_g5v0d10v5", _size(amp["load"])] + _op(amp["load_op"], amp["tail_a"] / 2),
         ["driver", "nfet_g5v0d10v5", _size(amp["driver"])] + _op(amp["driver_op"], amplifier["pull_up_a"]),
         ["driver pull-up", "pfet_g5v0d10v5", _size(amp["pull_up"])] + _op(amp["pull_up_op"], amplifier["pull_up_a"]),
+        ["first-stage clamp and its replica of the driver", "nfet_g5v0d10v5",
+         f"{_size(amp['n1_clamp'])}, {_size(amp['n1_replica'])}", _si(amp["n1_clamp_current_a"], "A"), "", ""],
         ["bandgap op amp pair", "nfet_01v8", _size(opamp["pair"])] + _op(opamp["pair_op"], opamp["tail_a"] / 2),
         ["bandgap op amp load", "pfet_g5v0d10v5", _size(opamp["load"])] + _op(opamp["load_op"], opamp["tail_a"] / 2),
         ["bandgap op amp output", "pfet_g5v0d10v5", _size(opamp["output"])] + _op(
@@ -229,7 +233,7 @@ def report(result, coefficients):
         "10 mOhm.\n")
     margins = amp["margins"]
     rows = [
-        ["mid-band gain gm1 Rz", f"about {_g(budget.MID_BAND_GAIN)}",
+        ["mid-band gain gm1 Rz", f"about {_g(budget.MID_BAND_GAIN)}, more where the undershoot needs it",
          _g(amplifier["gm1"] * amplifier["rz"], 3)],
         ["gm1", "", _si(amp["gm1_s"], "S")],
         ["Rz, Cc", "Rz Cc from the zero", f"{_si(amp['rz_ohm'], 'Ohm')}, {_si(amp['cc_f'], 'F')}"],
@@ -246,12 +250,27 @@ def report(result, coefficients):
     out.append(_table(["Quantity", "Budget", "Sized"], rows, (34, 36, 30)))
     under = result["undershoot"]
     out.append(
-        f"The undershoot is estimated for the last step of the load_step sequence at ss, 125 C and 2.8 V. The gate "
-        f"must travel from the hold ({_g(under['hold_vsg_v'], 3)} V) to the 10 mA gate-source voltage "
-        f"({_g(under['full_load_vsg_v'], 3)} V). Within Rz Cc the amplifier gives only its mid-band gain, so "
-        f"the output falls by the travel over gm1 Rz beta, {_mv(under['dip_v'])} mV, reached after about "
-        f"{_g(under['time_to_peak_s'] * 1e6, 2)} us against the 50 mV limit. Cc's integration over that time "
-        "is left out, which errs high.\n")
+        "The undershoot sets the mid-band gain. On the last step of the load_step sequence the gate must "
+        "travel from the hold to its 10 mA gate-source voltage, and within Rz Cc the amplifier gives only its "
+        "mid-band gain, so the output falls by the travel over gm1 Rz beta. The bias is ``VREF`` over a "
+        "res_xhigh_po resistor, like Rz, so gm1 Rz follows the pair's gm/Id alone, which falls with "
+        f"temperature. The sizing raises gm1 Rz until this dip is at most {_mv(0.8 * budget.UNDERSHOOT_MAX_V)} mV "
+        "(four fifths of the 50 mV limit) at every corner and temperature at 2.8 V. That needs "
+        f"{_g(amp['mid_band_need'], 3)} at tt and 27 C ({amp['mid_band_case']} C is the hardest case), so gm1 Rz "
+        f"is {_g(amp['mid_band_gain'], 3)} against the plan's 60, and the crossovers and the zero move up with "
+        "it. Cc's integration to the peak is left out, which errs high, and the first stage's return from "
+        "its clamp is left out, which errs low. By corner at 2.8 V (V, then mV for the dip):\n")
+    rows = [[name, _g(case["hold_vsg_v"], 3), _g(case["full_load_vsg_v"], 3), _g(case["gate_travel_v"], 3),
+             _g(case["mid_band_gain"], 3), _mv(case["dip_v"])] for name, case in under["cases"].items()]
+    out.append(_table(["Corner", "hold VSG", "10 mA VSG", "travel", "gm1 Rz", "dip"], rows))
+    out.append(
+        "After a load release the first stage would pull its output far below the driver's threshold while "
+        "the gate is held, and on the next step the driver would wait for it. A clamp (an nfet_g5v0d10v5 "
+        f"follower of {_size(amp['n1_clamp'])} from ``VIN``, its gate one matched gate-source voltage above a "
+        f"driver replica of {_size(amp['n1_replica'])}, both at {_si(amp['n1_clamp_current_a'], 'A')}) stops "
+        f"the first stage's output at {_g(amp['n1_clamp_level_v'], 3)} V, where the driver still carries 5 % of "
+        f"the pull-up. In regulation the clamp carries {_si(amp['n1_clamp_standing_a'], 'A')}, an input offset "
+        f"of {_si(amp['n1_clamp_offset_v'], 'V')}.\n")
 
     # pre-regulator
     out.append("Pre-regulator\n-------------\n")
@@ -384,7 +403,8 @@ def report(result, coefficients):
         "resistance) at -40 and 125 C, at each corner, against the simulated value; the largest is at "
         f"{accuracy['coefficient_case']} C. Line and load "
         f"add the load term ({_mv(parts['load_regulation_v'])} mV), the pass device's line term "
-        f"({_mv(parts['line_v'])} mV) and the amplifier's systematic offset ({_mv(parts['amplifier_systematic_v'])} mV); "
+        f"({_mv(parts['line_v'])} mV), the amplifier's systematic offset ({_mv(parts['amplifier_systematic_v'])} mV) "
+        f"and the first-stage clamp's standing current ({_mv(parts['first_stage_clamp_v'])} mV); "
         "the reference's own line sensitivity is not estimated here. With the mismatch terms at the 2.4 sigma "
         f"that the largest of 30 samples averages, the total is {_mv(accuracy['worst_of_30_v'])} mV against the "
         "75 mV limit.\n")
@@ -403,7 +423,8 @@ def report(result, coefficients):
         "The tables use a 10 um finger. A finger far from that width moves the gate voltage by up to about "
         "10 mV and gds by tens of percent, so the schematic step checks every device at its drawn finger. "
         "The bias mirrors, the bandgap op amp's compensation and the pre-regulator's local loop are not sized "
-        "here, and ideal current sources stand for the bias in the second simulations of the loop.\n")
+        "here. In the loop's second simulations (``ustile/sizing/amplifier.py``) ideal current-controlled "
+        "sources copy ``VREF`` over the sized bias resistor in place of the bias mirrors.\n")
     out.append(
         "In regulation the nfet_01v8 pair's drains sit one load gate-source voltage below ``VPRE``, at most "
         f"{_g(opamp['drain_max_v'], 3)} V above ground ({opamp['drain_case']} C, at the highest ``VPRE``). When the op "
