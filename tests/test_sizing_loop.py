@@ -246,6 +246,12 @@ def test_undershoot_within_the_limit(steps, corner, temp):
     assert steps[(corner, temp)]["undershoot_mv"] < budget.UNDERSHOOT_MAX_V * 1e3
 
 
+@pytest.mark.parametrize("corner, temp", [("ss", 125), ("ff", 125)])
+def test_hold_level_against_the_sizing(sizing, steps, corner, temp):
+    held = budget.VIN_MIN_V - steps[(corner, temp)]["vgate_held_v"]
+    assert held == pytest.approx(sizing["result"]["hold"]["hold_vsg_v"][f"{corner} {temp}"], abs=0.03)
+
+
 def test_sizing_estimates_its_worst_case(sizing):
     under = sizing["result"]["undershoot"]
     assert under["dip_v"] == max(case["dip_v"] for case in under["cases"].values())

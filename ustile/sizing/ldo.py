@@ -12,6 +12,7 @@ DRIFT_TEMPERATURES = (-40, -15, 10, 27, 50, 75, 100, 125)
 WORST = ("ff", 125)
 THREE_SIGMA = 3.0
 UNDERSHOOT_TARGET_V = 0.8 * budget.UNDERSHOOT_MAX_V
+PULL_UP_A = 10e-6
 WORST_OF_30_SIGMA = 2.4
 
 
@@ -170,22 +171,28 @@ def size_string(s, vref):
 
 
 def size_hold(s, passes, string):
+    """Replica, level shift and clamp; the gate is held where the clamp takes the whole pull-up."""
     replica_ratio = 4
     width = passes["device"]["w"] / replica_ratio
     hold_current = string["current_a"] / 2
     replica_current = hold_current / replica_ratio
+    shift = mos("pfet_g5v0d10v5", 10.0, 1.0)
+    clamp = mos("pfet_g5v0d10v5", shift["w"] * round(PULL_UP_A / replica_current), shift["l"])
     level = {}
     for corner in CORNERS:
         for temp in TEMPERATURES:
-            # the replica is a diode near 0.5 V, so it is read at that drain voltage
-            p = s.point("pfet_g5v0d10v5", corner, temp, budget.PASS_LENGTH_UM, 0.5,
-                        replica_current, width)
-            level[f"{corner} {temp}"] = p.vgs
-    shift = mos("pfet_g5v0d10v5", 10.0, 1.0)
+            # the bias is VREF over a resistor, so both currents follow the resistor corner
+            scale = 1 / resistor_ratio(corner)
+            replica = s.point("pfet_g5v0d10v5", corner, temp, budget.PASS_LENGTH_UM, 0.5,
+                              replica_current * scale, width).vgs
+            diode = s.point("pfet_g5v0d10v5", corner, temp, shift["l"], 0.5, replica_current * scale,
+                            shift["w"]).vgs
+            clamping = s.point("pfet_g5v0d10v5", corner, temp, clamp["l"], 1.2, PULL_UP_A * scale,
+                               clamp["w"]).vgs
+            level[f"{corner} {temp}"] = replica + diode - clamping
     return {"replica": mos("pfet_g5v0d10v5", width, budget.PASS_LENGTH_UM),
             "replica_current_a": replica_current, "pass_current_at_hold_a": hold_current,
-            "shift": shift, "hold_vsg_v": level,
-            "hold_vsg_ss_125_v": level["ss 125"]}
+            "shift": shift, "clamp": clamp, "hold_vsg_v": level}
 
 
 # error amplifier, driver and compensation
@@ -193,7 +200,7 @@ def size_hold(s, passes, string):
 def size_error_amp(s, passes, hold, string, vref):
     tail = budget.CURRENTS_A["error amplifier first stage"][0]
     half = tail / 2
-    pull_up = 10e-6
+    pull_up = PULL_UP_A
     pair = mos("pfet_g5v0d10v5", 80.0, 4.0)
     load = mos("nfet_g5v0d10v5", 20.0, 10.0)
     p_pair = s.point("pfet_g5v0d10v5", "tt", 27, pair["l"], 1.2, half, pair["w"])
@@ -850,8 +857,6 @@ def size(folder, tables_, coefficients, strict=True):
     result["hold"] = size_hold(s, result["pass"], result["string"])
     result["error_amp"] = size_error_amp(s, result["pass"], result["hold"], result["string"], vref)
     shift = result["hold"]["shift"]
-    clamp_ratio = result["error_amp"]["amplifier"]["pull_up_a"] / result["hold"]["replica_current_a"]
-    result["hold"]["clamp"] = mos("pfet_g5v0d10v5", shift["w"] * round(clamp_ratio), shift["l"])
     result["hold"]["shift_op"] = op_dict(s.point("pfet_g5v0d10v5", "tt", 27, shift["l"], 1.2,
                                                  result["hold"]["replica_current_a"], shift["w"]))
     result["hold"]["replica_op"] = op_dict(s.point("pfet_g5v0d10v5", "tt", 27, budget.PASS_LENGTH_UM, 1.2,

@@ -216,7 +216,9 @@ def report(result, coefficients):
         f"feedback string's current ({_si(hold['pass_current_at_hold_a'], 'A')}). A level-shift diode under "
         "the replica and a clamp device with its source on ``VGATE`` hold the gate one replica gate-source "
         "voltage below ``VIN``. The clamp is sized to the shift diode's density at the driver's pull-up current, "
-        "so it absorbs the whole pull-up at that level. The held gate-source voltage is:\n")
+        "so it absorbs the whole pull-up near that level. The held gate-source voltage below is the replica's "
+        "and the shift diode's gate-source voltages (read at 0.5 V across them) less the clamp's at the whole "
+        "pull-up (read at 1.2 V), with the bias currents following the resistor corner:\n")
     rows = [[f"{c}", *[_g(hold["hold_vsg_v"][f"{c} {t}"], 3) for t in (-40, 27, 125)]] for c in ("tt", "ss", "ff")]
     out.append(_table(["Corner", "-40 C", "27 C", "125 C"], rows))
 
