@@ -142,8 +142,9 @@ def report(result, coefficients):
         "give the gate voltage, gm/Id, gds/Id and gate capacitance against current density at tt, ss and ff "
         "and at -40, 27 and 125 C, for lengths up to 20 um and a 10 um finger. The bandgap core, the "
         "pre-regulator and the mismatch coefficients come from runs of their own. Every figure below was "
-        "made by ``python -m ustile.sizing``, which writes this page and ``cells/ldo/sizes.toml`` and stops "
-        "without writing either when a budget does not close. Unless a corner is named, an operating point "
+        "made by ``python -m ustile.sizing``, which writes this page and ``cells/ldo/sizes.toml``. It stops "
+        "without writing either when a limit or a budget total does not close, and it lists a budget line that "
+        "is exceeded while its table's total closes. Unless a corner is named, an operating point "
         "is at tt and 27 C.\n")
     out.append(".. image:: sizing_gm_id.png\n   :alt: gm/Id against current density of the three MOS devices\n")
     out.append("The figure is drawn from the same tables by ``doc/plot_gm_id.py``.\n")
@@ -379,8 +380,10 @@ def report(result, coefficients):
     out.append("Accuracy\n--------\n")
     out.append(
         "Mismatch terms are 3 sigma at ``VOUT`` and add as a root-sum-square; spans add. The coefficients are "
-        "measured from the kit's own mismatch models over 200 instances of each device "
-        f"(seed {coefficients.seed}, standard error {_g(100 * coefficients.relative_error, 2)} %), "
+        f"measured from the kit's own mismatch models over {coefficients.samples} instances of each MOS device "
+        f"and {coefficients.passive_samples} of each resistor and pnp (seed {coefficients.seed}, standard errors "
+        f"{_g(100 * coefficients.relative_error, 2)} % and "
+        f"{_g(100 * coefficients.standard_error('body_long_pct_um') / coefficients.body_long_pct_um, 2)} %), "
         "listed at the end. The mismatch rows read at -40 and 125 C, so each term takes the worse of the two "
         "and 27 C. The pnp term is the kit's Is and beta mismatch of Q1 and the eight units of Q8, as a "
         "Vbe error under branch A through the core's linear model.\n")
@@ -418,6 +421,19 @@ def report(result, coefficients):
         ["pnp_05v5 emitter-base voltage, one unit at 1 uA", f"{_g(coefficients.pnp_mv * 1e3, 3)} uV", ""],
     ]
     out.append(_table(["Coefficient (one device)", "Measured", "Card"], rows))
+
+    # second simulations
+    out.append("Second simulations\n------------------\n")
+    out.append(
+        "pytest holds each kind of figure on this page against a second simulation or a hand calculation: "
+        "the tables against direct operating points of single devices (``tests/test_sizing_tables.py``), "
+        "the coefficients against the cards (``tests/test_sizing_mismatch.py``), the offset gain, the "
+        "resistor sensitivities and the resistor and pnp term against runs of the sized core with an offset "
+        "source, scaled resistors and 30 mismatch samples (``tests/test_sizing_bandgap.py``), the phase margin "
+        "at 0.1 mA and the undershoot at ss and ff, 125 C and 2.8 V against an ac run and a transient of the "
+        "sized amplifier, gate hold and pass device with the kit's devices (``tests/test_sizing_loop.py``), "
+        "and the coefficient shift and the pre-regulator's floor and regulation against hand figures "
+        "(``tests/test_sizing_outputs.py``).\n")
 
     # limits
     out.append("Limits of the sizing\n--------------------\n")
