@@ -13,6 +13,7 @@ WORST = ("ff", 125)
 THREE_SIGMA = 3.0
 UNDERSHOOT_TARGET_V = 0.8 * budget.UNDERSHOOT_MAX_V
 PULL_UP_A = 10e-6
+N1_CLAMP_A = 0.25e-6
 WORST_OF_30_SIGMA = 2.4
 
 
@@ -94,23 +95,20 @@ class Sizing:
             self.lines_over.append(error)
         return value
 
-    def check(self, term, value, limit, unit):
+    def _judge(self, rule, term, value, bound, unit):
         try:
-            return check(term, value, limit, unit)
+            return rule(term, value, bound, unit)
         except BudgetError as error:
             if self.strict:
                 raise
             self.misses.append(error)
             return value
 
+    def check(self, term, value, limit, unit):
+        return self._judge(check, term, value, limit, unit)
+
     def check_floor(self, term, value, floor, unit):
-        try:
-            return check_floor(term, value, floor, unit)
-        except BudgetError as error:
-            if self.strict:
-                raise
-            self.misses.append(error)
-            return value
+        return self._judge(check_floor, term, value, floor, unit)
 
     def point(self, device, corner, temp, length, vds, current_a, width_um):
         return self.tables.curve(device, corner, temp, length, vds).at_density(current_a / width_um)
@@ -198,7 +196,8 @@ def size_hold(s, passes, string):
 # error amplifier, driver and compensation
 
 def size_error_amp(s, passes, hold, string, vref):
-    tail = budget.CURRENTS_A["error amplifier first stage"][0]
+    # the first-stage clamp's bias belongs to the same budget line as the tail
+    tail = budget.CURRENTS_A["error amplifier first stage"][0] - N1_CLAMP_A
     half = tail / 2
     pull_up = PULL_UP_A
     pair = mos("pfet_g5v0d10v5", 80.0, 4.0)
@@ -239,7 +238,7 @@ def size_error_amp(s, passes, hold, string, vref):
     s.check_floor("error amplifier dc gain", first * second, budget.AMPLIFIER_DC_GAIN_MIN, "")
     input_offset = {name: value / first for name, value in systematic.items()}
 
-    # mid-band gain: the plan's, or more where the undershoot needs it. The bias is VREF
+    # mid-band gain: the architecture's loop budget, or more where the undershoot needs it. The bias is VREF
     # over a resistor of Rz's kind, so gm1 Rz follows the pair's gm/Id alone.
     beta = vref / string["vout_nominal_v"]
     needs = {}
@@ -285,7 +284,7 @@ def size_error_amp(s, passes, hold, string, vref):
 
     # first-stage clamp: N1 stops where the driver still carries a few percent of the pull-up,
     # so the driver answers the next step at once
-    clamp_current = 0.25e-6
+    clamp_current = N1_CLAMP_A
     driver_at_clamp = 0.05 * pull_up
     n1_clamp = mos("nfet_g5v0d10v5", 10.0, driver_length)
     n1_replica = mos("nfet_g5v0d10v5", driver_width * clamp_current / driver_at_clamp, driver_length)
@@ -736,6 +735,7 @@ def currents(s, result):
     bias_scale = vref_hot / vref_tt * low
     opamp = result["opamp"]["tail_a"]
     pull_up = result["startup"]["pull_up_current_a"]
+    first_stage = result["error_amp"]["tail_a"] + result["error_amp"]["n1_clamp_current_a"]
     hold = result["hold"]["replica_current_a"]
     bias_total = bias["reference_a"] + bias["amplifier_a"] + bias["return_branch_a"]
     divider = prereg["runs"]["tt 27"]["vpre_tt"] / prereg["divider_ohm"]
@@ -746,8 +746,7 @@ def currents(s, result):
                                         core_hot + opamp * bias_scale + pull_up * low, True),
         "pre-regulator": (prereg["runs"]["tt 27"]["r3_tt"] + divider,
                           prereg["runs"]["ff 125"]["r3_top"] + divider_hot, True),
-        "error amplifier first stage": (result["error_amp"]["tail_a"],
-                                        result["error_amp"]["tail_a"] * bias_scale, True),
+        "error amplifier first stage": (first_stage, first_stage * bias_scale, True),
         "driver stage": (result["error_amp"]["amplifier"]["pull_up_a"],
                          result["error_amp"]["amplifier"]["pull_up_a"] * bias_scale, True),
         "feedback string": (string["current_a"], string["current_a"] * low, True),

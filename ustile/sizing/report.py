@@ -260,7 +260,8 @@ def report(result, coefficients):
         f"temperature. The sizing raises gm1 Rz until this dip is at most {_mv(0.8 * budget.UNDERSHOOT_MAX_V)} mV "
         "(four fifths of the 50 mV limit) at every corner and temperature at 2.8 V. That needs "
         f"{_g(amp['mid_band_need'], 3)} at tt and 27 C ({amp['mid_band_case']} C is the hardest case), so gm1 Rz "
-        f"is {_g(amp['mid_band_gain'], 3)} against the plan's 60, and the crossovers and the zero move up with "
+        f"is {_g(amp['mid_band_gain'], 3)} against the 60 of the loop budget (*ustile architecture*, section Loop), "
+        "and the crossovers and the zero move up with "
         "it. Cc's integration to the peak is left out, which errs high, and the first stage's return from "
         "its clamp is left out, which errs low. By corner at 2.8 V (V, then mV for the dip):\n")
     rows = [[name, _g(case["hold_vsg_v"], 3), _g(case["full_load_vsg_v"], 3), _g(case["gate_travel_v"], 3),
