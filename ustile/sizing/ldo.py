@@ -616,8 +616,7 @@ def size_startup(s, opamp, figures):
 
 def resistor_ratio(corner, temp=None):
     """res_xhigh_po resistance at a corner over tt, and the card's coefficient if temp is given."""
-    sheet = {"tt": 2000.0, "ss": 2300.0, "ff": 1700.0}[corner]
-    ratio = sheet / 2000.0
+    ratio = budget.RES_SHEET_OHM[corner] / budget.RES_SHEET_OHM["tt"]
     if temp is not None:
         ratio *= budget.resistor_factor(temp, corner)
     return ratio
