@@ -104,3 +104,15 @@ def test_slew_and_gm_scale_with_cc():
 def test_bad_input_names_itself(call, name):
     with pytest.raises(ValueError, match=name):
         call()
+
+
+def test_phase_margin_just_inside_zero_is_accepted():
+    assert second_pole(GBW_HZ, 0.01) > 0
+    assert design(LOAD_F, GBW_HZ, SLEW_V_PER_S, phase_margin_deg=0.01).minimum_compensation_f > 0
+
+
+def test_unreachable_phase_margin_names_the_bound():
+    with pytest.raises(ValueError) as raised:
+        second_pole(GBW_HZ, 84.3)
+    assert "at most 84.29 degrees" in str(raised.value)
+    assert second_pole(GBW_HZ, 84.28) > 0

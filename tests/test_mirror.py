@@ -57,6 +57,17 @@ def test_ratio_that_the_pattern_does_not_give_raises():
     assert check_pattern("BBAABBBBAABB", ratio=(2, 4)) == ["A", "B"]
 
 
+def test_ratio_with_fewer_numbers_than_groups_raises():
+    with pytest.raises(ValueError, match="one positive number for each of AB"):
+        check_pattern("BBAABBBBAABB", ratio=(1,))
+
+
+@pytest.mark.parametrize("ratio", [(0, 2), (1, 0), (-1, -2), (1, -2), (-1, 2)])
+def test_ratio_with_a_zero_or_negative_number_raises(ratio):
+    with pytest.raises(ValueError, match="positive"):
+        check_pattern("BBAABBBBAABB", ratio=ratio)
+
+
 def test_three_groups_on_one_centre():
     assert check_pattern("CCBBAABBCC") == ["A", "B", "C"]
     with pytest.raises(ValueError, match="group B"):
@@ -76,6 +87,18 @@ def test_abba_row_draws_with_dummies_tied_to_the_supply():
     row = draw("ABBA")
     assert [label for label, _ in row.gates] == ["-", "A", "B", "B", "A", "-"]
     assert [net for net, _ in row.strips] == ["VSS", "IN", "VSS", "OUTB", "VSS", "IN", "VSS"]
+
+
+def test_abba_is_drawn_with_the_drains_of_a_at_both_row_ends():
+    row = draw("ABBA", ratio=(1, 1))
+    active = [box for label, box in row.gates if label != "-"]
+    left, right = min(box[0] for box in active), max(box[2] for box in active)
+    outer = [net for net, box in row.strips if box[2] <= left or box[0] >= right]
+    inner = [net for net, box in row.strips if box[0] >= left and box[2] <= right]
+    assert [net for net, box in row.strips if box[2] <= left][-1] == "IN"
+    assert [net for net, box in row.strips if box[0] >= right][0] == "IN"
+    assert "IN" not in inner
+    assert set(outer) == {"IN", "VSS"}
 
 
 def test_ports_carry_every_net():
