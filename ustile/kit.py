@@ -92,6 +92,11 @@ RULES = {
     "nwell.6": 1030,       # dnwell enclosure of an nwell hole
     "nwell.7": 4500,       # dnwell to other nwell
     "dnwell.1": 3000,      # dnwell width
+
+    # pnp_05v5
+    "difftap.8": 180,      # nwell enclosure of p diffusion
+    "difftap.10": 180,     # nwell enclosure of n tap
+    "m1.3ab": 280,         # spacing of met1 wider than 3 um
 }
 
 # drawn transistors
@@ -117,6 +122,17 @@ MOS = {
         "l_min": 150,
         "w_min": 420,
     },
+}
+
+
+# drawn pnp_05v5 emitters by their side; Magic tells them apart by the emitter area
+PNP = {
+    3400: "sky130_fd_pr__pnp_05v5_W3p40L3p40",
+}
+
+# modelled by the kit, but no test cell of the library proves it, so it is not drawn
+PNP_NOT_DRAWN = {
+    680: "sky130_fd_pr__pnp_05v5_W0p68L0p68",
 }
 
 
