@@ -19,13 +19,16 @@ The GDS must hold exactly one top cell, named as the cell. It is flattened, and 
      - Traced as
    * - diff not under poly
      - 65/20
-     - source and drain strips
+     - source and drain strips, and pnp emitters
    * - tap AND nsdm, tap NOT nsdm
      - 65/44, 93/44
      - n+ and p+ taps, two conductors; only the n+ tap joins the n-well it lies in
-   * - poly
-     - 66/20
-     - conductor, gates included
+   * - poly NOT poly resistor id
+     - 66/20, 66/13
+     - conductor, gates and resistor heads included
+   * - poly AND poly resistor id
+     - 66/20, 66/13
+     - resistor bodies, not a conductor, so the two heads of a body are separate nets
    * - licon
      - 66/44
      - joins diff, both taps and poly to li
@@ -34,15 +37,21 @@ The GDS must hold exactly one top cell, named as the cell. It is flattened, and 
      - conductors and the contact between them
    * - via1, met2, via2, met3, via3, met4
      - 68/44, 69/20, 69/44, 70/20, 70/44, 71/20
-     - conductors and vias
+     - conductors and vias; via3 off capm joins met3 to met4
+   * - capm
+     - 89/44
+     - MIM top plate, a conductor that via3 on it joins to met4 and not to the met3 below
    * - nwell
      - 64/20
      - conductor
    * - labels
-     - 67/5, 68/5, 69/5
-     - net names on li, met1 and met2
+     - 67/5, 68/5, 69/5, 70/5, 71/5
+     - net names on li, met1, met2, met3 and met4
+   * - pnp id
+     - 82/44
+     - marks the pnp emitters, not traced
 
-Pieces that carry the same label are treated as one net. A net that carries two different labels is a short and fails.
+Pieces that carry the same label are treated as one net. A net that carries two different labels is a short and fails. The urpm implant (79/20) is not traced.
 
 MOS rows and groups
 -------------------
@@ -50,6 +59,35 @@ MOS rows and groups
 A gate is an island of poly AND diff. A row is one merged diffusion island with its gates. Rows are ordered by their lower edge, bottom first, and then by their left edge. The fingers of a row are ordered from left to right, and the source/drain strips of a finger are the pieces of diffusion that touch its gate on the left and on the right. The gate net and both strip nets are found by probing the extracted nets. Only rows that run along x are read, so a gate without exactly one strip on each side fails.
 
 A finger is active when its gate is not on a supply. The nets shared by every active finger of a row are its common nets (a source or a tail), and the remaining net of each active finger names its group. A row with two or more group nets makes those nets matched groups, and every matched group must be named in the expectation. A group net without a label cannot be named, so it fails. An active finger belongs to a named group when one of its strip nets is the group's net. Dummies never belong to a group.
+
+Resistor strings
+----------------
+
+A resistor body is an island of poly AND the poly resistor id (66/13), and it must be a rectangle. Its end nets are the nets of the conducting poly pieces that share an edge with it. A body needs exactly two such pieces, one on each of two opposite sides, and those sides give its length direction. The end at the bottom (or at the left, for a body along x) is its first end. A body is a dummy when both its end nets are supplies, and active otherwise.
+
+A string is a set of bodies side by side. Bodies along y whose spans in y overlap form one string, ordered from left to right, and bodies along x whose spans in x overlap form one string, ordered from bottom to top. Strings are ordered like rows, by their lower edge and then by their left edge.
+
+A resistor group is named by its two end nets as ``X:Y`` (``Y:X`` names the same group). To find its bodies, the network of active bodies is cut at X, at Y and at every supply. The group holds every active body that joins X to Y directly, and every active body of a piece of the cut network that touches both X and Y. A series path therefore gives its bodies, and bodies in parallel between the same nets all belong to the group. A group whose path does not exist fails, and so does a group that shares a body with another.
+
+A string is matched when it holds bodies of two or more named groups, or when its active bodies reach three or more labelled nets (a tapped string). Every active body of a matched string must be in a named group. A two-terminal string whose inner nodes carry no label needs no group.
+
+MIM arrays
+----------
+
+A MIM plate is an island of capm (89/44) that must lie inside met3. Its top net is the net of the capm, and its bottom net is the net of the met3 under the plate's middle. A plate is a dummy when both nets are supplies, and active otherwise.
+
+Plates belong to one array when they lie within one plate width of each other, directly or through other plates. The plates of an array are sorted into columns by their overlapping spans in x and into rows by their spans in y, so a plate moved by less than its own width stays in its place. A full grid has exactly one plate in every column and row. Ring 0 is the outer ring of places, ring 1 the ring inside it, and so on. Arrays are ordered like rows.
+
+In each array, the top nets of the active plates are its groups. An array with two or more of them makes them matched groups, which the expectation must name. An active plate belongs to the named group of its top net.
+
+pnp arrays
+----------
+
+A pnp emitter is an island of diffusion with no gate inside the pnp id (82/44). Its net is the net of the diffusion. Every marker must cover an emitter, and an island that crosses the edge of a marker fails. Emitters on two or more nets make those nets matched groups, which the expectation must name. The base n-well and the collector taps are traced as usual but not judged.
+
+The place of each emitter is its exact centroid. The unit item takes every emitter of the cell. Emitters form a 3 x 3 grid when their centres take exactly three x values and three y values, each set equally spaced, and each of the nine places holds exactly one emitter. No tolerance applies, so a unit moved by one 5 nm grid step adds a fourth x or y value and fails.
+
+A pnp's own base and collector contacts are closed rings. A closed shape each of whose holes holds exactly one emitter and no other device is taken as such a contact and is not reported as an unnamed ring. A ring around two or more emitters must be named.
 
 Expectation file
 ----------------
@@ -73,7 +111,44 @@ Every key is required unless marked optional, and an unknown key is an error.
    net = "VSS"
    layers = ["tap", "li", "met1"] # layer names of ustile/kit.py; one item ring/guard
 
-A ring may be listed on tap, nwell, poly, li, met1, met2, met3 and met4. A section that names no group, and a file that names no item, are errors.
+Resistor strings, MIM arrays and the pnp array have tables of their own. The centroid section names resistor groups by their end nets, MIM groups by their top-plate net and pnp groups by their emitter net.
+
+.. code-block:: toml
+
+   supplies = ["VSS"]
+
+   [centroid]
+   reference = "T0:T4"            # the bodies between T0 and T4
+   groups = ["T4:T8"]
+
+   [[string]]                     # every resistor string, in string order
+   name = "string"
+   dummies = [1, 1]               # left and right end (bottom and top along x); one item dummies/string
+
+.. code-block:: toml
+
+   supplies = ["VSS"]
+
+   [centroid]
+   reference = "A"                # plates with top net A
+   groups = ["B"]
+
+   [[array]]                      # every MIM array, in array order
+   name = "mim"
+   dummies = 1                    # complete outer rings of dummy units; one item dummies/mim
+
+.. code-block:: toml
+
+   supplies = ["VSS"]
+
+   [centroid]
+   reference = "E1"               # emitters on E1
+   groups = ["E8"]
+
+   [pnp]                          # optional; required when the layout has a pnp emitter
+   unit = "E1"                    # one item unit/E1
+
+A ring may be listed on tap, nwell, poly, li, met1, met2, met3 and met4. A section that names no group, and a file that names no item, are errors. A group name with a colon must hold exactly two different nets, and one item name cannot serve a row, a string and an array at once. The reference and its groups must be of one kind (fingers, bodies, plates or emitters), and a net that names members of two kinds fails.
 
 Items
 -----
@@ -85,15 +160,23 @@ Items
    * - Item
      - Passes when
    * - ``centroid/GROUP``
-     - the gate-area-weighted centroid of the group's fingers lies within 0.010 um of the reference group's in x and in y
+     - the area-weighted centroid of the group's gates, resistor bodies, MIM plates or pnp emitters lies within 0.010 um of the reference group's in x and in y
    * - ``dummies/ROW``
      - the count of dummies at each end of the row equals the expected pair
+   * - ``dummies/STRING``
+     - the count of dummy bodies at each end of the string equals the expected pair
+   * - ``dummies/ARRAY``
+     - the plates fill a full grid, exactly the expected number of outer rings are dummies, and no plate inside them is a dummy
+   * - ``unit/NET``
+     - the emitters form a 3 x 3 grid and the one emitter on NET sits at its middle place
    * - ``ring/NAME``
-     - on each listed layer, the net's shapes hold exactly one polygon with holes, that polygon has exactly one hole, and every gate of the cell lies inside the hole
+     - on each listed layer, the net's shapes hold exactly one polygon with holes, that polygon has exactly one hole, and every gate, resistor body, MIM plate and pnp emitter of the cell lies inside the hole
 
 Centroids are computed exactly, from the polygons' first moments in integer database units with rational arithmetic, so an offset of 0.010 um passes and one of 0.011 um fails. The line gives both offsets from the reference in um and names the worse axis.
 
-A dummy is a finger whose gate and outer strip (the strip on the side of the row end) are both on supply nets. Dummies are counted from each end up to the first finger that is not one. A row made only of dummies therefore counts all of them at both ends.
+A dummy is a finger whose gate and outer strip (the strip on the side of the row end) are both on supply nets. Dummies are counted from each end up to the first finger that is not one. A row made only of dummies therefore counts all of them at both ends. Dummy bodies of a string are counted in the same way.
+
+An array's dummy rings are counted from the outside in, up to the first ring that holds an active plate. The item fails when that count differs from the expected one, and also when any plate inside the counted rings is a dummy.
 
 A ring's own net may reach into the ring from one side only, as a peninsula. A net that crosses the ring splits the hole in two, and a shape of the ring's net over a gate leaves that gate outside the hole. Both fail.
 
@@ -116,25 +199,33 @@ Besides its failed items, the check fails on each of the conditions below, with 
      - ``FAIL expectation``
    * - a supply, group or ring net that the layout lacks, or one net with two labels
      - ``FAIL net``
-   * - a finger in two named groups, or a matched group that the expectation does not name
+   * - a finger or resistor body in two named groups, an active body of a matched string in no named group, or a matched group that the expectation does not name
      - ``FAIL group``
    * - a row count that differs from the expectation's
      - ``FAIL rows``
+   * - a string count or an array count that differs from the expectation's
+     - ``FAIL strings``, ``FAIL arrays``
+   * - a resistor body that is not a rectangle or lacks two opposite ends, or a poly resistor id over no poly
+     - ``FAIL resistor``
+   * - a MIM plate that is not inside met3
+     - ``FAIL mim``
+   * - a pnp marker with no emitter, an emitter across a marker's edge, or emitters without a ``[pnp]`` table
+     - ``FAIL pnp``
    * - a polygon with a hole on tap, nwell, li, met1 or met2 that no named ring accounts for
      - ``FAIL unnamed ring``
    * - a gate whose strips cannot be read
      - ``FAIL finger``
-   * - shapes on capm (89/44), pnp (82/44), the poly resistor marker (66/13) or urpm (79/20)
-     - ``FAIL marker``
    * - a crash of the check, or a run that judged no item
      - ``FAIL crash``, ``FAIL no item judged``
 
-The check does not read MIM capacitors, pnp transistors or poly resistors yet, and a cell that contains one of their markers fails with the words "not read yet". Ring failures print as ``FAIL ring/NAME``, which is the text that the fault entry ``ring_segment_deleted`` looks for. Other failures never start with ``FAIL ring``.
+Ring failures print as ``FAIL ring/NAME``, which is the text that the fault entry ``ring_segment_deleted`` looks for, and centroid failures print as ``FAIL centroid/GROUP``, which is the text that ``pnp_off_centre`` looks for. Other failures never start with ``FAIL ring`` or ``FAIL centroid``.
 
 What the check cannot see
 -------------------------
 
-The check reads geometry and connectivity, not electrical behaviour. It sees no wire resistance, no stress or gradient and no contact density, and it does not compare device sizes, so fingers of unequal width or length are weighted by area but not flagged. A ring is judged by its shape and net alone. Layers outside the table above, such as the deep n-well, are not traced.
+The check reads geometry and connectivity, not electrical behaviour. It sees no wire resistance, no stress or gradient and no contact density, and it does not compare device sizes, so fingers, bodies, plates and emitters of unequal size are weighted by area but not flagged. A ring is judged by its shape and net alone. Layers outside the table above, such as the deep n-well and urpm, are not traced, so a resistor without urpm or a pnp without its base tie passes this check and is left to DRC and LVS.
+
+Strings and arrays are found by geometry, not by intent. Two strings placed side by side at one height read as one string, and two MIM arrays closer than a plate width read as one array. A tapped string is recognised by its labels, so a string whose tap carries no label is not held to naming every body. The expectation has one centroid reference, so one cell can judge the groups of only one kind of device. The unit item takes every emitter of the cell, so a cell with other pnp transistors besides the 3 x 3 array fails it. A closed ring around a single emitter is taken as that pnp's own contact and is never reported as an unnamed ring.
 
 One simplification of the connectivity can let a fault through. Because pieces with the same label are one net, a dummy gate that carries its own supply label without a wire to the rail counts as tied. That case is in the tests, marked as an expected failure. The test cells place one label a port, in the top cell, so none of them relies on it. Labels are not held to the grid, because they have no vertices, and labels in subcells are taken as the top cell's after flattening.
 

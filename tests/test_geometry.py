@@ -488,15 +488,30 @@ def test_ring_missing_from_the_expectation_fails_on_every_layer(tmp_path):
     assert layers == ["tap", "li", "met1"]
 
 
-@pytest.mark.parametrize("marker", ["capm", "pnp", "poly_res", "urpm"])
-def test_unreadable_device_marker_fails(tmp_path, marker):
+@pytest.mark.parametrize("device, words", [
+    ("capm", "FAIL arrays: the layout has 1 MIM array and the expectation names none"),
+    ("pnp", "FAIL pnp: the layout has 1 pnp emitter and the expectation names no unit"),
+    ("poly_res", "FAIL strings: the layout has 1 resistor string and the expectation names none"),
+])
+def test_device_markers_without_a_matching_expectation_fail(tmp_path, device, words):
     layout, cell = core_layout()
-    draw.insert(cell, marker, kdb.Box(20000, 0, 21000, 1000))
+    if device == "capm":
+        draw.plate(cell, 20000, 0, 2000, "VSS", "VSS")
+    elif device == "pnp":
+        draw.emitter(cell, 30000, 0, "E1")
+    else:
+        draw.resistor(cell, 20000, 0, 350, 2000, "VSS", "VSS")
     report = judge(layout, tmp_path, CASES / "row.geometry.toml")
-    number, datatype = kit.LAYERS[marker]
-    assert any(line.startswith(f"FAIL marker {marker} ({number}/{datatype})") and "not read yet" in line
-               for line in report.lines), report.lines
+    assert words in report.lines, report.lines
+    assert not any("not read" in line for line in report.lines)
     assert report.lines[-1] == "GEOMETRY FAIL cell"
+
+
+def test_urpm_alone_is_no_device(tmp_path):
+    layout, cell = core_layout()
+    draw.insert(cell, "urpm", kdb.Box(20000, 0, 21000, 1000))
+    report = judge(layout, tmp_path, CASES / "row.geometry.toml")
+    assert not report.failed, report.lines
 
 
 def test_two_labels_on_one_net_fail(tmp_path):

@@ -1,4 +1,4 @@
-"""The geometric check of a test cell: centroid, dummy count and ring closure, read from its GDS."""
+"""The geometric check of a test cell: centroid, dummies, the pnp unit's place and ring closure, from its GDS."""
 
 from ustile.geometry.check import run
 

@@ -1,4 +1,4 @@
-"""The expectation file of a test cell: supplies, centroid groups, rows and rings."""
+"""The expectation file of a test cell: supplies, centroid groups, rows, strings, arrays, the pnp unit and rings."""
 
 import tomllib
 from dataclasses import dataclass, field
@@ -21,6 +21,12 @@ class Row:
 
 
 @dataclass
+class Array:
+    name: str
+    dummies: int
+
+
+@dataclass
 class Ring:
     name: str
     net: str
@@ -33,11 +39,35 @@ class Expectation:
     reference: str = None
     groups: tuple = ()
     rows: list = field(default_factory=list)
+    strings: list = field(default_factory=list)
+    arrays: list = field(default_factory=list)
     rings: list = field(default_factory=list)
+    unit: str = None
 
     @property
     def item_count(self):
-        return len(self.groups) + len(self.rows) + len(self.rings)
+        return (len(self.groups) + len(self.rows) + len(self.strings) + len(self.arrays)
+                + len(self.rings) + (self.unit is not None))
+
+
+def end_nets(group):
+    """The two end nets of a resistor group X:Y, or None for a group named by one net."""
+    if ":" not in group:
+        return None
+    return tuple(group.split(":"))
+
+
+def _same(group):
+    """X:Y and Y:X name one resistor group."""
+    ends = end_nets(group)
+    return ":".join(sorted(ends)) if ends else group
+
+
+def _group_name(name):
+    if ":" not in name:
+        return True
+    parts = name.split(":")
+    return len(parts) == 2 and all(parts) and parts[0] != parts[1]
 
 
 def _strings(value):
@@ -81,7 +111,7 @@ def _unique(names, what, problems):
 
 def parse(data):
     problems = []
-    _unknown(data, ("supplies", "centroid", "row", "ring"), "", problems)
+    _unknown(data, ("supplies", "centroid", "row", "string", "array", "pnp", "ring"), "", problems)
     _missing(data, ("supplies",), "", problems)
 
     supplies = data.get("supplies", [])
@@ -109,25 +139,65 @@ def parse(data):
                 groups = []
             elif "groups" in centroid and not groups:
                 problems.append("centroid.groups names no group")
-            _unique(groups, "group", problems)
-            if reference is not None and reference in groups:
+            for name in ([reference] if reference else []) + list(groups):
+                if not _group_name(name):
+                    problems.append(f"centroid: {name} is neither a net nor two end nets X:Y")
+            _unique([_same(group) for group in groups], "group", problems)
+            if reference is not None and _same(reference) in [_same(group) for group in groups]:
                 problems.append(f"group {reference} is also the reference")
 
-    # rows
-    rows = []
-    for where, table in _tables(data, "row", ("name", "dummies"), problems):
+    # rows and strings, dummies at each end
+    counted = {}
+    for key in ("row", "string"):
+        counted[key] = []
+        for where, table in _tables(data, key, ("name", "dummies"), problems):
+            name = table.get("name")
+            dummies = table.get("dummies")
+            if "name" in table and not (isinstance(name, str) and name):
+                problems.append(f"{where}name must be a string")
+            if "dummies" in table and not (
+                isinstance(dummies, list) and len(dummies) == 2
+                and all(type(count) is int and count >= 0 for count in dummies)
+            ):
+                problems.append(f"{where}dummies must be two counts, left and right")
+            elif isinstance(name, str) and name and "dummies" in table:
+                counted[key].append(Row(name, tuple(dummies)))
+        _unique([row.name for row in counted[key]], key, problems)
+    rows, strings = counted["row"], counted["string"]
+
+    # MIM arrays, rings of dummy units
+    arrays = []
+    for where, table in _tables(data, "array", ("name", "dummies"), problems):
         name = table.get("name")
         dummies = table.get("dummies")
         if "name" in table and not (isinstance(name, str) and name):
             problems.append(f"{where}name must be a string")
-        if "dummies" in table and not (
-            isinstance(dummies, list) and len(dummies) == 2
-            and all(type(count) is int and count >= 0 for count in dummies)
-        ):
-            problems.append(f"{where}dummies must be two counts, left and right")
+        if "dummies" in table and not (type(dummies) is int and dummies >= 0):
+            problems.append(f"{where}dummies must be a count of rings")
         elif isinstance(name, str) and name and "dummies" in table:
-            rows.append(Row(name, tuple(dummies)))
-    _unique([row.name for row in rows], "row", problems)
+            arrays.append(Array(name, dummies))
+    _unique([array.name for array in arrays], "array", problems)
+    kinds = {}
+    for kind, named in (("row", rows), ("string", strings), ("array", arrays)):
+        for entry in named:
+            kinds.setdefault(entry.name, []).append(kind)
+    for name, found in kinds.items():
+        if len(set(found)) > 1:
+            problems.append(f"dummies/{name} would name both a {' and a '.join(sorted(set(found)))}")
+
+    # pnp unit
+    unit = None
+    if "pnp" in data:
+        pnp = data["pnp"]
+        if not isinstance(pnp, dict):
+            problems.append("pnp must be a table")
+        else:
+            _unknown(pnp, ("unit",), "pnp.", problems)
+            _missing(pnp, ("unit",), "pnp.", problems)
+            unit = pnp.get("unit")
+            if "unit" in pnp and not (isinstance(unit, str) and unit and ":" not in unit):
+                problems.append("pnp.unit must be a net name")
+                unit = None
 
     # rings
     rings = []
@@ -155,7 +225,7 @@ def parse(data):
             rings.append(Ring(name, net, tuple(layers)))
     _unique([ring.name for ring in rings], "ring", problems)
 
-    expectation = Expectation(tuple(supplies), reference, tuple(groups), rows, rings)
+    expectation = Expectation(tuple(supplies), reference, tuple(groups), rows, strings, arrays, rings, unit)
     if expectation.item_count == 0:
         problems.append("names no item")
     if problems:

@@ -1,4 +1,4 @@
-"""Reading the GDS: top cell, grid, markers, connectivity and MOS rows."""
+"""Reading the GDS: top cell, grid, connectivity and the devices that the check judges."""
 
 from dataclasses import dataclass, field
 from fractions import Fraction
@@ -7,17 +7,15 @@ import klayout.db as kdb
 
 from ustile import kit
 
+DRAWN = ("nwell", "licon", "li", "mcon", "met1", "via1", "met2", "via2",
+         "met3", "via3", "met4", "capm", "diff", "tap", "nsdm")
 CONDUCTORS = ("nwell", "poly", "licon", "li", "mcon", "met1", "via1",
-              "met2", "via2", "met3", "via3", "met4")
+              "met2", "via2", "met3", "via3_metal", "via3_capm", "met4", "capm")
 VIAS = (("licon", ("sd", "ntap", "ptap", "poly", "li")), ("mcon", ("li", "met1")),
-        ("via1", ("met1", "met2")), ("via2", ("met2", "met3")), ("via3", ("met3", "met4")))
-LABELS = (("li_label", "li"), ("met1_label", "met1"), ("met2_label", "met2"))
-MARKERS = {
-    "capm": "MIM capacitors",
-    "pnp": "pnp transistors",
-    "poly_res": "poly resistors",
-    "urpm": "poly resistor implants",
-}
+        ("via1", ("met1", "met2")), ("via2", ("met2", "met3")), ("via3_metal", ("met3", "met4")),
+        ("via3_capm", ("capm", "met4")))
+LABELS = (("li_label", "li"), ("met1_label", "met1"), ("met2_label", "met2"),
+          ("met3_label", "met3"), ("met4_label", "met4"))
 UNNAMED = "(unlabelled)"
 TAP_PARTS = {"tap": ("ntap", "ptap")}
 
@@ -88,16 +86,6 @@ def off_grid(layout, top):
     return found
 
 
-def markers(layout, top):
-    """Marker layers of devices that the check cannot read yet, with shapes on them."""
-    found = []
-    for name in MARKERS:
-        index = layout.find_layer(*kit.LAYERS[name])
-        if index is not None and not top.shapes(index).is_empty():
-            found.append(name)
-    return found
-
-
 def interior_point(polygon, dbu):
     """A point inside the polygon, in um, for net probes."""
     pieces = polygon.decompose_trapezoids()
@@ -148,6 +136,72 @@ class Row:
     fingers: list = field(default_factory=list)
 
 
+@dataclass
+class Body:
+    polygon: object
+    axis: str
+    ends: tuple
+    area2: int
+    sx6: int
+    sy6: int
+
+
+@dataclass
+class String:
+    axis: str
+    box: object
+    bodies: list
+
+
+@dataclass
+class Plate:
+    polygon: object
+    top: str
+    bottom: str
+    area2: int
+    sx6: int
+    sy6: int
+
+
+@dataclass
+class Array:
+    box: object
+    plates: list
+    columns: int
+    rows: int
+    places: dict
+
+
+@dataclass
+class Emitter:
+    polygon: object
+    net: str
+    area2: int
+    sx6: int
+    sy6: int
+
+
+def _spans(items, span):
+    """Items split where their spans stop overlapping, in span order."""
+    groups, reach = [], None
+    for item in sorted(items, key=lambda item: span(item)[0]):
+        low, high = span(item)
+        if groups and low < reach:
+            groups[-1].append(item)
+            reach = max(reach, high)
+        else:
+            groups.append([item])
+            reach = high
+    return groups
+
+
+def _bbox(polygons):
+    box = kdb.Box()
+    for polygon in polygons:
+        box += polygon.bbox()
+    return box
+
+
 class Connectivity:
     """Nets of the flattened top cell, traced with klayout.db's netlist extraction."""
 
@@ -158,8 +212,20 @@ class Connectivity:
         l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
         self.l2n = l2n
         regions = {}
-        for name in CONDUCTORS + ("diff", "tap", "nsdm"):
+        for name in DRAWN + ("poly", "poly_res", "pnp"):
             regions[name] = l2n.make_layer(layout.layer(*kit.LAYERS[name]), name)
+        drawn_poly = regions["poly"]
+
+        # a resistor body cuts its poly, so the two heads are separate nets
+        self.bodies_region = (drawn_poly & regions["poly_res"]).merged()
+        regions["poly"] = drawn_poly - regions["poly_res"]
+        l2n.register(regions["poly"], "conducting_poly")
+
+        # via3 on capm reaches the top plate and not the met3 under it
+        regions["via3_capm"] = regions["via3"] & regions["capm"]
+        regions["via3_metal"] = regions["via3"] - regions["capm"]
+        l2n.register(regions["via3_capm"], "via3_capm")
+        l2n.register(regions["via3_metal"], "via3_metal")
 
         # an n-well is tied only by an n+ tap
         regions["ntap"] = regions["tap"] & regions["nsdm"]
@@ -168,9 +234,10 @@ class Connectivity:
         l2n.register(regions["ptap"], "ptap")
 
         # source and drain are the diffusion outside the gates
-        regions["sd"] = regions["diff"] - regions["poly"]
+        regions["sd"] = regions["diff"] - drawn_poly
         l2n.register(regions["sd"], "sd")
-        self.gates = (regions["poly"] & regions["diff"]).merged()
+        self.gates = (drawn_poly & regions["diff"]).merged()
+        self.drawn_poly = drawn_poly
 
         for name in CONDUCTORS + ("sd", "ntap", "ptap"):
             l2n.connect(regions[name])
@@ -216,6 +283,14 @@ class Connectivity:
     def merged(self, layer):
         return self.regions[layer].merged()
 
+    def devices(self, emitters):
+        """Every device of the cell by kind, for ring holes."""
+        emitter_region = kdb.Region()
+        for emitter in emitters:
+            emitter_region.insert(emitter.polygon)
+        return (("gate", self.gates), ("resistor body", self.bodies_region),
+                ("MIM plate", self.merged("capm")), ("pnp emitter", emitter_region))
+
     def rows(self):
         """MOS rows bottom first, then left first, and the fingers that cannot be read."""
         rows, problems = [], []
@@ -255,6 +330,139 @@ class Connectivity:
         finger = Finger(gate, self.name_at("poly", gate), self.name_at("sd", left[0]),
                         self.name_at("sd", right[0]), area2, sx6, sy6)
         return finger, None
+
+    def bodies(self):
+        """Resistor bodies, and the bodies and markers that cannot be read."""
+        bodies, problems = [], []
+        for marker in self.regions["poly_res"].merged().each():
+            if self.drawn_poly.interacting(kdb.Region(marker)).is_empty():
+                problems.append(f"resistor: the poly resistor marker at {self.where(marker.bbox())} covers no poly")
+        heads = self.regions["poly"].merged()
+        for polygon in self.bodies_region.each():
+            body, problem = self._body(polygon, heads)
+            if problem:
+                problems.append(problem)
+            else:
+                bodies.append(body)
+        return bodies, problems
+
+    def _body(self, polygon, heads):
+        box = polygon.bbox()
+        where = self.where(box)
+        if not polygon.is_box():
+            return None, f"resistor: the body at {where} is not a rectangle; only straight bodies are read"
+        edges = kdb.Region(polygon).edges()
+        ends = []
+        for piece in heads.interacting(kdb.Region(polygon)).each():
+            sides = set()
+            for edge in (edges & kdb.Region(piece).edges()).each():
+                if edge.dy() == 0:
+                    sides.add("bottom" if edge.p1.y == box.bottom else "top")
+                else:
+                    sides.add("left" if edge.p1.x == box.left else "right")
+            if sides:
+                ends.append((sides, piece))
+        if len(ends) != 2:
+            return None, (f"resistor: the body at {where} has {len(ends)} poly "
+                          f"{'end' if len(ends) == 1 else 'ends'}; a body needs exactly two")
+        touched = [" and ".join(sorted(sides)) for sides, _ in ends]
+        if sorted(touched) == ["bottom", "top"]:
+            axis, low = "y", "bottom"
+        elif sorted(touched) == ["left", "right"]:
+            axis, low = "x", "left"
+        else:
+            return None, (f"resistor: the body at {where} has its ends on its {touched[0]} and {touched[1]} "
+                          f"sides; they must be on opposite sides")
+        ends.sort(key=lambda end: low not in end[0])
+        nets = tuple(self.name_at("poly", piece) for _, piece in ends)
+        return Body(polygon, axis, nets, *moments(polygon)), None
+
+    def strings(self, bodies):
+        """Bodies side by side across their length; bodies whose spans along it overlap form one string."""
+        strings = []
+        for axis in ("y", "x"):
+            along = [body for body in bodies if body.axis == axis]
+            if axis == "y":
+                span, across = (lambda body: (body.polygon.bbox().bottom, body.polygon.bbox().top),
+                                lambda body: body.polygon.bbox().left)
+            else:
+                span, across = (lambda body: (body.polygon.bbox().left, body.polygon.bbox().right),
+                                lambda body: body.polygon.bbox().bottom)
+            for group in _spans(along, span):
+                group.sort(key=across)
+                strings.append(String(axis, _bbox(body.polygon for body in group), group))
+        strings.sort(key=lambda string: (string.box.bottom, string.box.left))
+        return strings
+
+    def plates(self):
+        """MIM plates with their top and bottom nets, and the plates that cannot be read."""
+        plates, problems = [], []
+        met3 = self.merged("met3")
+        for polygon in self.merged("capm").each():
+            region = kdb.Region(polygon)
+            if not (region - met3).is_empty():
+                problems.append(f"mim: the plate at {self.where(polygon.bbox())} is not inside met3")
+                continue
+            top = self.name_at("capm", polygon)
+            bottom = self.name_at("met3", polygon)
+            plates.append(Plate(polygon, top, bottom, *moments(polygon)))
+        return plates, problems
+
+    def arrays(self, plates):
+        """Plates within one plate width of each other form an array, read as a grid."""
+        boxes = [plate.polygon.bbox() for plate in plates]
+        parent = list(range(len(plates)))
+
+        def find(index):
+            while parent[index] != index:
+                parent[index] = parent[parent[index]]
+                index = parent[index]
+            return index
+
+        for first in range(len(plates)):
+            for second in range(first + 1, len(plates)):
+                reach = min(boxes[first].width(), boxes[first].height(),
+                            boxes[second].width(), boxes[second].height())
+                if boxes[first].enlarged(reach, reach).touches(boxes[second]):
+                    parent[find(first)] = find(second)
+        clusters = {}
+        for index, plate in enumerate(plates):
+            clusters.setdefault(find(index), []).append(plate)
+
+        arrays = []
+        for members in clusters.values():
+            columns = _spans(members, lambda plate: (plate.polygon.bbox().left, plate.polygon.bbox().right))
+            rows = _spans(members, lambda plate: (plate.polygon.bbox().bottom, plate.polygon.bbox().top))
+            places = {}
+            for column, column_plates in enumerate(columns):
+                for row, row_plates in enumerate(rows):
+                    found = [plate for plate in column_plates if any(plate is other for other in row_plates)]
+                    if found:
+                        places[(column, row)] = found
+            arrays.append(Array(_bbox(plate.polygon for plate in members), members,
+                                len(columns), len(rows), places))
+        arrays.sort(key=lambda array: (array.box.bottom, array.box.left))
+        return arrays
+
+    def emitters(self):
+        """Emitters of pnp transistors, and the markers and islands that cannot be read."""
+        emitters, problems = [], []
+        marker = self.merged("pnp")
+        for island in self.merged("diff").interacting(marker).each():
+            region = kdb.Region(island)
+            if not self.gates.interacting(region).is_empty():
+                continue
+            if not (region - marker).is_empty():
+                problems.append(f"pnp: the diffusion at {self.where(island.bbox())} crosses the edge of the pnp marker")
+                continue
+            emitters.append(Emitter(island, self.name_at("sd", island), *moments(island)))
+        for polygon in marker.each():
+            inside = [emitter for emitter in emitters
+                      if not kdb.Region(emitter.polygon).interacting(kdb.Region(polygon)).is_empty()]
+            if not inside:
+                problems.append(f"pnp: the marker at {self.where(polygon.bbox())} covers no emitter")
+        emitters.sort(key=lambda emitter: (emitter.polygon.bbox().bottom, emitter.polygon.bbox().left))
+        return emitters, problems
 
     def where(self, box):
         return f"({box.left * self.dbu:.3f}, {box.bottom * self.dbu:.3f}) um"

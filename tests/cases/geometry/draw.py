@@ -98,3 +98,62 @@ def ring(cell, outer, width, net, layers=("tap", "li", "met1"), gap=None, gap_la
         if name in layers:
             text(cell, label[name], net, x, y)
             break
+
+
+def resistor(cell, left, bottom, width, length, low_net, high_net, axis="y", head=500):
+    """A poly resistor body between two contacted heads; left, bottom is the body's corner.
+
+    The body runs along y from bottom, or along x from left, with the low
+    net's head below or to the left of it.
+    """
+    if axis == "y":
+        body = kdb.Box(left, bottom, left + width, bottom + length)
+        poly = kdb.Box(left, bottom - head, left + width, bottom + length + head)
+        centres = [(left + width // 2, bottom - head // 2), (left + width // 2, bottom + length + head // 2)]
+    else:
+        body = kdb.Box(left, bottom, left + length, bottom + width)
+        poly = kdb.Box(left - head, bottom, left + length + head, bottom + width)
+        centres = [(left - head // 2, bottom + width // 2), (left + length + head // 2, bottom + width // 2)]
+    insert(cell, "poly", poly)
+    insert(cell, "poly_res", body)
+    insert(cell, "urpm", poly.enlarged(200, 200))
+    for net, (x, y) in zip((low_net, high_net), centres):
+        contact(cell, net, x // kit.GRID * kit.GRID, y // kit.GRID * kit.GRID)
+    return body
+
+
+def plate(cell, left, bottom, size, top_net, bottom_net, height=None):
+    """A MIM unit: capm over its own met3, met4 over a via3 on the capm, labelled on met4 and met3."""
+    height = height or size
+    capm = kdb.Box(left, bottom, left + size, bottom + height)
+    insert(cell, "met3", capm.enlarged(200, 200))
+    insert(cell, "capm", capm)
+    centre = capm.center()
+    insert(cell, "via3", kdb.Box(centre.x - 100, centre.y - 100, centre.x + 100, centre.y + 100))
+    insert(cell, "met4", capm.enlarged(-100, -100))
+    if top_net:
+        text(cell, "met4_label", top_net, centre.x, centre.y)
+    if bottom_net:
+        text(cell, "met3_label", bottom_net, left - 100, bottom - 100)
+    return capm
+
+
+def emitter(cell, x, y, net, size=3400, base="B", collector="VSS"):
+    """A pnp unit centred at x, y: emitter, n+ base ring in the n-well, p+ collector ring, under one marker.
+
+    base or collector None leaves that ring out.
+    """
+    half = size // 2
+    box = kdb.Box(x - half, y - half, x + half, y + half)
+    insert(cell, "diff", box)
+    insert(cell, "psdm", box.enlarged(125, 125))
+    contact(cell, net, x, y)
+    well = box.enlarged(1200, 1200)
+    insert(cell, "nwell", well)
+    if base is not None:
+        ring(cell, box.enlarged(900, 900), 400, base, layers=("tap", "li"))
+        insert(cell, "nsdm", box.enlarged(1025, 1025))
+    if collector is not None:
+        ring(cell, well.enlarged(800, 800), 400, collector, layers=("tap", "li"))
+    insert(cell, "pnp", well.enlarged(800, 800))
+    return box

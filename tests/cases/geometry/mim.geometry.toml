@@ -1,0 +1,9 @@
+supplies = ["VSS"]
+
+[centroid]
+reference = "A"
+groups = ["B"]
+
+[[array]]
+name = "mim"
+dummies = 1

@@ -1,0 +1,8 @@
+supplies = ["VSS"]
+
+[centroid]
+reference = "E1"
+groups = ["E8"]
+
+[pnp]
+unit = "E1"
