@@ -317,11 +317,6 @@ def test_fault_patch_says_what_it_is():
     assert "FAIL centroid" in " ".join(lines[:5])
 
 
-GEOMETRY_MISS = ("the geometric check does not read pnp emitters yet; it fails every cell with the 82/44 "
-                 "marker and the [pnp] key until the geometry extension of issue 9 is merged")
-
-
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=GEOMETRY_MISS)
 def test_test_cell_passes_the_geometric_check(tmp_path):
     from ustile import geometry
 
@@ -331,7 +326,6 @@ def test_test_cell_passes_the_geometric_check(tmp_path):
     assert not report.failed, "\n".join(report.lines)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=GEOMETRY_MISS)
 def test_fault_fails_the_centroid_item(tmp_path):
     copy = tree_copy(tmp_path / "tree")
     subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(PATCH)], cwd=copy, check=True,
@@ -342,4 +336,28 @@ def test_fault_fails_the_centroid_item(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode == 1
     assert any(line.startswith("FAIL centroid/E8") for line in run.stdout.splitlines()), run.stdout
+    assert any(line.startswith("FAIL unit/E1") for line in run.stdout.splitlines()), run.stdout
     assert not any(line.startswith("FAIL marker") or "unknown key" in line for line in run.stdout.splitlines())
+
+
+@pytest.mark.parametrize("dx, dy", [(5, 0), (-5, 0), (0, 5), (0, -5)])
+def test_unit_moved_by_one_grid_step_fails_the_geometric_check(tmp_path, dx, dy):
+    from ustile import geometry
+
+    gds = tmp_path / "pnp_array.gds"
+    build(ROOT, gds)
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    diff = top.shapes(layout.layer(*kit.LAYERS["diff"]))
+    centre = top.bbox().center()
+    unit = [shape for shape in diff.each() if shape.bbox().contains(centre)]
+    assert len(unit) == 1
+    unit[0].transform(kdb.Trans(dx, dy))
+    moved = tmp_path / "moved.gds"
+    layout.write(str(moved))
+
+    report = geometry.run("pnp_array", moved, ROOT / "cells" / "pnp_array" / "pnp_array.geometry.toml")
+    assert report.failed
+    assert any(line.startswith("FAIL unit/E1") for line in report.lines), "\n".join(report.lines)
+    assert any(line.startswith("PASS centroid/E8") for line in report.lines), "\n".join(report.lines)
