@@ -26,8 +26,10 @@ LAYERS = {
     "met2_label": (69, 5),
     "via2": (69, 44),
     "met3": (70, 20),
+    "met3_label": (70, 5),
     "via3": (70, 44),
     "met4": (71, 20),
+    "met4_label": (71, 5),
     "hvi": (75, 20),
     "urpm": (79, 20),
     "pnp": (82, 44),
@@ -92,6 +94,31 @@ RULES = {
     "nwell.6": 1030,       # dnwell enclosure of an nwell hole
     "nwell.7": 4500,       # dnwell to other nwell
     "dnwell.1": 3000,      # dnwell width
+    # mim
+    "capm.1": 1000,        # capm width
+    "capm.2a": 840,        # capm spacing
+    "capm.2b": 1200,       # bottom plate spacing, met3 under capm grown by capm.3
+    "capm.3": 140,         # met3 enclosure of capm
+    "capm.4": 140,         # capm enclosure of via3
+    "capm.5": 140,         # capm to via3 outside it
+    "capm.8": 140,         # capm to via2
+    "capm.11": 1340,       # capm to unrelated met3, Magic's value (the KLayout deck has 500)
+    "via2.1a": 200,        # via2 size
+    "via2.2": 200,         # via2 spacing
+    "via2.4": 40,          # met2 enclosure of via2
+    "via2.5": 85,          # the same, two adjacent edges
+    "m3.1": 300,           # met3 width
+    "m3.2": 300,           # met3 spacing
+    "m3.3cd": 400,         # spacing to met3 wider than 3 um
+    "m3.4": 65,            # met3 enclosure of via2
+    "via3.1": 200,         # via3 size
+    "via3.2": 200,         # via3 spacing
+    "via3.4": 60,          # met3 enclosure of via3
+    "via3.5": 90,          # the same, two adjacent edges
+    "m4.1": 300,           # met4 width
+    "m4.2": 300,           # met4 spacing
+    "m4.3": 65,            # met4 enclosure of via3
+    "m4.5ab": 400,         # spacing to met4 wider than 3 um
 }
 
 # drawn transistors
@@ -117,6 +144,11 @@ MOS = {
         "l_min": 150,
         "w_min": 420,
     },
+}
+
+# drawn capacitors
+MIM = {
+    "cap_mim_m3_1": {"model": "sky130_fd_pr__cap_mim_m3_1"},
 }
 
 

@@ -1,0 +1,28 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 60 -40 60 40 {}
+L 4 60 40 -60 40 {}
+L 4 -60 40 -60 -40 {}
+L 4 -80 -20 -60 -20 {}
+L 4 60 -20 80 -20 {}
+L 4 -20 40 -20 60 {}
+L 4 20 40 20 60 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=A dir=inout}
+B 5 77.5 -22.5 82.5 -17.5 {name=B dir=inout}
+B 5 -22.5 57.5 -17.5 62.5 {name=C dir=inout}
+B 5 17.5 57.5 22.5 62.5 {name=VSS dir=inout}
+T {@symname} -55 -65 0 0 0.25 0.25 {}
+T {@name} 65 -60 0 0 0.2 0.2 {}
+T {A} -55 -26 0 0 0.2 0.2 {}
+T {B} 55 -26 0 1 0.2 0.2 {}
+T {C} -25 22 0 0 0.2 0.2 {}
+T {VSS} 5 22 0 0 0.2 0.2 {}
