@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from fractions import Fraction
@@ -295,7 +296,7 @@ def test_same_parameters_give_the_same_cell_name():
 def test_cell_labels_and_substrate_tap(tmp_path):
     gds = tmp_path / "mim_array.gds"
     subprocess.run([sys.executable, str(ROOT / "cells" / "mim_array" / "mim_array.py"), str(gds)],
-                   check=True, cwd=ROOT)
+                   check=True, cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)))
     layout = kdb.Layout()
     layout.read(str(gds))
     (top,) = layout.top_cells()
