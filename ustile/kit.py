@@ -92,6 +92,16 @@ RULES = {
     "nwell.6": 1030,       # dnwell enclosure of an nwell hole
     "nwell.7": 4500,       # dnwell to other nwell
     "dnwell.1": 3000,      # dnwell width
+    # res_xhigh_po, with the enclosures that Magic writes around its body and heads
+    "poly.9": 480,         # poly resistor to poly, diffusion or tap
+    "licon.1b": 190,       # resistor contact slot width
+    "licon.1c": 2000,      # resistor contact slot length
+    "licon.2c": 510,       # slot to slot along their long edges
+    "rpm.3": 200,          # urpm enclosure of the resistor poly
+    "rpm.4": 110,          # psdm enclosure of the resistor poly
+    "rpm.5": 95,           # npc enclosure of the resistor poly
+    "urpm.1a": 1270,       # urpm width
+    "psdm.1": 380,         # psdm spacing
 }
 
 # drawn transistors
@@ -116,6 +126,16 @@ MOS = {
         "thick_oxide": False,
         "l_min": 150,
         "w_min": 420,
+    },
+}
+
+# drawn resistors; Magic reads 80 nm of the marker at each end as contact and
+# needs 350 nm of body between (P+ poly.1a), so l_min is above the generator's 500
+RESISTORS = {
+    "res_xhigh_po": {
+        "model": "sky130_fd_pr__res_xhigh_po",
+        "widths": (350, 690, 1410, 2850, 5730),
+        "l_min": 510,
     },
 }
 
