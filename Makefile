@@ -3,8 +3,10 @@ export PYTHONPATH := $(CURDIR)
 XSCHEM ?= xschem
 SIGNOFF ?= signoff
 
-CELLS := mirror_n5v mirror_p5v mirror_n1v8 pair_n5v pair_p5v pair_n1v8 ptap_ring nwell_ring
-BENCHES := mirror_n5v mirror_p5v mirror_n1v8 pair_n5v pair_p5v pair_n1v8
+CELLS := mirror_n5v mirror_p5v mirror_n1v8 pair_n5v pair_p5v pair_n1v8 ptap_ring nwell_ring \
+	resistor_string mim_array pnp_array
+BENCHES := mirror_n5v mirror_p5v mirror_n1v8 pair_n5v pair_p5v pair_n1v8 \
+	resistor_string mim_array pnp_array
 CONFIGS := primitives ldo
 
 GDS := $(CELLS:%=build/gds/%.gds)
