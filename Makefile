@@ -15,7 +15,7 @@ DECKS := $(BENCHES:%=build/bench/%.spice)
 
 XSCHEM_BATCH = $(XSCHEM) -n -s -q -x --rcfile xschemrc
 
-.PHONY: all views gds netlists benches signoff pytest geometry sizing test clean
+.PHONY: all views gds netlists benches signoff pytest geometry sizing layouts test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -55,6 +55,11 @@ geometry: gds
 
 sizing:
 	$(PYTHON) -m ustile.sizing
+
+LAYOUT_FIGURES := resistor_string mim_array pnp_array
+
+layouts: $(LAYOUT_FIGURES:%=build/gds/%.gds)
+	$(PYTHON) doc/plot_layout.py $(LAYOUT_FIGURES)
 
 test: views pytest geometry signoff
 

@@ -232,7 +232,7 @@ One simplification of the connectivity can let a fault through. Because pieces w
 Results
 -------
 
-Every test cell was built and checked by ``make test`` in the CI run of commit 0a3efcc on a fresh clone. Each centroid item reads 0.0000 um in x and in y.
+The MOS and ring cells were built and checked by ``make test`` in the CI run of commit 0a3efcc on a fresh clone, and the resistor, MIM and pnp cells by ``make test`` on commit 45aab02. Each centroid item reads 0.0000 um in x and in y.
 
 .. list-table::
    :header-rows: 1
@@ -257,4 +257,16 @@ Every test cell was built and checked by ``make test`` in the CI run of commit 0
    * - ``nwell_ring``
      - none
      - ``dummies/follower``: 0, 0; ``ring/guard`` closed on nwell, tap, li and met1 around 10 gates
+     - GEOMETRY PASS
+   * - ``resistor_string``
+     - ``centroid/T4:T8`` against ``T0:T4``, 4 bodies each
+     - ``dummies/string``: 1 left, 1 right of 10 bodies
+     - GEOMETRY PASS
+   * - ``mim_array``
+     - ``centroid/B`` against ``A``, 8 plates each
+     - ``dummies/mim``: 1 complete ring of dummies around a 6 x 6 grid, none inside
+     - GEOMETRY PASS
+   * - ``pnp_array``
+     - ``centroid/E8`` against ``E1``, 8 emitters against 1
+     - ``unit/E1`` in the middle of a 3 x 3 grid of 4.35 um pitch; ``ring/collector`` closed on tap, li and met1 around 9 emitters
      - GEOMETRY PASS

@@ -72,6 +72,11 @@ A unit's ports list the top plate first, then the bottom plate, which is the ter
 Test cell
 ---------
 
+.. figure:: mim_array_layout.png
+   :width: 100%
+
+   The test cell, drawn by ``doc/plot_layout.py`` from ``build/gds/mim_array.gds``.
+
 ``mim_array`` uses the unit of the LDO's Cc, a 30 um square, in the pattern ``ABBA/BAAB/BAAB/ABBA`` with one ring of 20 dummies and a 2 um gap. Each group holds 8 units. A p-tap below the supply pad ties VSS to the substrate. The ports are labelled in the top cell on met4 (``A``, ``B``, 71/5), met3 (``C``, 70/5) and met1 (``VSS``, 68/5). The cell measures 190 x 195 um with its tab and p-tap.
 
 The schematic holds two cap_mim_m3_1 instances of W = L = 30 um with m = 8 and no dummies, because every dummy has both plates on VSS and signoff drops shorted devices. A schematic with the 20 dummies added between VSS and VSS also passes LVS, so leaving them out is a choice and not a requirement.
@@ -81,7 +86,7 @@ The testbench drives the bottom plate C with 1 V at 1 MHz and holds both top pla
 Results
 -------
 
-The figures below are from ``signoff run build/try/mim.toml --only drc,lvs,pex,spec``, a scratch configuration with only this cell and its bench, with the layout extracted with c parasitics. DRC (KLayout deck and Magic's full rules) and LVS pass. The mismatch row runs at tt over 30 fixed-seed samples.
+The figures below are from ``signoff run signoff/primitives.toml`` in the ``make test`` run of commit 45aab02 on eight cores, with the layout extracted with c parasitics. DRC (the KLayout deck and Magic's full rules), LVS and the geometric check pass. The mismatch row runs at tt over 30 fixed-seed samples. The ratio row has no temperature list, so it runs at 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -127,4 +132,4 @@ Tests
 What is not done
 ----------------
 
-The geometric check does not read MIM arrays yet, so ``python -m ustile.geometry mim_array`` fails on the expectation's ``array`` key. The array's ports for A, B and C lie inside the ring of dummies, so a block that uses it must reach them from met5 or from met2 through via2 in the gaps.
+The array's ports for A, B and C lie inside the ring of dummies, so a block that uses it must reach them from met5 or from met2 through via2 in the gaps.

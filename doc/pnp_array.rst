@@ -65,6 +65,11 @@ The test cell script labels the ports on met1 in the top cell.
 Test cell and testbench
 -----------------------
 
+.. figure:: pnp_array_layout.png
+   :width: 100%
+
+   The test cell, drawn by ``doc/plot_layout.py`` from ``build/gds/pnp_array.gds``.
+
 ``cells/pnp_array`` draws the default pattern. Its schematic holds nine separate kit devices, one with its emitter on E1 and eight on E8, without ``m``. The cell is 15.15 x 15.15 um (229.5 um2).
 
 The testbench forces the core's branch current, 0.75 uA, into E1 and the same current into E8, so each of the eight runs at an eighth of the unit's current density. Base and collector are at ground. The same deck holds one kit device at 0.75 uA and eight kit devices in parallel at 0.75 uA, which are in no layout. The bench prints
@@ -77,7 +82,7 @@ kT/q is taken from a behavioural source that reads the simulator's temperature (
 Results
 -------
 
-The figures below are from ``signoff run`` on a configuration that lists only this cell, after Magic extraction with c parasitics.
+The figures below are from ``signoff run signoff/primitives.toml`` in the ``make test`` run of commit 45aab02 on eight cores, after Magic extraction with c parasitics. DRC (the KLayout deck and Magic's full rules), LVS and the geometric check pass. The geometric check also reads the unit's place (``unit/E1``): the nine emitters must lie on an exact 3 x 3 grid with the unit in the middle, so a unit moved by one 5 nm grid step fails, although its centroid item still passes.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +113,19 @@ The binding row is met. With c parasitics the extracted array is nine kit device
 
 At tt and 27 C the kit devices give a Delta Vbe of 54.43 mV, against kT/q ln 8 = 53.78 mV at 300.15 K computed by hand, which is 1.2 % higher.
 
-The kit's card for this model carries mismatch of the saturation current (a sigma of 0.13 times 1.662 %) and of beta (0.45 times 5.537 %, which also moves the base-emitter leakage and the Early voltage), both divided by the square root of ``mult``. At tt, 27 C and 0.75 uA, one sigma of each moves the emitter-base voltage of one device by 53 uV and 42 uV, or 68 uV together. The row has no mismatch samples.
+The kit's card for this model carries mismatch of the saturation current (a sigma of 0.13 times 1.662 %) and of beta (0.45 times 5.537 %, which also moves the base-emitter leakage and the Early voltage), both divided by the square root of ``mult``. At tt, 27 C and 0.75 uA, one sigma of each moves the emitter-base voltage of one device by 53 uV and 42 uV, or 68 uV together. The model therefore does carry mismatch. For the 1:8 pair that estimate gives a Delta Vbe sigma of about 72 uV (68 uV from the unit and 24 uV from the eight in parallel), 0.13 % of 54 mV, or 0.40 % at three sigma. The locked rows hold no mismatch sample for the array, and the LDO's sizing carries this term in its accuracy budget.
+
+Planted fault
+-------------
+
+``tests/faults/pnp_off_centre.patch`` is a deliberate test bug. After the pattern has been checked, it swaps the middle row of the placement with the row above, so the unit is drawn at the top of the middle column and one of the eight takes the centre. The fault entry of ``signoff/primitives.toml`` builds the patched layout and runs the geometric check, which must print ``FAIL centroid``. On the tree of commit 45aab02 with the patch applied, the check printed
+
+.. code-block:: text
+
+   FAIL centroid/E8 dx +0.0000 um, dy -4.8937 um from E1 (8 emitters against 1), worse axis y, limit 0.010 um
+   FAIL unit/E1 E1 sits in column 2, row 3 of the 3 x 3 grid, counted from the lower left, not in the middle
+
+The offset is 9/8 of the 4.35 um pitch, as a hand count of the moved places gives. The patched layout still passes DRC and LVS, so only the geometric check can catch this fault.
 
 Tests
 -----

@@ -93,6 +93,11 @@ The test cell script labels the ports on met1 in the top cell.
 Test cell
 ---------
 
+.. figure:: resistor_string_layout.png
+   :width: 100%
+
+   The test cell, drawn by ``doc/plot_layout.py`` from ``build/gds/resistor_string.gds``.
+
 ``resistor_string`` holds the segment of the LDO's feedback string, 5.73 x 25.7 um, eight times in the pattern ``ABBAABBA`` with one dummy at each end on VSS. The sizes come from ``cells/resistor_string/sizes.toml``, which the layout script, the schematic and the testbench share. The cell is 62.0 x 42.1 um.
 
 The schematic leaves the dummies out. Both heads and the substrate of each dummy are on VSS, and signoff drops such shorted devices from both netlists before it compares them. LVS passed with and without the dummies in the schematic.
@@ -104,7 +109,7 @@ The kit's res_xhigh_po body depends on two voltages. Its body term depends on th
 Results
 -------
 
-The figures below come from ``signoff run`` with ``--only drc,lvs,pex,spec`` on a configuration that holds only this cell and its bench, with the layout extracted with c parasitics. The run took about 7 s on two cores.
+The figures below are from ``signoff run signoff/primitives.toml`` in the ``make test`` run of commit 45aab02 on eight cores, with the layout extracted with c parasitics. DRC (the KLayout deck and Magic's full rules), LVS and the geometric check pass. The mismatch row runs at tt and 27 C over 30 fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +128,7 @@ The figures below come from ``signoff run`` with ``--only drc,lvs,pex,spec`` on 
      -
      -
 
-Magic's resistance extraction also ran on this cell. With ``parasitics = "rc"`` the ratio row reads 0.033 % at tt, 0.029 % at ss and 0.039 % at ff, from the met2 tracks that the c extraction leaves out. The longest junction (T4, 3.0 ohm) lies in series with the segment from T3, and 3.0 ohm is 0.033 % of its 9.09 kOhm.
+Magic's resistance extraction also ran on this cell, in a configuration that held only this cell. With ``parasitics = "rc"`` the ratio row reads 0.033 % at tt, 0.029 % at ss and 0.039 % at ff, from the met2 tracks that the c extraction leaves out. The longest junction (T4, 3.0 ohm) lies in series with the segment from T3, and 3.0 ohm is 0.033 % of its 9.09 kOhm.
 
 The ratio figures are equal at the three temperatures, because ngspice ignores the model card's temperature coefficients on this resistor. Those coefficients are the same in every segment, so they would not move the ratio. On the schematic netlist the tt figure is -0.0083 %, the size that the substrate term above predicts for the segments at the two ends of the string, and the segment nearest T8 is the lowest. The ss corner has 15 % more sheet resistance and so a larger voltage across the string.
 

@@ -8,7 +8,8 @@ ustile draws SKY130 analog layout primitives with klayout.db and builds blocks f
 |---|---|
 | `make` | builds every layout (`build/gds`), schematic netlist (`build/netlist`) and testbench deck (`build/bench`) from source, runs the geometric check of every test cell, then runs `signoff run` on every configuration in `signoff/` |
 | `make test` | the same, with pytest; this is what CI (`.ci/run`) calls |
-| `make geometry` | builds every layout and runs `python -m ustile.geometry CELL` on each test cell: centroid, dummy count and ring closure, read from the GDS alone |
+| `make geometry` | builds every layout and runs `python -m ustile.geometry CELL` on each test cell: centroid, dummy count, ring closure and the pnp unit's place, read from the GDS alone |
+| `make layouts` | draws the layout figures of the resistor, MIM and pnp datasheets (`doc/CELL_layout.png`) from the built GDS with `doc/plot_layout.py` |
 | `python -m ustile.sizing` | sizes the LDO from ngspice operating points and writes `cells/ldo/sizes.toml` and `doc/sizing.rst`; it writes nothing and exits 1 when a budget does not close (`make sizing` runs it) |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. The geometric check is the project's own and ends each cell with `GEOMETRY PASS CELL` or `GEOMETRY FAIL CELL`; any FAIL fails `make`. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of what is not met or not built yet, which CI prints on every run.
@@ -20,7 +21,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. The geometric check 
 | `signoff` | on the machine (`/usr/local/bin/signoff`) | sign-off: DRC (KLayout and Magic), LVS (Magic and netgen), extraction and the specification rows |
 | SKY130 (`sky130A` under `$PDK_ROOT`) | on the machine | layers, rules, models, xschem symbols |
 | xschem, ngspice 45, Magic, netgen, KLayout | on the machine | schematics and netlists, simulation, extraction and checks |
-| klayout (Python module) | PyPI | drawing the layouts |
+| klayout (Python module) | PyPI | drawing the layouts and the datasheets' layout figures |
 | pytest | PyPI | the unit tests |
 | matplotlib | PyPI (extra `doc`) | the sizing report's gm/Id figure, drawn by `doc/plot_gm_id.py` |
 | make, rsync | Debian | the build and the lock copy |
@@ -38,7 +39,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. The geometric check 
 | `cells/NAME/` | one test cell: layout script, schematic, symbol, sizes and the geometric check's expectation; `cells/ldo/sizes.toml` holds the LDO's generated sizes |
 | `benches/` | xschem testbenches |
 | `signoff/` | configurations, the locked limits and `pending` |
-| `doc/` | datasheets of the primitives (`mirror.rst`, `pair.rst`, `guard_ring.rst`), the geometric check, the LDO sizing report (`sizing.rst`, generated), the design review, and `runs/` with the decks of figures quoted there |
+| `doc/` | datasheets of the primitives (`mirror.rst`, `pair.rst`, `guard_ring.rst`, `resistor_string.rst`, `mim_array.rst`, `pnp_array.rst`) with their layout figures, the geometric check, the LDO sizing report (`sizing.rst`, generated), the design review, and `runs/` with the decks of figures quoted there |
 | `tests/` | pytest; `cases/` holds the project's own inputs, `faults/` the planted patches |
 
 The locked limits files under `signoff/` are byte-equal copies of the project's locked specification and are never edited here.
