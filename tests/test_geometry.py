@@ -1,5 +1,4 @@
 import importlib.util
-import json
 import os
 import subprocess
 import sys
@@ -10,6 +9,7 @@ import pytest
 
 from ustile import kit
 from ustile.geometry import run
+from judging import failures, item, judge, write_expectation
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "geometry"
@@ -20,31 +20,7 @@ spec.loader.exec_module(draw)
 
 
 def expectation(path, supplies=("VSS",), reference="IN", groups=("OUT",), rows=(("core", 1, 1),), rings=()):
-    lines = [f"supplies = {json.dumps(list(supplies))}"]
-    if reference:
-        lines += ["[centroid]", f'reference = "{reference}"', f"groups = {json.dumps(list(groups))}"]
-    for name, left, right in rows:
-        lines += ["[[row]]", f'name = "{name}"', f"dummies = [{left}, {right}]"]
-    for name, net, layers in rings:
-        lines += ["[[ring]]", f'name = "{name}"', f'net = "{net}"', f"layers = {json.dumps(list(layers))}"]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def judge(layout, tmp_path, expect, cell="cell"):
-    gds = tmp_path / f"{cell}.gds"
-    layout.write(str(gds))
-    return run(cell, str(gds), str(expect))
-
-
-def item(report, name):
-    found = [line for line in report.lines if line.split()[1] == name]
-    assert len(found) == 1, report.lines
-    return found[0]
-
-
-def failures(report):
-    return [line for line in report.lines if line.startswith("FAIL")]
+    return write_expectation(path, supplies, reference, groups, rows=rows, rings=rings)
 
 
 def core_row(cell, left=0, bottom=0, dummies=(1, 1)):

@@ -1,11 +1,10 @@
 import importlib.util
-import json
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from ustile.geometry import run
+from judging import failures, item, judge, write_expectation
 
 CASES = Path(__file__).parent / "cases" / "geometry"
 
@@ -20,35 +19,8 @@ PITCH = 1500
 
 def expectation(path, supplies=("VSS",), reference=None, groups=(), strings=(), arrays=(), unit=None,
                 rings=(), extra=""):
-    lines = [f"supplies = {json.dumps(list(supplies))}"]
-    if reference:
-        lines += ["[centroid]", f'reference = "{reference}"', f"groups = {json.dumps(list(groups))}"]
-    for name, first, last in strings:
-        lines += ["[[string]]", f'name = "{name}"', f"dummies = [{first}, {last}]"]
-    for name, count in arrays:
-        lines += ["[[array]]", f'name = "{name}"', f"dummies = {count}"]
-    if unit:
-        lines += ["[pnp]", f'unit = "{unit}"']
-    for name, net, layers in rings:
-        lines += ["[[ring]]", f'name = "{name}"', f'net = "{net}"', f"layers = {json.dumps(list(layers))}"]
-    path.write_text("\n".join(lines) + "\n" + extra)
-    return path
-
-
-def judge(layout, tmp_path, expect, cell="cell"):
-    gds = tmp_path / f"{cell}.gds"
-    layout.write(str(gds))
-    return run(cell, str(gds), str(expect))
-
-
-def item(report, name):
-    found = [line for line in report.lines if line.split()[1] == name]
-    assert len(found) == 1, report.lines
-    return found[0]
-
-
-def failures(report):
-    return [line for line in report.lines if line.startswith("FAIL")]
+    return write_expectation(path, supplies, reference, groups, strings=strings, arrays=arrays, unit=unit,
+                             rings=rings, extra=extra)
 
 
 # resistor strings
