@@ -22,8 +22,8 @@ The first review read the requirements and the architecture, which was changed f
      - The pnp array row held Delta Vbe within 1 % of kT/q ln 8. The kit's model alone misses that figure by 1.06 to 1.33 % at all corners and temperatures (8 against 1 at equal currents from 10 nA to 20 uA), because of its Early voltage and current-dependent beta. No layout could pass.
      - high
      - The binding row compares the drawn array with unwired kit devices in the same deck, within 0.5 %. The comparison with kT/q ln 8 became a stretch row.
-     - ``primitives:spec:pnp_array_dvbe`` and the stretch row ``pnp_array_dvbe_ideal``
-     - added in step 5, pending as ``primitives:spec:pnp_array_dvbe``
+     - ``primitives:spec:pnp_array_dvbe`` and the stretch row ``pnp_array_dvbe_ideal`` of ``signoff run signoff/primitives.toml`` on ``pnp_array``, and ``tests/test_pnp_bench.py``
+     - met in steps 4 and 5 (commit 45aab02); the binding row reads below 2e-8 % at every corner and temperature, and the stretch row is missed by 1.08 to 1.33 %, as the finding predicts
    * - R2
      - A test cell holding only a guard ring fails signoff's LVS, which refuses a schematic without a device (taps count as wires). No pending row may cover ``lvs``.
      - high
@@ -76,8 +76,8 @@ The first review read the requirements and the architecture, which was changed f
      - The geometric check failed only on a missing file or net. An expectation file with a misspelt section, or one that named nothing, printed GEOMETRY PASS.
      - low
      - The check fails on unknown keys, on zero items, and on any ring, row or group in the layout that the expectation does not name.
-     - ``tests/test_geometry.py``: missing, garbled (not TOML) and empty expectation files, an unknown key at the top and in a row, a file that names no item, and an unnamed group, row and ring in the layout, each of which must fail
-     - met in step 2 (commit 0a3efcc)
+     - ``tests/test_geometry.py``: missing, garbled (not TOML) and empty expectation files, an unknown key at the top and in a row, a file that names no item, and an unnamed group, row and ring in the layout, each of which must fail; ``tests/test_geometry_devices.py``: the same for strings, MIM arrays and pnp arrays
+     - met in step 2 (commit 0a3efcc), and for the resistor, MIM and pnp cells in steps 4 and 5 (commit 45aab02)
 
 Second review
 -------------
