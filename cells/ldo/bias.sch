@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {VREF over RBIAS: MSHIFT and MFOLLOW carry one density, so X sits at VREF} 0 -160 0 0 0.3 0.3 {}
+T {VREF over RBIAS: MSHIFT and MFOLLOW carry one density, so X sits at VREF; MSTART lifts D0 from zero and is off in operation} 0 -160 0 0 0.3 0.3 {}
 T {pmos mirror from VIN, 0.25 uA a finger} 0 240 0 0 0.3 0.3 {}
 T {nmos mirror, 0.125 uA a finger} 0 640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MSHIFT
@@ -32,6 +32,18 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=PB}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=D0}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=X}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=MSTART
+L=4
+W=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l56 lab=VIN}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l57 lab=VPRE}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l58 lab=D0}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l59 lab=GND}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 0 0 0 {name=RBIAS
 L=166.38
 model=res_xhigh_po_0p35
@@ -181,3 +193,4 @@ C {devices/iopin.sym} 0 1200 0 1 {name=p6 lab=SINK}
 C {devices/iopin.sym} 0 1240 0 1 {name=p7 lab=H2}
 C {devices/iopin.sym} 0 1280 0 1 {name=p8 lab=PBU}
 C {devices/iopin.sym} 0 1320 0 1 {name=p9 lab=GND}
+C {devices/iopin.sym} 0 1360 0 1 {name=p10 lab=VPRE}

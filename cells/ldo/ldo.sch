@@ -16,8 +16,9 @@ C {devices/lab_pin.sym} 300 20 0 0 {name=l6 lab=GND}
 C {devices/lab_pin.sym} 500 -60 0 1 {name=l7 lab=VREF}
 C {ldo/bias.sym} 800 0 0 0 {name=xbias}
 C {devices/lab_pin.sym} 700 -120 0 0 {name=l8 lab=VIN}
-C {devices/lab_pin.sym} 700 -80 0 0 {name=l9 lab=VREF}
-C {devices/lab_pin.sym} 700 -40 0 0 {name=l10 lab=GND}
+C {devices/lab_pin.sym} 700 -80 0 0 {name=l9 lab=VPRE}
+C {devices/lab_pin.sym} 700 -40 0 0 {name=l10 lab=VREF}
+C {devices/lab_pin.sym} 700 0 0 0 {name=l99 lab=GND}
 C {devices/lab_pin.sym} 900 -120 0 1 {name=l11 lab=TAIL}
 C {devices/lab_pin.sym} 900 -80 0 1 {name=l12 lab=NK}
 C {devices/lab_pin.sym} 900 -40 0 1 {name=l13 lab=DETECT}
