@@ -5,12 +5,14 @@ SIGNOFF ?= signoff
 
 CELLS := mirror_n5v mirror_p5v mirror_n1v8 pair_n5v pair_p5v pair_n1v8 ptap_ring nwell_ring \
 	resistor_string mim_array pnp_array
+BLOCKS := ldo
 BENCHES := mirror_n5v mirror_p5v mirror_n1v8 pair_n5v pair_p5v pair_n1v8 \
-	resistor_string mim_array pnp_array
+	resistor_string mim_array pnp_array \
+	ldo_dc ldo_dropout ldo_line ldo_iq ldo_reference
 CONFIGS := primitives ldo
 
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/bench/%.spice)
 
 XSCHEM_BATCH = $(XSCHEM) -n -s -q -x --rcfile xschemrc
@@ -31,12 +33,12 @@ build/gds/%.gds: cells/$$*/$$*.py $$(wildcard cells/$$*/sizes.toml) $(wildcard u
 	@mkdir -p $(@D)
 	$(PYTHON) cells/$*/$*.py $@
 
-build/netlist/%.spice: cells/$$*/$$*.sch
+build/netlist/%.spice: cells/$$*/$$*.sch $$(wildcard cells/$$*/*.sch cells/$$*/*.sym)
 	@mkdir -p $(@D)
 	$(XSCHEM_BATCH) --tcl 'set lvs_netlist 1; set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@
 
-build/bench/%.spice: benches/%.sch $(wildcard cells/*/*.sym)
+build/bench/%.spice: benches/%.sch $(wildcard cells/*/*.sym cells/ldo/*.sch)
 	@mkdir -p $(@D)
 	$(XSCHEM_BATCH) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@
