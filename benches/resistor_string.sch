@@ -51,9 +51,17 @@ while index < 8
   end
   let index = index + 1
 end
+* equal segments read no ratio error at any value, 0 Ohm included, so a mean segment
+* more than 50 % from the drawn 9091 Ohm voids the run (the corners move it by 15 %)
+let mean_mv = 1000 * mean(segment)
+let drawn_mv = 1000 * 9091 * i(vreturn)
+if abs(mean_mv - drawn_mv) > 0.5 * drawn_mv
+  echo \\"Error: mean segment drop $&mean_mv mV is more than 50 % from the drawn $&drawn_mv mV\\"
+else
+  echo \\"ratio_error_pct = $&ratio_error_pct\\"
+end
 let kohm = segment / i(vreturn) / 1000
 print kohm
-echo \\"ratio_error_pct = $&ratio_error_pct\\"
 .endc
 "}
 C {sky130_fd_pr/corner.sym} -320 60 0 0 {name=CORNER only_toplevel=true corner=tt}

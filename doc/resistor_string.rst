@@ -104,6 +104,8 @@ The schematic leaves the dummies out. Both heads and the substrate of each dummy
 
 The testbench drives 5 uA into T8 and returns it from T0 to ground through an ammeter, with VSS on ground. It reads the voltage across each segment and prints ``ratio_error_pct``, the segment that lies furthest from the mean of the eight, against that mean, in percent and with its sign. 5 uA is the current that the LDO's feedback string carries at tt, so each segment sees the 45 mV that it sees in use.
 
+Equal segments read no ratio error whatever their value (a string of 0 Ohm segments reads -4e-14 %), so the bench also compares the mean segment drop with the drawn segment, 9091 Ohm (body and heads from the model card) at the measured current. A string more than 50 % away prints an ngspice error line in place of the figure, which voids the run. The corners move the segment by about 15 % (10.45 kOhm at ss and 7.73 kOhm at ff from single-segment operating points).
+
 The kit's res_xhigh_po body depends on two voltages. Its body term depends on the field along the body, which is the same in every segment of the string. Its substrate term changes the value by about 0.053 % for each volt between the segment and the substrate. With T0 on ground and 0.36 V across the whole string, the outer segments lie 0.16 V either side of the middle, which moves them by about 0.008 %. A string tied from 2.5 V to ground, as in the LDO, would spread its segments by about 0.13 % from end to end.
 
 Results
@@ -137,4 +139,4 @@ The kit gives each segment a body sigma of 4.64 % um over the square root of its
 Tests
 -----
 
-``tests/test_resistor.py`` holds the device's width, length, grid and kit checks, the marker between the slots, the slots and implants of every width, the pattern rules and the net count. It traces the drawn string's connectivity with klayout.db from its labels and checks that every head lies on the net the series order gives it, and that the tracing notices a string whose vias are gone. ``tests/test_resistor_bench.py`` runs the testbench on a stand-in of eight plain resistors of known shifts (all equal, one high, one low, each place in turn, two unequal deviations in both orders, and deviations of 0.495 and 0.505 % of either sign), on a stand-in with one segment open, which reads 700 %, and without a cell, which prints no figure. It compares one segment's resistance from an ngspice operating point with the hand sum of body and heads from the model card, and the spread of 200 segments with the card's mismatch term.
+``tests/test_resistor.py`` holds the device's width, length, grid and kit checks, the marker between the slots, the slots and implants of every width, the pattern rules and the net count. It traces the drawn string's connectivity with klayout.db from its labels and checks that every head lies on the net the series order gives it, and that the tracing notices a string whose vias are gone. ``tests/test_resistor_bench.py`` runs the testbench on a stand-in of eight plain resistors of known shifts (all equal, one high, one low, each place in turn, two unequal deviations in both orders, and deviations of 0.495 and 0.505 % of either sign), on a stand-in with one segment open, which voids the run, on equal stand-in segments of 0 Ohm and of 0.495 and 1.505 times the drawn segment, which void it, and of 0.505 and 1.495 times, which print the figure, and without a cell, which prints no figure. It checks that the bench's drawn segment equals the hand sum. It compares one segment's resistance from an ngspice operating point with the hand sum of body and heads from the model card, and the spread of 200 segments with the card's mismatch term.

@@ -13,6 +13,7 @@ from ustile.sizing import spice
 
 BENCH = "resistor_string"
 SEGMENTS = 8
+DRAWN_OHM = 9091
 MODELS = spice.library() / "continuous"
 
 
@@ -41,6 +42,12 @@ def expected(shifts):
     mean = sum(values) / SEGMENTS
     deviations = [100 * (value / mean - 1) for value in values]
     return max(deviations, key=abs)
+
+
+def uniform(factor):
+    """Shifts that put every 10 kOhm stand-in segment at factor times the drawn segment."""
+    shift = DRAWN_OHM * factor / 10e3 - 1
+    return {f"shift{k}": shift for k in range(1, SEGMENTS + 1)}
 
 
 def shift_for(target_pct):
@@ -98,17 +105,31 @@ def test_just_inside_the_limit_holds_the_row(target, tmp_path):
 
 # broken inputs
 
-def test_open_segment_reads_far_outside_the_limit(tmp_path):
-    # the nodes above the break float up on gmin alone; the bench reads 700 %
-    low, high = limits("resistor_string_mismatch")
-    deck = standin.deck_with(BENCH, "resistor_string_standin_open.spice", tmp_path)
+def test_open_segment_voids_the_run(tmp_path):
+    # the nodes above the break float up on gmin alone and no current returns through T0
+    output = simulate(standin.deck_with(BENCH, "resistor_string_standin_open.spice", tmp_path))
+    assert re.search(r"^Error: mean segment drop \S+ mV is more than 50 % from the drawn 0 mV$", output, re.M), output
+    assert not re.search(r"ratio_error_pct\s*=", output), output
+    with pytest.raises(ValueError, match="ngspice reported"):
+        figure(output)
+
+
+@pytest.mark.parametrize("factor, mean_mv", [(0, "5E-15"), (0.495, "22.5"), (1.505, "68.40")])
+def test_string_far_from_its_drawn_segment_voids_the_run(factor, mean_mv, tmp_path):
+    # factor 0 gives 0 Ohm segments, which ngspice raises to 1 pOhm; the ratio reads 0 %
+    deck = standin.deck_with(BENCH, "resistor_string_standin.spice", tmp_path, **uniform(factor))
     output = simulate(deck)
-    try:
-        value = figure(output)
-    except ValueError:
-        return
-    assert abs(value) > 100
-    assert not low <= value <= high
+    assert re.search(rf"^Error: mean segment drop {re.escape(mean_mv)}\d* mV is more than 50 % "
+                     r"from the drawn 45.455 mV$", output, re.M), output
+    assert not re.search(r"ratio_error_pct\s*=", output), output
+    with pytest.raises(ValueError, match="ngspice reported"):
+        figure(output)
+
+
+@pytest.mark.parametrize("factor", [0.505, 1.495])
+def test_string_near_its_drawn_segment_prints_the_figure(factor, tmp_path):
+    deck = standin.deck_with(BENCH, "resistor_string_standin.spice", tmp_path, **uniform(factor))
+    assert figure(simulate(deck)) == pytest.approx(0.0, abs=1e-6)
 
 
 def test_missing_cell_prints_no_figure(tmp_path):
@@ -159,6 +180,13 @@ def test_schematic_repeats_the_sizes():
 
 def test_bench_repeats_the_drive():
     assert re.search(rf"^Idrive GND T8 {sizes()['current_ua']:g}u$", "\n".join(bench_lines(BENCH)), re.M)
+
+
+def test_bench_repeats_the_drawn_segment():
+    found = re.findall(r"^let drawn_mv = 1000 \* (\S+) \* i\(vreturn\)$", "\n".join(bench_lines(BENCH)), re.M)
+    assert found == [str(DRAWN_OHM)]
+    resistance, _, _ = hand_resistance(sizes()["w_um"], sizes()["l_um"])
+    assert DRAWN_OHM == pytest.approx(resistance, abs=0.5)
 
 
 # hand checks of the kit's model card
