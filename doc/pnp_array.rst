@@ -125,7 +125,7 @@ Planted fault
    FAIL centroid/E8 dx +0.0000 um, dy -4.8937 um from E1 (8 emitters against 1), worse axis y, limit 0.010 um
    FAIL unit/E1 E1 sits in column 2, row 3 of the 3 x 3 grid, counted from the lower left, not in the middle
 
-The offset is 9/8 of the 4.35 um pitch, as a hand count of the moved places gives. The patched layout still passes DRC and LVS, so only the geometric check can catch this fault.
+The offset is 9/8 of the 4.35 um pitch, as a hand count of the moved places gives. The patched layout still passes DRC and LVS, so only the geometric check can catch this fault. This was run on the tree of commit dc88516 with the patch applied. After ``make build/gds/pnp_array.gds build/netlist/pnp_array.spice``, ``signoff run`` with ``--only drc,lvs`` (signoff 1.6c) on a configuration that included the locked limits and listed only ``pnp_array``, with c parasitics, passed DRC (the KLayout deck and Magic's full rules, no violation) and LVS (9 devices and 4 ports match). That configuration is not kept in the project.
 
 Tests
 -----
