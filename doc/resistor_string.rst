@@ -104,7 +104,7 @@ The schematic leaves the dummies out. Both heads and the substrate of each dummy
 
 The testbench drives 5 uA into T8 and returns it from T0 to ground through an ammeter, with VSS on ground. It reads the voltage across each segment and prints ``ratio_error_pct``, the segment that lies furthest from the mean of the eight, against that mean, in percent and with its sign. 5 uA is the current that the LDO's feedback string carries at tt, so each segment sees the 45 mV that it sees in use.
 
-Equal segments read no ratio error whatever their value (a string of 0 Ohm segments reads -4e-14 %), so the bench also compares the mean segment drop with the drawn segment, 9091 Ohm (body and heads from the model card) at the measured current. A string more than 50 % away prints an ngspice error line in place of the figure, which voids the run. The corners move the segment by about 15 % (10.45 kOhm at ss and 7.73 kOhm at ff from single-segment operating points).
+Equal segments read no ratio error whatever their value, 0 Ohm included, so the bench also compares the mean segment drop with the drawn segment, 9091 Ohm (body and heads from the model card) at the measured current. A string more than 50 % away prints an ngspice error line in place of the figure, which voids the run. The corners move the segment by about 15 % (10.45 kOhm at ss and 7.73 kOhm at ff from single-segment operating points).
 
 The kit's res_xhigh_po body depends on two voltages. Its body term depends on the field along the body, which is the same in every segment of the string. Its substrate term changes the value by about 0.053 % for each volt between the segment and the substrate. With T0 on ground and 0.36 V across the whole string, the outer segments lie 0.16 V either side of the middle, which moves them by about 0.008 %. A string tied from 2.5 V to ground, as in the LDO, would spread its segments by about 0.13 % from end to end.
 
