@@ -16,6 +16,12 @@ WINDOW_V = 0.03
 # leaves room for one seed's spread and still fails a prediction twice too high
 BAND = (0.65, 1.5)
 
+# the kit's mismatch coefficients of each kind of core device; a later .param overrides the card's
+MISMATCH = {
+    "resistor": ("sw_mm_sky130_fd_pr__res_xhigh_po", "sw_mm_sky130_fd_pr__res_generic_po_head"),
+    "pnp": ("sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_bf", "sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is"),
+}
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
@@ -30,10 +36,14 @@ def gains(sizing):
     return sizing["result"]["bandgap_figures"]["gains"][27]
 
 
-def window_deck(blocks, low, high, seed=None):
-    """Core netlists of the mapping prefix -> lines on a VREF sweep from low to high, at tt and 27 C."""
-    lines = [f"* sized bandgap core, {len(blocks)} copies at tt", spice.header("tt", seed=seed),
-             "vref vref 0 1.2"]
+def window_deck(blocks, low, high, seed=None, ideal=()):
+    """Core netlists of the mapping prefix -> lines on a VREF sweep from low to high, at tt and 27 C.
+
+    The kinds of device in `ideal` ("resistor", "pnp") lose their mismatch.
+    """
+    lines = [f"* sized bandgap core, {len(blocks)} copies at tt", spice.header("tt", seed=seed)]
+    lines += [f".param {name}=0" for kind in ideal for name in MISMATCH[kind]]
+    lines += ["vref vref 0 1.2"]
     for block in blocks.values():
         lines += block
     lines += [".control", "option temp=27", f"dc vref {low:.4f} {high:.4f} {bandgap.VREF_STEP_V}"]
@@ -126,13 +136,22 @@ def test_pnp_gain_against_linear_model(sizing, core, gains, tmp_path_factory):
 # resistor and pnp mismatch
 
 @pytest.fixture(scope="module")
-def samples(sizing, core, tmp_path_factory):
+def sample_runs(sizing, core, tmp_path_factory):
+    """VREF of 30 samples with mismatch on both kinds of device, on one kind alone, and on none."""
     # a window around the sized VREF takes a quarter of the full sweep's time
     centre = sizing["result"]["bandgap_figures"]["vref_v"]
     cores = {f"m{index}": bandgap.core_lines(core, f"m{index}") for index in range(SAMPLES)}
-    deck = window_deck(cores, centre - WINDOW_V, centre + WINDOW_V, seed=SEED)
-    output = spice.run(deck, tmp_path_factory.mktemp("bandgap_mismatch"))
-    return [bandgap.read_core(output, prefix, (27,))[27]["vref"] for prefix in cores]
+    runs = {"both": (), "resistor": ("pnp",), "pnp": ("resistor",), "none": ("resistor", "pnp")}
+    jobs = [(window_deck(cores, centre - WINDOW_V, centre + WINDOW_V, seed=SEED, ideal=ideal),
+             tmp_path_factory.mktemp(f"bandgap_mismatch_{kind}")) for kind, ideal in runs.items()]
+    outputs = spice.run_all(jobs)
+    return {kind: [bandgap.read_core(output, prefix, (27,))[27]["vref"] for prefix in cores]
+            for kind, output in zip(runs, outputs)}
+
+
+@pytest.fixture(scope="module")
+def samples(sample_runs):
+    return sample_runs["both"]
 
 
 @pytest.fixture(scope="module")
@@ -158,18 +177,38 @@ def test_mismatch_mean_stays_at_nominal(samples, balanced):
 @pytest.mark.parametrize("term, factor", [
     ("resistor", 2.0),
     pytest.param("pnp", 2.0, marks=pytest.mark.xfail(
-        reason="the pnp term (about 0.92 mV) is below the resistor term (about 1.07 mV), so "
+        strict=True, reason="the pnp term (about 0.92 mV) is below the resistor term (about 1.07 mV), so "
                "doubling it raises the prediction by only 50 % and leaves the ratio near 0.67")),
     pytest.param("resistor", 0.5, marks=pytest.mark.xfail(
-        reason="with the two terms close (about 1.07 and 0.92 mV), halving the resistor term "
+        strict=True, reason="with the two terms close (about 1.07 and 0.92 mV), halving the resistor term "
                "lowers the prediction by only 25 % and leaves the ratio near 1.35")),
     pytest.param("pnp", 0.5, marks=pytest.mark.xfail(
-        reason="with the two terms close (about 1.07 and 0.92 mV), halving the pnp term "
+        strict=True, reason="with the two terms close (about 1.07 and 0.92 mV), halving the pnp term "
                "lowers the prediction by only 17 % and leaves the ratio near 1.23")),
 ])
 def test_mismatch_band_fails_a_term_off_by_two(samples, predicted, term, factor):
     wrong = dict(predicted, **{term: predicted[term] * factor})
     ratio = mismatch.sigma(samples) / math.hypot(wrong["resistor"], wrong["pnp"])
+    assert not BAND[0] <= ratio <= BAND[1]
+
+
+def test_no_mismatch_leaves_no_spread(sample_runs):
+    # the runs of one kind alone rest on the kit's coefficients being overridden
+    assert mismatch.sigma(sample_runs["none"]) < 1e-9
+    assert mismatch.sigma(sample_runs["resistor"]) > 1e-4
+    assert mismatch.sigma(sample_runs["pnp"]) > 1e-4
+
+
+@pytest.mark.parametrize("term", ["resistor", "pnp"])
+def test_each_term_against_its_own_samples(sample_runs, predicted, term):
+    ratio = mismatch.sigma(sample_runs[term]) / predicted[term]
+    assert BAND[0] <= ratio <= BAND[1]
+
+
+@pytest.mark.parametrize("term", ["resistor", "pnp"])
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_own_samples_fail_a_term_off_by_two(sample_runs, predicted, term, factor):
+    ratio = mismatch.sigma(sample_runs[term]) / (predicted[term] * factor)
     assert not BAND[0] <= ratio <= BAND[1]
 
 

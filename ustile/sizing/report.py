@@ -429,8 +429,9 @@ def report(result, coefficients):
         "pytest holds each kind of figure on this page against a second simulation or a hand calculation: "
         "the tables against direct operating points of single devices (``tests/test_sizing_tables.py``), "
         "the coefficients against the cards (``tests/test_sizing_mismatch.py``), the offset gain, the "
-        "resistor sensitivities and the resistor and pnp term against runs of the sized core with an offset "
-        "source, scaled resistors and 30 mismatch samples (``tests/test_sizing_bandgap.py``), the phase margin "
+        "resistor sensitivities and the resistor and pnp terms against runs of the sized core with an offset "
+        "source, scaled resistors and 30 mismatch samples with mismatch on the resistors alone and on the pnps "
+        "alone (``tests/test_sizing_bandgap.py``), the phase margin "
         "at 0.1 mA and the undershoot at ss and ff, 125 C and 2.8 V against an ac run and a transient of the "
         "sized amplifier, gate hold and pass device with the kit's devices (``tests/test_sizing_loop.py``), "
         "and the coefficient shift and the pre-regulator's floor and regulation against hand figures "
@@ -444,6 +445,16 @@ def report(result, coefficients):
         "The bias mirrors, the bandgap op amp's compensation and the pre-regulator's local loop are not sized "
         "here. In the loop's second simulations (``ustile/sizing/amplifier.py``) ideal current-controlled "
         "sources copy ``VREF`` over the sized bias resistor in place of the bias mirrors.\n")
+    out.append(
+        "Besides the two finger widths above, five cases of the tests are kept as expected failures. The 30 "
+        "samples with mismatch on both kinds of device are held to 0.65 to 1.5 times the root-sum-square of the "
+        "two terms. With the terms close, that band misses a pnp term twice too large and either term half its "
+        "size (three cases), so each term is also held "
+        "against the samples of its own kind, where a factor of 2 either way fails. At a given gm/Id the tables "
+        "interpolate gm and Id linearly between grid points, so on a coarse grid the point misses the ratio "
+        "asked for. A four-point test table misses it by more than 1 %, and the error on the 720-point "
+        "sweeps of the sizing is not measured. The check of a gate length accepts the bool True as a length "
+        "of 1 um.\n")
     out.append(
         "In regulation the nfet_01v8 pair's drains sit one load gate-source voltage below ``VPRE``, at most "
         f"{_g(opamp['drain_max_v'], 3)} V above ground ({opamp['drain_case']} C, at the highest ``VPRE``). When the op "
