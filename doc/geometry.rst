@@ -195,7 +195,7 @@ Besides its failed items, the check fails on each of the conditions below, with 
      - ``FAIL gds``
    * - a vertex of any shape off the 5 nm grid (x.1b)
      - ``FAIL grid``
-   * - expectation missing, unreadable, not TOML, with an unknown or missing key, or naming no item
+   * - expectation missing, unreadable, not TOML, with an unknown or missing key, an empty name, or naming no item
      - ``FAIL expectation``
    * - a supply, group or ring net that the layout lacks, or one net with two labels
      - ``FAIL net``

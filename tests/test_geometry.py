@@ -98,6 +98,8 @@ def test_centroid_limit_in_x(tmp_path, out_left, out_right, sign, text, passed):
 @pytest.mark.parametrize("out_low, out_high, text, passed", [
     (-5225, 6000, "dy +0.0100", True),
     (-5230, 6005, "dy +0.0110", False),
+    (-5275, 6000, "dy -0.0100", True),
+    (-5270, 5995, "dy -0.0110", False),
 ])
 def test_centroid_limit_in_y(tmp_path, out_low, out_high, text, passed):
     layout, cell = draw.new()
@@ -367,6 +369,7 @@ ROW = '[[row]]\nname = "core"\ndummies = [1, 1]\n'
     ('supplies = ["VSS"]\n[[ring]]\nname = "g"\nnet = "VSS"\nlayers = []\n', "ring[0].layers must be a list"),
     ('supplies = ["VSS"]\n[[ring]]\nname = "g"\nnet = "VSS"\nlayers = ["met1"]\nwidth = 1\n', "unknown key ring[0].width"),
     ('supplies = ["VSS"]\nrow = 1\n', "row must be an array of tables"),
+    ('supplies = ["VSS"]\n' + ROW + '[[row]]\nname = ""\ndummies = [1, 1]\n', "row[1].name must be a string"),
 ])
 def test_malformed_expectation_fails(tmp_path, text, words):
     layout, _ = core_layout()
