@@ -5,7 +5,7 @@ Two closed guard rings are drawn. The p-tap ring is a p+ tap (65/44) in psdm, st
 
 Every ring layer (n-well, tap, implant, li and met1) is drawn as one polygon with one hole, so a corner never needs a patch and the ring cannot open at a corner. The contacts are placed in one row along each side. Each row stops at least 0.05 um short of the corner squares (0.07 um for mcon), so the rows of two sides never meet at a corner, no corner holds a contact, and the two cuts nearest a corner are apart by their spacing along each axis, not only diagonally. The n-well ring and its opening lie under one hvi box, because a ring on a 5 V supply is a high-voltage n-well and must sit inside the marker (nwell.9). Its tap is therefore a medium-voltage tap, enclosed by 0.33 um of n-well (difftap.19).
 
-The primitives are ``ustile.primitives.guard_ring.ptap_ring`` and ``nwell_ring``, and ``guard_ring`` selects either by its kind name (``ptap`` or ``nwell``). The opening's lower left corner is at the origin of the ring's cell, and the cell name encodes the opening and the ring width.
+The primitives are ``ustile.primitives.guard_ring.ptap_ring`` and ``nwell_ring``, and ``guard_ring`` selects either by its kind name (``ptap`` or ``nwell``). The opening's lower left corner is at the origin of the ring's cell, and the cell name encodes the opening and the ring width. The frames, the contact rows and the closed p-tap ring itself are drawn by ``ustile.devices.tap`` beside the tap strip, so the pnp device takes its collector ring from there and no device depends on a primitive.
 
 Parameters
 ----------
@@ -190,4 +190,4 @@ Fault
 Tests
 -----
 
-``tests/test_guard_ring.py`` checks, for both kinds and two ring widths, that every ring layer is drawn as one polygon with one hole whose hole is the opening, that every two licon or mcon cuts are apart by their spacing along at least one axis, which is stricter than the decks' Euclidean check, that no cut sits in a corner square, that every cut is enclosed all round by the amounts that licon.7, li.5, ct.4 and m1.5 ask for in one direction, and that each side holds contacts. Openings are chosen so that the rows would reach the corners exactly without the corner gap. It also checks the n-well's overlap of the deep n-well, the hvi cover, the keep-out box, the grid, cell names and ports, and that a width or opening just below its rule raises while the rule value passes, that the binding opening rule is named in either order, and that an unknown kind, an off-grid value and the kit ``nokit`` raise. Both test cells are built and must pass the geometric check.
+``tests/test_guard_ring.py`` checks, for both kinds and two ring widths, that every ring layer is drawn as one polygon with one hole whose hole is the opening, that every two licon or mcon cuts are apart by their spacing along at least one axis, which is stricter than the decks' Euclidean check, that no cut sits in a corner square, that every cut is enclosed all round by the amounts that licon.7, li.5, ct.4 and m1.5 ask for in one direction, and that each side holds contacts. Openings are chosen so that the rows would reach the corners exactly without the corner gap. It also checks the n-well's overlap of the deep n-well, the hvi cover, the keep-out box, the grid, cell names and ports, and that a width or opening just below its rule raises while the rule value passes, that the binding opening rule is named in either order, and that an unknown kind, an off-grid value and the kit ``nokit`` raise. Both test cells are built and must pass the geometric check. The planted fault ``ring_segment_deleted`` must apply to a copy of the tree, where the geometric check of ptap_ring must print ``FAIL ring/guard``. ``tests/test_tap.py`` draws the tap strip and the closed ring at the length and width of one contact (0.41 um, licon.1 plus twice licon.7), checks that 5 nm less raises with both figures in the message, and that an unknown tap kind raises.

@@ -5,7 +5,7 @@ The array holds nine pnp_05v5 devices (``sky130_fd_pr__pnp_05v5_W3p40L3p40``) in
 
 Each emitter is a 3.4 x 3.4 um square of p+ diffusion (65/20 in psdm), contacted by licon, li, mcon and a met1 pad. Magic takes the model from the emitter area (11.55 to 11.57 um2 for this model), so the emitter is drawn at exactly that size. Every emitter carries its own island of the pnp marker (82/44), grown 0.27 um around it, and the islands stay 0.41 um apart. Magic reads the base of a pnp as n-well under the marker, so each island gives one device, while the n-well between the islands joins the nine bases into one net. A single marker over the whole well would make one base region for all nine emitters, and that was not tried.
 
-N-tap strips (65/44 in nsdm) run between the rows, above the top row and below the bottom one, each 0.27 um from the emitters (difftap.3), and they join a spine on the left. The strips are strapped in li, and only the spine carries met1, so met1 is free between the emitters. The n-well encloses the taps by 0.18 um (difftap.10). The substrate is the collector of every device, and it is tied by a closed p-tap ring 0.13 um outside the n-well (difftap.11), drawn by the p-tap ring primitive. The emitter pads of the eight are joined by 0.5 um met1 bridges that form a tree, so no met1 loop closes around the unit, and every pad keeps 0.28 um from metal of another net (m1.3ab). The unit's pad is left inside the group and is reached from above, in met2 or higher.
+N-tap strips (65/44 in nsdm) run between the rows, above the top row and below the bottom one, each 0.27 um from the emitters (difftap.3), and they join a spine on the left. The strips are strapped in li, and only the spine carries met1, so met1 is free between the emitters. The n-well encloses the taps by 0.18 um (difftap.10). The substrate is the collector of every device, and it is tied by a closed p-tap ring 0.13 um outside the n-well (difftap.11), drawn by ``ustile.devices.tap.ring``, the same ring as the p-tap ring primitive's. The emitter pads of the eight are joined by 0.5 um met1 bridges that form a tree, so no met1 loop closes around the unit, and every pad keeps 0.28 um from metal of another net (m1.3ab). The unit's pad is left inside the group and is reached from above, in met2 or higher.
 
 The device is drawn by ``ustile.devices.pnp``. ``grid`` places emitters in rows and columns in one well, with the taps and the ring, and ``pnp`` draws one device on its own. The primitive is ``ustile.primitives.pnp_array.pnp_array``, and its cell name encodes the emitter and the pattern (``pnp_array_e3400_BBB_BAB_BBB``).
 
@@ -130,4 +130,4 @@ The offset is 9/8 of the 4.35 um pitch, as a hand count of the moved places give
 Tests
 -----
 
-``tests/test_pnp.py`` holds the emitter, kit and pattern rules, the drawn emitters, marker islands, well, taps, ports and bridges, the unit's place at the exact centre of the emitters, and the planted fault ``pnp_off_centre``, which must apply to a copy of the tree and move the unit by one pitch. ``tests/test_pnp_bench.py`` runs the testbench on stand-ins whose Delta Vbe is known. A copy of the kit's devices must read 0 %, copies whose Delta Vbe is raised or lowered by 0.6 % and by 0.501 % must read those values outside the limit, and by 0.499 % inside it. Ideal junctions must read 0 % and +/-0.6 % against kT/q ln 8 at -40 and 125 C. An open unit emitter reads far outside both limits, and a missing cell prints no figure.
+``tests/test_pnp.py`` holds the emitter, kit and pattern rules, with the places and counts that each pattern message gives, the drawn emitters, marker islands, well, taps, ports and bridges, the unit's place at the exact centre of the emitters, and the planted fault ``pnp_off_centre``, which must apply to a copy of the tree and move the unit by one pitch. ``tests/test_pnp_bench.py`` runs the testbench on stand-ins whose Delta Vbe is known. A copy of the kit's devices must read 0 %, copies whose Delta Vbe is raised or lowered by 0.6 % and by 0.501 % must read those values outside the limit, and by 0.499 % inside it. Ideal junctions must read 0 % and +/-0.6 % against kT/q ln 8 at -40 and 125 C. An open unit emitter reads far outside both limits, and a missing cell prints no figure.

@@ -1,5 +1,6 @@
 import itertools
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -270,3 +271,29 @@ def test_test_cell_passes_the_geometric_check(cell, tmp_path):
     report = geometry.run(cell, gds, ROOT / "cells" / cell / f"{cell}.geometry.toml")
     assert not report.failed, "\n".join(report.lines)
     assert any(line.startswith("PASS ring/guard") for line in report.lines)
+
+
+def test_ring_segment_fault_opens_the_ring(tmp_path):
+    patch = ROOT / "tests" / "faults" / "ring_segment_deleted.patch"
+    assert patch.read_text().startswith("Deliberate test bug (fault ring_segment_deleted)")
+    listed = subprocess.run(["git", "ls-files", "-co", "--exclude-standard"], cwd=ROOT,
+                            capture_output=True, text=True, check=True).stdout.splitlines()
+    copy = tmp_path / "tree"
+    for name in listed:
+        if (ROOT / name).is_file():
+            (copy / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / name, copy / name)
+    subprocess.run(["git", "apply", "--check", str(patch)], cwd=copy, check=True)
+    subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)], cwd=copy, check=True,
+                   capture_output=True)
+    gds = copy / "build" / "gds" / "ptap_ring.gds"
+    gds.parent.mkdir(parents=True)
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    subprocess.run([sys.executable, str(copy / "cells" / "ptap_ring" / "ptap_ring.py"), str(gds)],
+                   check=True, env=environment, cwd=copy)
+    run = subprocess.run([sys.executable, "-m", "ustile.geometry", "ptap_ring"], cwd=copy, env=environment,
+                         capture_output=True, text=True)
+    assert run.returncode == 1
+    lines = run.stdout.splitlines()
+    assert any(line.startswith("FAIL ring/guard VSS: tap holds 0 polygons with a hole") for line in lines), run.stdout
+    assert lines[-1] == "GEOMETRY FAIL ptap_ring"

@@ -227,6 +227,35 @@ def test_bad_pattern_raises(pattern, ratio, words):
         check_pattern(pattern, ratio)
 
 
+@pytest.mark.parametrize("pattern, ratio, message", [
+    # hand: the eight B of BAB/BBB/BBB lie on rows 0, 0, 1, 1, 1, 2, 2, 2, so their mean row is 9/8
+    ("BAB/BBB/BBB", 8, "the unit sits at row 0, column 1, not in the centre (row 1, column 1), "
+                       "so B is centred +1.125 rows, +0 columns away"),
+    ("BBB/BBA/BBB", 8, "the unit sits at row 1, column 2, not in the centre (row 1, column 1), "
+                       "so B is centred +0 rows, -1.125 columns away"),
+    ("BBB/BBB/BBA", 8, "the unit sits at row 2, column 2, not in the centre (row 1, column 1), "
+                       "so B is centred -1.125 rows, -1.125 columns away"),
+    ("BB/AB", 3, "a 2 x 2 grid has no centre place for the unit"),
+    ("BBBB/BABB/BBBB", 11, "a 3 x 4 grid has no centre place for the unit"),
+    ("BAB", 2, "a 1 x 3 grid cannot join B around the unit; it needs at least 3 x 3"),
+])
+def test_pattern_messages_give_the_places(pattern, ratio, message):
+    with pytest.raises(ValueError) as raised:
+        check_pattern(pattern, ratio)
+    assert str(raised.value) == f"pattern {pattern!r}: {message}"
+
+
+@pytest.mark.parametrize("pattern, ratio, message", [
+    ("ABB/BAB/BBB", 7, "has 2 units A; it needs exactly one"),
+    ("BBBBB/BBABB/BBBBB", 8, "gives 1:14, not 1:8"),
+    ("BB/AB", 8, "gives 1:3, not 1:8"),
+])
+def test_pattern_messages_give_the_counts(pattern, ratio, message):
+    with pytest.raises(ValueError) as raised:
+        check_pattern(pattern, ratio)
+    assert str(raised.value) == f"pattern {pattern!r} {message}"
+
+
 def test_off_centre_unit_is_refused_by_the_primitive():
     with pytest.raises(ValueError, match="not in the centre"):
         draw("BAB/BBB/BBB")

@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from ustile import kit, shapes
-from ustile.primitives.guard_ring import ptap_ring
+from ustile.devices import tap
 
 EMITTER_TO_TAP = kit.RULES["difftap.3"]
 TAP_WIDTH = kit.RULES["licon.1"] + 2 * kit.RULES["licon.7"]
@@ -138,8 +138,7 @@ def grid(layout, name, emitter_um, nets, base, collector, kit_name=kit.NAME):
 
     # collector ring, outside the well by the p-tap spacing
     opening = grow(result.well, kit.RULES["difftap.11"])
-    ring = ptap_ring(layout, (opening[2] - opening[0]) / 1000, (opening[3] - opening[1]) / 1000,
-                     TAP_WIDTH / 1000, net=collector, kit_name=kit_name)
+    ring = tap.ring(layout, opening[2] - opening[0], opening[3] - opening[1], TAP_WIDTH, collector)
     cell.insert(kdb.CellInstArray(ring.cell.cell_index(), kdb.Trans(opening[0], opening[1])))
     result.ring = ring.at(opening[0], opening[1])
     result.ports += result.ring.ports
