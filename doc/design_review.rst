@@ -23,7 +23,7 @@ The first review read the requirements and the architecture, which was changed f
      - high
      - The binding row compares the drawn array with unwired kit devices in the same deck, within 0.5 %. The comparison with kT/q ln 8 became a stretch row.
      - ``primitives:spec:pnp_array_dvbe`` and the stretch row ``pnp_array_dvbe_ideal`` of ``signoff run signoff/primitives.toml`` on ``pnp_array``, and ``tests/test_pnp_bench.py``
-     - met in steps 4 and 5 (commit 45aab02); the binding row reads below 2e-8 % at every corner and temperature, and the stretch row is missed by 1.08 to 1.33 %, as the finding predicts
+     - met in steps 4 and 5 (commit 45aab02); the binding row reads below 2e-8 % at every corner and temperature, and the stretch row reads 1.08 to 1.33 % against its 1 % limit, so it is missed by 0.08 to 0.33 percentage points, as the finding predicts
    * - R2
      - A test cell holding only a guard ring fails signoff's LVS, which refuses a schematic without a device (taps count as wires). No pending row may cover ``lvs``.
      - high
