@@ -27,8 +27,7 @@ C {devices/code_shown.sym} -400 400 0 0 {name=MEASURE only_toplevel=true
 value="
 * default for a run by hand; each corner sets its own vdd after this line
 .param vdd=3.3
-* the kit's res_xhigh_po string can lead the first newton steps to a false state
-.nodeset v(vout)=2.5 v(x1.vfb)=1.227 v(x1.vref)=1.227 v(x1.vrefs)=1.227
+* the operating point starts from benches/ldo_nodeset.spice, which signoff/ldo.toml includes
 .option itl1=500
 .control
 set numdgt=7
