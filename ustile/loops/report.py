@@ -170,5 +170,5 @@ def render(rows, comparisons, wall_s, jobs, revision):
              "Run", "---", "",
              f"This page was written by ``{COMMAND}`` at commit {revision}. It ran {len(rows)} probe runs "
              f"on {jobs} workers in {wall_s:.0f} s. The pytest file ``tests/test_ldo_loops.py`` reruns the "
-             "worst case of each loop and the two comparison points.", ""]
+             "worst case of each loop, the pre-regulator at tt, -40 C and 2.8 V, and the two comparison points.", ""]
     return "\n".join(text)
