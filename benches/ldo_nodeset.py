@@ -6,9 +6,7 @@ and overflow the model. Every LDO bench therefore starts its operating point
 from this file. Nodes that move with the input are written against {vdd}.
 """
 
-import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -16,13 +14,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from ustile.loops import probe  # noqa: E402
 from ustile.sizing import spice  # noqa: E402
 
 NETLIST = ROOT / "build" / "netlist" / "ldo.spice"
 OUTPUT = ROOT / "benches" / "ldo_nodeset.spice"
 INPUTS_V = (3.3, 5.5)
-START_FILE = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-              "set ngbehavior=hsa")
 GUESS = ".nodeset v(vout)=2.5 v(x1.vfb)=1.227 v(x1.vref)=1.227 v(x1.vrefs)=1.227"
 # a node that moves by more than this share of the input step follows the input
 FOLLOWS_INPUT = 0.5
@@ -36,15 +33,7 @@ def deck(vin):
 
 
 def voltages(vin, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(START_FILE) + "\n")
-    (folder / "run.spice").write_text(deck(vin))
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    process = subprocess.run(["ngspice", "-b", "run.spice"], cwd=folder, env=environment,
-                             capture_output=True, text=True)
-    output = process.stdout + process.stderr
-    if process.returncode != 0 or re.search(r"^\s*error\b", output, re.M | re.I):
-        raise SystemExit(f"ngspice failed at {vin} V in {folder}")
+    output = probe.simulate(deck(vin), folder)
     found = {}
     for name, value in _NODE.findall(output):
         if name.startswith("x1.") and "#" not in name and ".x0." not in name and ".xc" not in name:

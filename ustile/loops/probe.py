@@ -6,7 +6,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from ustile.sizing import spice
+from ustile.sizing import budget, spice
 
 from . import margin
 
@@ -20,8 +20,6 @@ STARTUP = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n
 # the kit's res_xhigh_po string can send the first Newton steps to a false state
 NODESET = ".nodeset v(vout)=2.5 v(x1.vfb)=1.227 v(x1.vref)=1.227 v(x1.vrefs)=1.227"
 
-COUT_F = 1e-6
-ESR_OHM = 10e-3
 LOAD_A = 0.0
 LAYOUT_VPRE_F = 30e-12
 
@@ -43,7 +41,6 @@ _FATAL = re.compile(r"\berror\b|could not find a valid modelname|no such vector|
 _STEP_START = re.compile(r"starting .*stepping", re.I)
 _STEP_DONE = re.compile(r"stepping completed", re.I)
 _STEP_TROUBLE = re.compile(r"singular matrix|stepping failed|pivot .* not found", re.I)
-TIMEOUT_S = 600
 
 VOLTAGE_FILE = "voltage.data"
 CURRENT_FILE = "current.data"
@@ -249,8 +246,8 @@ def deck(text, loop, condition):
             netlist,
             f"vin vin 0 {condition.vin:g}",
             f"{INSTANCE} vin 0 vout vout ldo",
-            f"cout vout esr {COUT_F:g}",
-            f"resr esr 0 {ESR_OHM:g}",
+            f"cout vout esr {budget.COUT_F:g}",
+            f"resr esr 0 {budget.ESR_OHM:g}",
             f"iload vout 0 {LOAD_A:g}",
             NODESET,
             ".option itl1=500",
@@ -292,11 +289,9 @@ def simulate(body, folder):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         process = subprocess.run(["ngspice", "-b", "run.spice"], cwd=folder, env=environment,
-                                 capture_output=True, text=True, timeout=TIMEOUT_S)
+                                 capture_output=True, text=True)
     except FileNotFoundError as error:
         raise spice.SimulationError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise spice.SimulationError(f"ngspice ran past {TIMEOUT_S} s in {folder}") from error
     output = process.stdout + process.stderr
     (folder / "run.log").write_text(output)
     if process.returncode != 0:
