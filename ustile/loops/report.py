@@ -145,6 +145,10 @@ def render(rows, comparisons, wall_s, jobs, revision):
         text.append(f"{len(misses)} of {len(rows)} runs give no passing figure:")
         text.append("")
         text += [f"- {NAMES[row.loop]} at {condition_text(row.condition)}: {miss_text(row)}" for row in misses]
+        text += ["", "These runs are a listed miss. The strict expected failure "
+                 "``test_prereg_at_the_bottom_of_the_input_range_holds_45_degrees`` in "
+                 "``tests/test_ldo_loops.py`` holds the pre-regulator at 2.8 V and -40 C to the limit "
+                 "and fails there, because M1 is cut off and the loop gain stays below 0 dB.", ""]
     else:
         text.append(f"Every one of the {len(rows)} runs gives a margin of at least {margin.LIMIT_DEG:g} degrees.")
     text += ["", "Hand comparison", "---------------", "",
