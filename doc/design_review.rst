@@ -142,12 +142,12 @@ The third review read the second review's fixes with only the requirements and t
      - The op amp forces the two taps equal, so a ratio error of either tap divider acts as an offset and is magnified by 1/f like the op amp's own. At f = 0.4 a 30-sample run of the core (300 um2 resistors, ideal op amp) gave a sigma of 17.5 to 30.3 mV at ``VREF``, against 2.1 to 3.5 mV for the same core without taps. The offset gain with the current-ratio term is 28 at ``VREF``, not 25. The locked row has no statistic, so all 30 samples must hold. An Avt of 9.9 mV um read for nfet_g5v0d10v5 did not stand, since 120 diode-connected instances at W = L = 10 um gave 7.95 mV um, close to the card's 8.2.
      - high
      - Taps at f of at least 0.9 with an nfet_01v8 input pair (common mode 0.52 to 0.84 V, gate-source voltage 0.40 to 0.57 V), core resistors sized for the tapped sensitivity of 1.7 V (about 2,400 um2 each), and the accuracy budget rebuilt on the model library's coefficients and on the worst of 30 samples.
-     - ``ustile:review:t1_tap_resistor_gain``, ``ldo:spec:vout_mismatch``; sized in step 3 (taps at f = 0.94, resistors from the core's linear sensitivities), and ``tests/test_sizing_bandgap.py`` holds the resistor and pnp term against a 30-sample run of the sized core with an ideal op amp
+     - ``ustile:review:t1_tap_resistor_gain``, ``ldo:spec:vout_mismatch``; sized in step 3 (taps at f = 0.94, resistors from the core's linear sensitivities), and ``tests/test_sizing_bandgap.py`` holds the resistor and pnp terms against 30-sample runs of the sized core with an ideal op amp, each with mismatch on one kind of device. On the schematic (step 6), ``vout_mismatch/schematic`` of ``signoff run signoff/ldo.toml`` runs 30 samples at each of its conditions, and ``tests/test_ldo_figures.py`` holds the spread of 30 samples at tt, 27 C and 3.3 V against the sizing's root-sum-square (3 sigma 20.5 mV against 23.6 mV in its first run)
    * - T2
      - The kit's models that signoff loads stop near L = 20 um, so the planned long loads of low gm/Id do not exist. Five 40/20 devices in series for a gm/Id of 3.8 need 1.68 V at ss and -40 C, which leaves 22 mV for the input drains above the 1.70 V floor.
      - high
      - Every MOS at L of at most 20 um. The loads take at most about 1.33 V at ss and -40 C, and their gm_p/gm_n of about 0.4 is carried in the budget.
-     - ``ustile:review:t2_load_headroom``; the sizing shows the first stage at the 1.70 V floor from operating points (loads 1.23 V, 0.13 V beyond 4 kT/q on the pair's drains, 15 mV on the tail at ff and 125 C); the ``dc`` bench at 2.7 V is step 6
+     - ``ustile:review:t2_load_headroom``; the sizing shows the first stage at the 1.70 V floor from operating points (loads 1.23 V, 0.13 V beyond 4 kT/q on the pair's drains, 15 mV on the tail at ff and 125 C); the ``dc`` bench at 2.7 V input at ss and -40 C (``signoff sim signoff/ldo.toml dc --corner ss --schematic --at vdd=2.7,3.3 --at temp=-40``, ``doc/ldo.rst``, section Floor) reads ``VPRE`` at 1.869 V and ``VREF`` 0.19 mV above its value at 3.3 V
    * - T3
      - After a load release the pass gate sits at ``VIN``, so the last 10 mA step must move it by the whole gate-source voltage (1.77 V at ss, 125 C and 2.8 V). An ideal amplifier around the kit's pass device dipped 26.5 mV on a single step but 53.3 mV on the last step of the sequence, with or without a first-stage clamp.
      - high
@@ -162,4 +162,29 @@ The third review read the second review's fixes with only the requirements and t
      - Releasing the start-up path within 100 mV of the final ``VREF`` cannot be set, because a threshold detector moves 0.29 V between corners (0.877 V at ss and -40 C, 0.592 V at ff and 125 C). A subthreshold detector still carries about 3 % of its drive at the final point, about 40 mV at ``VOUT`` if it pulls on the op amp.
      - medium
      - The path injects into ``VREF`` alone and lets go on the op amp's own tail current. The startup bench prints the branch current left at the final point, which is held against a 3 mV term of the accuracy budget.
-     - ``ustile:review:t5_startup_release``, ``ldo:spec:startup``; the release is sized in step 3 (at most 26 % of the tail's final current)
+     - ``ustile:review:t5_startup_release``, ``ldo:spec:startup``; the release is sized in step 3 (at most 26 % of the tail's final current). The schematic's release senses the op amp's load current (``doc/ldo.rst``, section Parts set on the schematic), and the ``dc`` bench prints the branch current at the final operating point as ``startup_branch_na`` (1.1e-7 nA at tt, 27 C and 3.3 V, and at most 1.4e-7 nA over 30 mismatch samples there, in the runs that ``doc/ldo.rst`` names). The ``startup`` bench, which prints it after the ramp, is step 6's second half
+
+Fourth review
+-------------
+
+The fourth review read the sizing before the schematic was drawn, with the requirements, the architecture and the sizing report in hand, and ran small decks of the sized pre-regulator, core and hold on the model library that signoff loads. It built nothing of the design. Both findings changed the architecture, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 25 25
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix in the architecture
+     - Covered by
+   * - U1
+     - The pre-regulator's local loop was sized from a dc sweep alone. M2 is a follower driven from the 1 MOhm R3, so capacitance on ``VPRE`` makes a complex pole pair near the loop's crossover of 3 to 5 MHz. At 5.5 V input, 1 pF on ``VPRE`` left 5.8 to 8.6 degrees at every corner and 3 pF left -9 to -19 degrees. With 3 pF a transient oscillated at 1.77 MHz between 2.05 and 2.71 V at tt and 27 C, above the 2.6 V that the nfet_01v8 devices allow. The op amp's n-wells alone put about 1 pF there.
+     - high
+     - About 10 pF of cap_mim_m3_1 from M2's gate to ``GND``. The project's own loop bench breaks this loop at every corner and temperature at 2.8, 3.3 and 5.5 V input, with 30 pF added for the layout.
+     - ``ustile:review:u1_prereg_loop``, ``ldo:spec:thin_oxide_stress``, ``ldo:spec:startup``; CP is six MIM units (10.9 pF), and ``python -m ustile.loops`` (``doc/ldo_loops.rst``) reads at least 70.3 degrees wherever the loop crosses 0 dB, with and without 30 pF. At 2.8 V and -40 C (tt and ss) M1 is cut off and the loop gain stays below 0 dB, which the loop check counts as no passing figure, so the row stays open. ``tests/test_ldo_loops.py`` reruns the worst case.
+   * - U2
+     - The CI table counted 18 start-up transients, but the locked row reads at no load and at 10 mA, so it needs 36, and the stress row adds 9. With 18 load_step runs that makes 63 transients, about 141 minutes on one core at the synthetic deck's 167 s a run.
+     - medium
+     - The count is in the architecture's CI section. One schematic transient of each bench is timed with these counts, and the CI table is set from those figures before layout.
+     - ``ustile:review:t4_transient_time``, ``ustile:review:u2_transient_count``; the transient benches and their times come with the second half of step 6, so the row stays open

@@ -1,0 +1,143 @@
+Wide-input LDO
+==============
+
+The LDO regulates 2.5 V from an input of 2.8 to 5.5 V and delivers up to 10 mA into a 1 uF capacitor with 10 mOhm ESR, from -40 to 125 C. A pfet_g5v0d10v5 pass device with its source on ``VIN`` is driven by a two-stage Miller error amplifier, which compares ``VFB``, a tap of the feedback string, with the bandgap reference ``VREF``. The bandgap and its op amp run from ``VPRE``, a rail of about 2.0 V that a pre-regulator draws from ``VIN``, so that the reference sees neither the input's range nor its ripple. Every device is one of those the library draws (pfet_g5v0d10v5, nfet_g5v0d10v5, nfet_01v8, res_xhigh_po, cap_mim_m3_1 and pnp_05v5), and the block holds no ideal element.
+
+The schematic is ``cells/ldo/ldo.sch`` with one subcircuit a block. ``make build/netlist/ldo.spice`` writes its LVS netlist, which ``signoff/ldo.toml`` reads. The sizes come from ``python -m ustile.sizing`` and are listed in ``cells/ldo/sizes.toml`` and in the sizing report (``doc/sizing.rst``).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Port
+     - Function
+   * - ``VIN``
+     - input, 2.8 to 5.5 V
+   * - ``VOUT``
+     - pass device drain, 2.5 V, 1 uF and the load
+   * - ``VSENSE``
+     - top of the feedback string, tied to ``VOUT`` at the load and opened by the loop bench
+   * - ``GND``
+     - ground and substrate
+
+``VREF``, ``VPRE``, ``VFB`` and ``VGATE`` are named nets of the top cell, so that benches can probe them.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 64 20
+
+   * - Block
+     - Circuit
+     - Supply
+   * - ``prereg``
+     - M1 (nfet_g5v0d10v5, 10/10) with R3 (1 MOhm) as a common-source stage whose output drives the gate of M2 (nfet_g5v0d10v5, 100/0.5 in 10 fingers, isolated p-well with its body on its source). M2's source is ``VPRE``, and the divider RT/RB feeds it back to M1. CP, six MIM units (10.9 pF), from M2's gate to ``GND`` sets the local loop's dominant pole.
+     - ``VIN``
+   * - ``bandgap``
+     - Q1 and eight Q8 units of the 3x3 pnp array, the branch strings RA and RB of 17 units of 5.73/123.94 with taps one unit below ``VREF`` (f = 0.94), and R1 as five series by three parallel units. The op amp has an nfet_01v8 input pair (150/10), thick-oxide cascodes, pfet loads (160/20) and MOUTPUT (18/2) driving ``VREF``, with CM (five MIM units) from its output to ``VREF``. MINJECT and MSENSE form the start-up path.
+     - ``VPRE``
+   * - ``bias``
+     - ``VREF`` over RBIAS (1.23 MOhm) sets 1 uA, which a pmos and an nmos mirror copy to the error amplifier's tail, its first-stage clamp, the bandgap op amp's tail, the gate hold, the driver's pull-up and the soft start's comparator.
+     - ``VIN``, ``VPRE``
+   * - ``error_amp``
+     - pfet pair (80/4 in 8 fingers) with nfet mirror loads (20/10), an nfet driver (14/1) whose drain is ``VGATE``, and a pfet pull-up (10/2 in 5 fingers). Cc (nine MIM units, 16.4 pF) in series with Rz (3.1 MOhm) from the first stage's output to ``VGATE``. MCLAMP holds the first stage's output where the driver keeps a little current, so that the amplifier does not wind up in dropout or after a load release.
+     - ``VIN``
+   * - ``hold``
+     - a pass-device replica (200/0.5 in 20 fingers) and a level shift that keep ``VGATE`` one replica gate-source voltage below ``VIN``
+     - ``VIN``
+   * - ``output``
+     - the pass device MPASS (800/0.5 in 80 fingers) and the feedback string of 55 units of 5.73/25.7, tapped at ``VFB`` 27 units above ``GND``
+     - ``VIN``
+   * - ``softstart``
+     - RSS (eight units, 10 MOhm) and CSS (eight MIM units, 14.5 pF) from ``VREF`` to ``VREFS``, the error amplifier's reference input, and a comparator that turns on MPULLDOWN on ``VOUT`` when ``VFB`` exceeds ``VREFS`` by about 2 %
+     - ``VIN``
+
+Parts set on the schematic
+--------------------------
+
+The sizing sized the pass device, the gate hold, the error amplifier, the feedback string, the pre-regulator's devices, the bandgap core and its op amp's input and load devices. The parts below were set with operating points of the schematic. The currents of the table are read from the ``dc`` bench's deck at tt, 27 C and 3.3 V, at no load, with the device currents printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Branch
+     - Devices
+     - Current
+   * - reference
+     - MFOLLOW into RBIAS, MPREF
+     - 1.00 uA
+   * - level shift of ``VREF``
+     - MPSHIFT into MSHIFT
+     - 249 nA
+   * - error amplifier tail
+     - MPTAIL (11 fingers of MPREF's 4)
+     - 2.75 uA
+   * - first-stage clamp
+     - MPCLAMP into MCLAMPREF and MCLAMPREPLICA
+     - 253 nA
+   * - nmos mirror reference
+     - MPRETURN into MNREF
+     - 1.03 uA
+   * - bandgap op amp tail
+     - MNTAIL into ``SINK``
+     - 1.99 uA
+   * - gate hold
+     - MNHOLD through MSHIFT and MREPLICA
+     - 261 nA
+   * - driver pull-up reference
+     - MNPULL into MPULLREF
+     - 2.10 uA
+   * - driver pull-up
+     - MPULLUP (5 fingers of MPULLREF's 1)
+     - 10.2 uA
+   * - soft-start comparator tail
+     - MPDETECT
+     - 500 nA
+   * - start-up release sense
+     - MSENSE into RSTART
+     - 393 nA
+   * - start-up injector
+     - MINJECT into ``VREF``
+     - 0.1 fA
+
+**Bias.** MFOLLOW's source sits one gate-source voltage of MSHIFT above ``VREF``, and the two run at the same current density, so RBIAS sees ``VREF`` and carries ``VREF``/RBIAS. MSTART, from ``VIN`` with its gate on ``VPRE``, lifts the shift node when the mirror carries nothing and is off once it conducts (0.8e-24 A at the operating point). The pmos mirror is built of 2/4 fingers at 0.25 uA each, and the nmos mirror of 5/2 fingers at 0.125 uA each, so every output is a whole number of fingers.
+
+**Pre-regulator compensation.** CP is six MIM units, 10.9 pF, from M2's gate to ``GND``. The local loops page (``doc/ldo_loops.rst``) gives its margins.
+
+**Bandgap op amp.** CM is five MIM units (9.1 pF) from the op amp's output ``OA`` to ``VREF``, inside the 5 to 20 pF that settled in the sizing's stand-in. The thick-oxide cascodes MCASCODEA and MCASCODEB have their gates on ``VPRE``, so the nfet_01v8 pair's drains stay one threshold below ``VPRE`` whatever the output stage does (0.92 and 0.93 V at ss, -40 C and 3.3 V). The cascodes take no headroom from the loads, which hang from ``VPRE`` above them.
+
+**Start-up.** MINJECT, a pfet from ``VPRE``, pushes current into ``VREF`` while its gate ``SU`` is low. MSENSE copies half of a load's current of the op amp into RSTART (5 MOhm), so ``SU`` rises to ``VPRE`` once the op amp carries its tail current, and MINJECT lets go. At the operating point MINJECT carries 0.1 fA at tt and 27 C, and 3 fA at ss and -40 C.
+
+**Soft start.** RSS and CSS make a time constant of about 145 us between ``VREF`` and ``VREFS``, which passes the overshoot of ``VREF`` towards ``VPRE`` during the input ramp (25 to 40 us in the sizing's stand-in) to the error amplifier reduced several times.
+
+**Pull-down.** The comparator's input devices are of 1:2 width (MDETECTA on ``VREFS``, MDETECTB on ``VFB``) over a mirror of equal devices. At balance MDETECTB takes two thirds of the tail, and ``DOWN`` sits low. The currents cross when ``VFB`` exceeds ``VREFS`` by n kT/q ln 2, about 25 mV or 2 % in weak inversion, and then MPULLDOWN sinks current from ``VOUT``. At the operating point the pull-down carries 2.3 pA.
+
+Floor
+-----
+
+The reference must work from a ``VPRE`` of 1.70 V at ss and -40 C. The ``dc`` bench was run at 2.7 V input at ss and -40 C (``signoff sim signoff/ldo.toml dc --corner ss --schematic --at vdd=2.7,3.3 --at temp=-40``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Input
+     - ``VPRE`` (V)
+     - ``VREF`` (V)
+     - ``VOUT`` (V), no load and 10 mA
+   * - 2.7 V
+     - 1.8691
+     - 1.2268
+     - 2.4983, 2.4984
+   * - 3.3 V
+     - 2.1554
+     - 1.2266
+     - see below
+
+At 2.7 V ``VREF`` lies 0.19 mV above its value at 3.3 V (1.22676 against 1.22658 V, read with the project's own runner from the same deck). ``VPRE`` keeps 0.17 V above the floor. In the same run, the no-load operating point at 3.3 V ended in a false state of the feedback string (``VFB`` at 2456 V, ``VOUT`` 3.159 V) after gmin stepping, and 4 of 30 mismatch samples at 2.7 V and 5 of 30 at 3.3 V were voided by an Error line from the resistor model. 3.3 V is no condition of the locked rows.
