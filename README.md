@@ -11,6 +11,8 @@ ustile draws SKY130 analog layout primitives with klayout.db and builds blocks f
 | `make geometry` | builds every layout and runs `python -m ustile.geometry CELL` on each test cell: centroid, dummy count, ring closure and the pnp unit's place, read from the GDS alone |
 | `make layouts` | draws the layout figures of the resistor, MIM and pnp datasheets (`doc/CELL_layout.png`) from the built GDS with `doc/plot_layout.py` |
 | `python -m ustile.sizing` | sizes the LDO from ngspice operating points and writes `cells/ldo/sizes.toml` and `doc/sizing.rst`; it writes nothing and exits 1 when a budget does not close (`make sizing` runs it) |
+| `python -m ustile.loops` | runs the loop probes of the LDO's two local loops (pre-regulator and bandgap op amp) at every corner, temperature and input, and writes `doc/ldo_loops.rst` |
+| `python3 benches/ldo_nodeset.py` | writes `benches/ldo_nodeset.spice`, the `.nodeset` of every LDO node from which the LDO benches start their operating points |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. The geometric check is the project's own and ends each cell with `GEOMETRY PASS CELL` or `GEOMETRY FAIL CELL`; any FAIL fails `make`. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of what is not met or not built yet, which CI prints on every run.
 
@@ -36,10 +38,11 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. The geometric check 
 | `ustile/shapes.py`, `ustile/devices/`, `ustile/primitives/` | boxes and cut arrays, drawn devices, primitives |
 | `ustile/geometry/` | the geometric check of matched groups, dummies and guard rings |
 | `ustile/sizing/` | the wide-range LDO paper's two-stage derivation, operating-point tables, mismatch coefficients and the LDO sizing |
+| `ustile/loops/` | the loop probe (Tian's method) of the LDO's local loops, its margin reading and its hand models |
 | `cells/NAME/` | one test cell: layout script, schematic, symbol, sizes and the geometric check's expectation; `cells/ldo/sizes.toml` holds the LDO's generated sizes |
-| `benches/` | xschem testbenches |
+| `benches/` | xschem testbenches of the test cells and of the LDO (`ldo_dc`, `ldo_dropout`, `ldo_line`, `ldo_iq`, `ldo_reference`), and the LDO's nodeset |
 | `signoff/` | configurations, the locked limits and `pending` |
-| `doc/` | datasheets of the primitives (`mirror.rst`, `pair.rst`, `guard_ring.rst`, `resistor_string.rst`, `mim_array.rst`, `pnp_array.rst`) with their layout figures, the geometric check, the LDO sizing report (`sizing.rst`, generated), the design review, and `runs/` with the decks of figures quoted there |
+| `doc/` | datasheets of the primitives (`mirror.rst`, `pair.rst`, `guard_ring.rst`, `resistor_string.rst`, `mim_array.rst`, `pnp_array.rst`) with their layout figures, the geometric check, the LDO sizing report (`sizing.rst`, generated), the LDO's page (`ldo.rst`) and its local loops (`ldo_loops.rst`, generated), the design review, and `runs/` with the decks of figures quoted there |
 | `tests/` | pytest; `cases/` holds the project's own inputs, `faults/` the planted patches |
 
 The locked limits files under `signoff/` are byte-equal copies of the project's locked specification and are never edited here.
