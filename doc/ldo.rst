@@ -141,3 +141,31 @@ The reference must work from a ``VPRE`` of 1.70 V at ss and -40 C. The ``dc`` be
      - see below
 
 At 2.7 V ``VREF`` lies 0.19 mV above its value at 3.3 V (1.22676 against 1.22658 V, read with the project's own runner from the same deck). ``VPRE`` keeps 0.17 V above the floor. In the same run, the no-load operating point at 3.3 V ended in a false state of the feedback string (``VFB`` at 2456 V, ``VOUT`` 3.159 V) after gmin stepping, and 4 of 30 mismatch samples at 2.7 V and 5 of 30 at 3.3 V were voided by an Error line from the resistor model. 3.3 V is no condition of the locked rows.
+
+Benches
+-------
+
+The benches are xschem testbenches under ``benches/``, netlisted by ``make benches`` to ``build/bench/`` and entered in ``signoff/ldo.toml``. Each holds the LDO with ``VSENSE`` on ``VOUT``, 1 uF with 10 mOhm ESR and a current load on ``VOUT``, and starts its operating point from ``benches/ldo_nodeset.spice``, which ``signoff/ldo.toml`` includes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 50
+
+   * - Bench
+     - Prints
+     - Method
+   * - ``ldo_dc``
+     - ``vout`` at no load and at 10 mA, ``vref_v``, ``vpre_v``, ``startup_branch_na``
+     - two operating points; the branch current is MINJECT's drain current at no load
+   * - ``ldo_dropout``
+     - ``dropout_mv``
+     - the input is bisected between 2.3 and 3.3 V at 10 mA, eleven steps to 0.5 mV, for the point where ``VOUT`` is 2 % below its value at 3.3 V; ``dropout_mv`` is the input less ``VOUT`` there
+   * - ``ldo_line``
+     - ``line_mv_per_v``
+     - operating points at 2.8 and 5.5 V input at 1 mA
+   * - ``ldo_iq``
+     - ``iq_ua``
+     - the current of the input source at no load
+   * - ``ldo_reference``
+     - ``drift_ppm_per_c``
+     - ``VREF`` over a temperature sweep from -40 to 125 C, box method
