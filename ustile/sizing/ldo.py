@@ -16,6 +16,23 @@ PULL_UP_A = 10e-6
 N1_CLAMP_A = 0.25e-6
 WORST_OF_30_SIGMA = 2.4
 
+# bias mirrors: current of one finger
+PMOS_FINGER_A = 0.25e-6
+NMOS_FINGER_A = 0.125e-6
+
+# cap_mim_m3_1 unit of the compensation and soft-start arrays
+MIM_UNIT_SIDE_UM = 30.0
+THIN_OXIDE_V = 1.8
+
+# compensation targets: CP about 10 pF (*ustile architecture*, section Blocks); the bandgap's
+# Miller capacitor settled a stand-in of the sized core from 5 to 20 pF
+PREREG_CP_F = 10e-12
+MILLER_SETTLED_F = (5e-12, 20e-12)
+
+
+def mim_unit_f(side_um=MIM_UNIT_SIDE_UM):
+    return 2e-15 * (side_um + 0.15) ** 2
+
 
 class BudgetError(ValueError):
     """A budget that does not close; says which term and by how much."""
@@ -86,6 +103,13 @@ class Sizing:
     strict: bool = True
     misses: list = field(default_factory=list)
     lines_over: list = field(default_factory=list)
+    disagreements: list = field(default_factory=list)
+
+    def keep(self, term, derived, drawn, unit=""):
+        """The schematic's value where the derivation asks for another; the pair is listed."""
+        if derived != drawn:
+            self.disagreements.append({"term": term, "derived": derived, "drawn": drawn, "unit": unit})
+        return drawn
 
     def line(self, term, value, limit, unit):
         """A budget line of a table whose total is the gate: an overrun is reported, not raised."""
@@ -168,28 +192,88 @@ def size_string(s, vref):
             "mismatch_3sigma_v": term}
 
 
+HOLD_FINGERS = range(1, 7)
+
+
+def hold_deck(passes, replica, shift, clamp, corner):
+    """Hold stacks of 1 to 6 nmos fingers of sink, each holding a pass device with 3 V across it."""
+    scale = 1 / resistor_ratio(corner)
+    p = passes["device"]
+    lines = [f"* gate hold at {corner}", spice.header(corner), f"vin vin 0 {budget.VIN_MAX_V}"]
+    for k in HOLD_FINGERS:
+        lines += [
+            f"xr{k} h{k} h{k} vin vin sky130_fd_pr__pfet_g5v0d10v5 "
+            f"w={replica['w']} l={replica['l']} nf={replica['nf']}",
+            f"xs{k} s{k} s{k} h{k} h{k} sky130_fd_pr__pfet_g5v0d10v5 w={shift['w']} l={shift['l']} nf={shift['nf']}",
+            f"is{k} s{k} 0 {k * NMOS_FINGER_A * scale:.6g}",
+            f"xc{k} 0 s{k} g{k} g{k} sky130_fd_pr__pfet_g5v0d10v5 w={clamp['w']} l={clamp['l']} nf={clamp['nf']}",
+            f"iu{k} vin g{k} {PULL_UP_A * scale:.6g}",
+            f"xp{k} o{k} g{k} vin vin sky130_fd_pr__pfet_g5v0d10v5 w={p['w']} l={p['l']} nf={p['nf']}",
+            f"vo{k} o{k} 0 {budget.VOUT_V}"]
+    lines.append(".control")
+    for temp in TEMPERATURES:
+        tag = f"{temp}".replace("-", "m")
+        lines += [f"option temp={temp}", "op"]
+        for k in HOLD_FINGERS:
+            lines += [f"let pass{k}_{tag} = i(vo{k})", f"print pass{k}_{tag}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def size_hold(s, passes, string):
-    """Replica, level shift and clamp; the gate is held where the clamp takes the whole pull-up."""
+    """Replica, level shift and clamp; the gate is held where the clamp takes the whole pull-up.
+
+    The sink is the largest number of nmos mirror fingers at which the pass device,
+    held with 3 V across it at the highest input, still carries at most half the
+    feedback string's current, so the hold never lifts VOUT at no load.
+    """
     replica_ratio = 4
     width = passes["device"]["w"] / replica_ratio
-    hold_current = string["current_a"] / 2
-    replica_current = hold_current / replica_ratio
+    replica = mos("pfet_g5v0d10v5", width, budget.PASS_LENGTH_UM)
     shift = mos("pfet_g5v0d10v5", 10.0, 1.0)
-    clamp = mos("pfet_g5v0d10v5", shift["w"] * round(PULL_UP_A / replica_current), shift["l"])
+    density_current = string["current_a"] / 2 / replica_ratio
+
+    # the clamp is drawn at the shift diode's density at 625 nA, not at the sink's
+    clamp = mos("pfet_g5v0d10v5", shift["w"] * 16, shift["l"])
+
+    jobs = [(hold_deck(passes, replica, shift, clamp, corner), s.folder / "runs" / f"hold_{corner}")
+            for corner in CORNERS]
+    outputs = spice.run_all(jobs)
+    held = {}
+    for corner, output in zip(CORNERS, outputs):
+        for temp in TEMPERATURES:
+            tag = f"{temp}".replace("-", "m")
+            found = spice.figures(output, [f"pass{k}_{tag}" for k in HOLD_FINGERS])
+            held[f"{corner} {temp}"] = {k: found[f"pass{k}_{tag}"] for k in HOLD_FINGERS}
+    allowed = {name: string["current_a"] / resistor_ratio(name.split()[0]) / 2 for name in held}
+    fitting = [k for k in HOLD_FINGERS if all(held[name][k] <= allowed[name] for name in held)]
+    if not fitting:
+        raise BudgetError("pass current at the hold with one sink finger", min(
+            held[name][1] - allowed[name] for name in held), 0.0, "A")
+    fingers = s.keep("gate-hold sink fingers", max(fitting), 2)
+    replica_current = fingers * NMOS_FINGER_A
+    derived_fingers = round(PULL_UP_A / replica_current)
+    s.keep("hold clamp fingers at the shift diode's density", derived_fingers, clamp["nf"])
+    old_fingers = round(density_current / NMOS_FINGER_A)
+
     level = {}
     for corner in CORNERS:
         for temp in TEMPERATURES:
             # the bias is VREF over a resistor, so both currents follow the resistor corner
             scale = 1 / resistor_ratio(corner)
-            replica = s.point("pfet_g5v0d10v5", corner, temp, budget.PASS_LENGTH_UM, 0.5,
-                              replica_current * scale, width).vgs
+            replica_vgs = s.point("pfet_g5v0d10v5", corner, temp, budget.PASS_LENGTH_UM, 0.5,
+                                  replica_current * scale, width).vgs
             diode = s.point("pfet_g5v0d10v5", corner, temp, shift["l"], 0.5, replica_current * scale,
                             shift["w"]).vgs
             clamping = s.point("pfet_g5v0d10v5", corner, temp, clamp["l"], 1.2, PULL_UP_A * scale,
                                clamp["w"]).vgs
-            level[f"{corner} {temp}"] = replica + diode - clamping
-    return {"replica": mos("pfet_g5v0d10v5", width, budget.PASS_LENGTH_UM),
-            "replica_current_a": replica_current, "pass_current_at_hold_a": hold_current,
+            level[f"{corner} {temp}"] = replica_vgs + diode - clamping
+    return {"replica": replica, "replica_current_a": replica_current, "sink_fingers": fingers,
+            "density_current_a": density_current, "pass_current_at_hold_a": string["current_a"] / 2,
+            "clamp_fingers_derived": derived_fingers,
+            "held_pass_a": {name: value[fingers] for name, value in held.items()},
+            "held_pass_at_density_a": {name: value[old_fingers] for name, value in held.items()},
+            "held_allowed_a": allowed,
             "shift": shift, "clamp": clamp, "hold_vsg_v": level}
 
 
@@ -223,7 +307,10 @@ def size_error_amp(s, passes, hold, string, vref):
     driver_width = round(pull_up / driver_density * 2) / 2
     driver = mos("nfet_g5v0d10v5", driver_width, driver_length)
     p_driver = s.point("nfet_g5v0d10v5", "tt", 27, driver_length, 1.2, pull_up, driver_width)
-    source = mos("pfet_g5v0d10v5", 10.0, 2.0)
+    # pull-up of five 2 um fingers from a one-finger master at a fifth of its current; a 1 um
+    # master gave 5.7:1 in place of 10:1 against a single 10 um finger
+    source = mos("pfet_g5v0d10v5", 10.0, 2.0, 5)
+    master = mos("pfet_g5v0d10v5", 2.0, 2.0, 1)
     p_source = s.point("pfet_g5v0d10v5", "tt", 27, source["l"], 1.2, pull_up, source["w"])
     systematic = {}
     for corner in CORNERS:
@@ -249,7 +336,8 @@ def size_error_amp(s, passes, hold, string, vref):
             gm_id = s.point("pfet_g5v0d10v5", corner, temp, pair["l"], 1.2, half, pair["w"]).gm_id
             needs[f"{corner} {temp}"] = travel / (UNDERSHOOT_TARGET_V * beta) * p_pair.gm_id / gm_id
     need_case, need = worst(needs)
-    mid_band = max(budget.MID_BAND_GAIN, 5 * math.ceil(need / 5))
+    derived_mid_band = max(budget.MID_BAND_GAIN, 5 * math.ceil(need / 5))
+    mid_band = s.keep("error amplifier mid-band gain gm1 Rz", derived_mid_band, 75)
     light = passes["loop"][budget.LOAD_MIN_A]
     heavy = passes["loop"][budget.LOAD_MAX_A]
     rz = mid_band / gm1
@@ -293,8 +381,14 @@ def size_error_amp(s, passes, hold, string, vref):
     standing = s.tables.curve("nfet_g5v0d10v5", "tt", 27, driver_length, 1.2).at_vgs(
         k_gate + level - p_driver.vgs).id_per_um * n1_clamp["w"]
 
+    derived_rz = derived_mid_band / gm1
+    derived_zero = crossover_light * derived_mid_band / mid_band / budget.ZERO_BELOW_CROSSOVER
+    derived_cc = 1 / (2 * math.pi * derived_rz * derived_zero)
     return {"tail_a": tail, "pair": pair, "load": load, "driver": driver, "pull_up": source,
+            "pull_up_master": master, "pull_up_master_a": pull_up / (source["nf"] / master["nf"]),
             "mid_band_gain": mid_band, "mid_band_need": need, "mid_band_case": need_case,
+            "mid_band_derived": derived_mid_band, "rz_derived_ohm": derived_rz,
+            "cc_units_derived": math.ceil(derived_cc / cc_unit),
             "n1_clamp": n1_clamp, "n1_replica": n1_replica, "n1_clamp_current_a": clamp_current,
             "n1_clamp_level_v": level, "n1_clamp_standing_a": standing,
             "n1_clamp_offset_v": standing / gm1,
@@ -577,7 +671,27 @@ def size_opamp(s, figures, vout_over_vref):
             have = s.point("pfet_g5v0d10v5", corner, temp, load_length, 1.2, half, load_width).vgs
             systematic[f"{corner} {temp}"] = (need - have) / first_gain
 
+    # cascodes with their gates on VPRE: in regulation the load's gate-source voltage exceeds what
+    # they need for the half tail, so they sit in triode; off, they stop the pair's drains one
+    # gate-source voltage below VPRE
+    cascode = mos("nfet_g5v0d10v5", 10.0, 1.0)
+    triode = {}
+    for corner in CORNERS:
+        for temp in TEMPERATURES:
+            load_vsg = s.point("pfet_g5v0d10v5", corner, temp, load_length, 1.2, half, load_width).vgs
+            need_vgs = s.point("nfet_g5v0d10v5", corner, temp, cascode["l"], 1.2, half, cascode["w"]).vgs
+            triode[f"{corner} {temp}"] = load_vsg - need_vgs
+    triode_case, triode_margin = least(triode)
+    s.check_floor("bandgap cascode gate drive beyond saturation", triode_margin, 0.0, "V")
+
+    # Miller capacitor: the geometric middle of the range that settled in the stand-in
+    low, high = MILLER_SETTLED_F
+    middle = math.sqrt(low * high)
+    miller_units = s.keep("bandgap Miller capacitor units", math.floor(middle / mim_unit_f()), 5)
+
     return {"tail_a": 2 * half, "pair": pair, "load": load, "output": output,
+            "cascode": cascode, "cascode_triode_v": triode_margin, "cascode_triode_case": triode_case,
+            "miller_units": miller_units, "miller_f": miller_units * mim_unit_f(), "miller_target_f": middle,
             "pair_op": op_dict(pair_tt), "load_op": op_dict(load_tt), "output_op": op_dict(output_tt),
             "input_sigma_v": sigma, "gm_ratio": ratio, "offset_gain": gain,
             "term_3sigma_v": term, "first_stage_gain": first_gain,
@@ -592,26 +706,84 @@ def size_opamp(s, figures, vout_over_vref):
 
 # start-up
 
+STARTUP_VPRE_STEP_V = 0.05
+STARTUP_MIDWAY_V = 0.6
+RELEASE_FRACTION_OF_CORE = 0.01
+
+
+def startup_deck(startup, opamp, vref, corner, threshold_a):
+    """The injector with its sense copy of the op amp's load and the release resistor."""
+    scale = 1 / resistor_ratio(corner)
+    load, sense, inject = opamp["load"], startup["sense"], startup["inject"]
+    current = opamp["tail_a"] / 2 * scale
+    lines = [f"* start-up release at {corner}", spice.header(corner),
+             f"vpre vpre 0 {budget.VPRE_CEILING_V}", f"vref vref 0 {vref:.6g}",
+             f"xload la la vpre vpre sky130_fd_pr__pfet_g5v0d10v5 w={load['w']} l={load['l']} nf={load['nf']}",
+             f"iload la 0 {current:.6g}",
+             f"xsense su la vpre vpre sky130_fd_pr__pfet_g5v0d10v5 w={sense['w']} l={sense['l']} nf={sense['nf']}",
+             f"xrstart su 0 0 {bandgap.RESISTOR} w={startup['release_width_um']} l={startup['release_length_um']}",
+             f"xinject di su vpre vpre sky130_fd_pr__pfet_g5v0d10v5 w={inject['w']} l={inject['l']} nf={inject['nf']}",
+             "vdi di vref 0",
+             f"xon dj 0 vpre vpre sky130_fd_pr__pfet_g5v0d10v5 w={inject['w']} l={inject['l']} nf={inject['nf']}",
+             f"vdj dj 0 {STARTUP_MIDWAY_V}",
+             ".control"]
+    for temp in TEMPERATURES:
+        tag = f"{temp}".replace("-", "m")
+        lines += [f"option temp={temp}",
+                  f"dc vpre {budget.VPRE_FLOOR_V} {budget.VPRE_CEILING_V + STARTUP_VPRE_STEP_V:g} "
+                  f"{STARTUP_VPRE_STEP_V}",
+                  f"meas dc rest_{tag} max i(vdi) from={budget.VPRE_FLOOR_V} to={budget.VPRE_CEILING_V}",
+                  f"meas dc on_floor_{tag} find i(vdj) at={budget.VPRE_FLOOR_V}",
+                  f"meas dc on_ceiling_{tag} find i(vdj) at={budget.VPRE_CEILING_V}"]
+        for name, vpre in (("floor", budget.VPRE_FLOOR_V), ("ceiling", budget.VPRE_CEILING_V)):
+            lines += [f"alter vpre dc={vpre}", f"dc iload 0 {current:.6g} {current / 400:.6g}",
+                      f"meas dc release_{name}_{tag} when i(vdi)={threshold_a:.6g} fall=1"]
+        lines.append(f"alter vpre dc={budget.VPRE_CEILING_V}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def size_startup(s, opamp, figures):
-    pull_up_ohm = 5e6
-    width_pu = 0.35
-    pull_up_length = bandgap.unit_length(width_pu, pull_up_ohm)
-    inject = mos("nfet_g5v0d10v5", 2.0, 4.0, 1)
-    currents = {}
-    for corner, temp, vpre in (("ss", -40, budget.VPRE_FLOOR_V), ("ff", 125, budget.VPRE_CEILING_V)):
-        midway = 0.6
-        curve = s.tables.curve("nfet_g5v0d10v5", corner, temp, inject["l"], 0.5)
-        currents[f"{corner} {temp}"] = curve.at_vgs(vpre - midway).id_per_um * inject["w"]
-    # the tail is VREF over a resistor of the same kind, so the resistor corner cancels
-    release = budget.VPRE_CEILING_V / pull_up_ohm / opamp["tail_a"]
-    leak = max(s.tables.curve("nfet_g5v0d10v5", corner, temp, inject["l"], 1.2).at_vgs(0.0).id_per_um
-               for corner in CORNERS for temp in TEMPERATURES) * inject["w"]
+    """A pfet injector from VPRE into VREF, on while the op amp's load carries no current.
+
+    MSENSE copies half the load's current into the release resistor, which lifts
+    the injector's gate to VPRE once the op amp is biased; both the load current and
+    the resistor follow the resistor corner, so the release does not.
+    """
+    release_ohm = 5e6
+    width = 0.35
+    inject = mos("pfet_g5v0d10v5", 2.0, 4.0, 1)
+    load = opamp["load"]
+    sense = mos("pfet_g5v0d10v5", load["w"] / 2, load["l"], load["nf"] // 2)
+    startup = {"inject": inject, "sense": sense, "sense_ratio": sense["w"] / load["w"],
+               "release_ohm": release_ohm, "release_width_um": width,
+               "release_length_um": bandgap.unit_length(width, release_ohm)}
+    threshold = RELEASE_FRACTION_OF_CORE * 2 * figures["branch_current_a"]
+    jobs = [(startup_deck(startup, opamp, figures["vref_v"], corner, threshold),
+             s.folder / "runs" / f"startup_{corner}") for corner in CORNERS]
+    outputs = spice.run_all(jobs)
+    runs = {}
+    for corner, output in zip(CORNERS, outputs):
+        for temp in TEMPERATURES:
+            tag = f"{temp}".replace("-", "m")
+            names = [f"{key}_{tag}" for key in ("rest", "on_floor", "on_ceiling", "release_floor",
+                                                "release_ceiling")]
+            found = spice.figures(output, names)
+            runs[f"{corner} {temp}"] = {name.rsplit("_", 1)[0]: value for name, value in found.items()}
+    final = opamp["tail_a"] / 2
+    release = {name: max(run["release_floor"], run["release_ceiling"]) * resistor_ratio(name.split()[0]) / final
+               for name, run in runs.items()}
+    release_case, release_fraction = worst(release)
+    s.check("start-up release against the load's final current", release_fraction, 0.9, "")
+    rest_case, leak = worst({name: run["rest"] for name, run in runs.items()})
     shift = leak / (opamp["output_gm_s"] * opamp["first_stage_gain"]) * opamp["offset_gain"]
-    return {"inject": inject, "pull_up_ohm": pull_up_ohm, "pull_up_width_um": width_pu,
-            "pull_up_length_um": pull_up_length, "copy_ratio": 1,
-            "inject_current_a": currents, "release_fraction_of_tail": release,
-            "residual_bound_a": leak, "vref_shift_v": shift,
-            "pull_up_current_a": budget.VPRE_TARGET_V / pull_up_ohm}
+    startup.update({"runs": runs, "release_threshold_a": threshold,
+                    "release_fraction_of_load": release_fraction, "release_case": release_case,
+                    "residual_a": leak, "residual_case": rest_case, "vref_shift_v": shift,
+                    "inject_current_a": {"ss -40": runs["ss -40"]["on_floor"],
+                                         "ff 125": runs["ff 125"]["on_ceiling"]},
+                    "sense_current_a": budget.VPRE_TARGET_V / release_ohm})
+    return startup
 
 
 def resistor_ratio(corner, temp=None):
@@ -674,7 +846,10 @@ def size_prereg(s, load_a, vpre_guess=budget.VPRE_TARGET_V):
     gate = s.point("nfet_g5v0d10v5", "tt", 27, m1["l"], 1.2, m1_current, m1["w"]).vgs
     fraction = gate / budget.VPRE_TARGET_V
     width = 0.35
+    # at least the 10 pF that makes M2's gate the local loop's dominant node
+    cp_units = s.keep("pre-regulator CP units", math.ceil(PREREG_CP_F / mim_unit_f()), 6)
     prereg = {"m1": m1, "m2": m2, "r3_ohm": r3, "r3_width_um": width,
+              "cp_units": cp_units, "cp_f": cp_units * mim_unit_f(),
               "r3_length_um": bandgap.unit_length(width, r3),
               "divider_ohm": divider, "divider_fraction": fraction, "divider_width_um": width,
               "top_length_um": bandgap.unit_length(width, divider * (1 - fraction)),
@@ -704,15 +879,169 @@ def size_prereg(s, load_a, vpre_guess=budget.VPRE_TARGET_V):
     return prereg
 
 
+# soft start
+
+SOFT_START_TAU_S = 150e-6
+SOFT_START_UNIT_L_UM = 170.0
+STARTUP_READ_S = 1e-3
+COMPARATOR_TAIL_A = 2 * PMOS_FINGER_A
+
+
+def size_softstart(s, vref):
+    """RSS and CSS filter VREF into the error amplifier; a comparator of 1:2 widths turns the
+    pull-down on VOUT on once VFB stands about 2 % above VREFS."""
+    width = 0.35
+    unit_ohm = bandgap.resistance(width, SOFT_START_UNIT_L_UM)
+    units = s.keep("soft-start units of RSS and CSS",
+                   round(math.sqrt(SOFT_START_TAU_S / (unit_ohm * mim_unit_f()))), 8)
+    tau = units * unit_ohm * units * mim_unit_f()
+
+    # at the trip each side carries half the tail, A at twice B's density
+    side_a = mos("pfet_g5v0d10v5", 5.0, 2.0, 1)
+    side_b = mos("pfet_g5v0d10v5", 2 * side_a["w"], side_a["l"], 2 * side_a["nf"])
+    load = mos("nfet_g5v0d10v5", 5.0, 4.0, 1)
+    pull_down = mos("nfet_g5v0d10v5", 10.0, 1.0, 1)
+    trip, leak = {}, {}
+    for corner in CORNERS:
+        for temp in TEMPERATURES:
+            half = COMPARATOR_TAIL_A / 2 / resistor_ratio(corner)
+            a = s.point("pfet_g5v0d10v5", corner, temp, side_a["l"], 0.5, half, side_a["w"]).vgs
+            b = s.point("pfet_g5v0d10v5", corner, temp, side_b["l"], 0.5, half, side_b["w"]).vgs
+            trip[f"{corner} {temp}"] = (a - b) / vref
+            leak[f"{corner} {temp}"] = s.tables.curve("nfet_g5v0d10v5", corner, temp, pull_down["l"], 1.2).at_vgs(
+                0.0).id_per_um * pull_down["w"]
+    low_case, low = least(trip)
+    high_case, high = worst(trip)
+    s.check_floor("pull-down trip above VREFS", low, 0.01, "")
+    s.keep("pull-down trip above VREFS", f"{100 * low:.2g} to {100 * high:.2g} %", "about 2 %")
+    half = COMPARATOR_TAIL_A / 2
+    down = s.point("nfet_g5v0d10v5", "tt", 27, load["l"], 0.5, half, load["w"]).vgs
+    at_trip = s.tables.curve("nfet_g5v0d10v5", "tt", 27, pull_down["l"], 1.2).at_vgs(down).id_per_um * pull_down["w"]
+    leak_case, leak_a = worst(leak)
+    return {"units": units, "unit_width_um": width, "unit_length_um": SOFT_START_UNIT_L_UM,
+            "unit_ohm": unit_ohm, "rss_ohm": units * unit_ohm, "css_f": units * mim_unit_f(),
+            "tau_s": tau, "tau_target_s": SOFT_START_TAU_S,
+            "residue_v": budget.VOUT_V * math.exp(-STARTUP_READ_S / tau),
+            "detect_a": side_a, "detect_b": side_b, "load": load, "pull_down": pull_down,
+            "tail_a": COMPARATOR_TAIL_A, "trip": trip, "trip_low": low, "trip_low_case": low_case,
+            "trip_high": high, "trip_high_case": high_case, "down_at_trip_v": down,
+            "pull_down_at_trip_a": at_trip, "pull_down_leak_a": leak_a, "pull_down_leak_case": leak_case}
+
+
 # bias
 
-def size_bias(vref):
+def fingers(current_a, finger_a, what):
+    count = current_a / finger_a
+    if abs(count - round(count)) > 1e-6 or round(count) < 1:
+        raise ValueError(f"{what}: {current_a:.4g} A is not a whole number of {finger_a:.4g} A fingers")
+    return round(count)
+
+
+def bias_deck(bias, amp, vref, vin=3.3, vpre=budget.VPRE_TARGET_V):
+    """The bias block at tt, 27 C, every copy's drain held near its voltage in regulation."""
+    d = bias["devices"]
+
+    def line(name, drain, gate, source, body, entry):
+        return (f"x{name.lower()} {drain} {gate} {source} {body} sky130_fd_pr__{entry['device']} "
+                f"w={entry['w']} l={entry['l']} nf={entry['nf']}")
+
+    held = {"tail": vref + 1.0, "nk": 1.6, "detect": vref + 1.0, "sink": 0.4, "h2": vin - 1.7,
+            "vgate": vin - 1.6}
+    lines = ["* bias block at tt", spice.header("tt"), f"vin vin 0 {vin}", f"vpre vpre 0 {vpre}",
+             f"vref vref 0 {vref:.6g}",
+             line("MSHIFT", "d0", "d0", "vref", "0", d["MSHIFT"]),
+             line("MFOLLOW", "pb", "d0", "x", "0", d["MFOLLOW"]),
+             line("MSTART", "vin", "vpre", "d0", "0", d["MSTART"]),
+             f"xrbias x 0 0 {bandgap.RESISTOR} w={bias['resistor_width_um']} l={bias['resistor_length_um']}",
+             line("MPREF", "pb", "pb", "vin", "vin", d["MPREF"]),
+             line("MPSHIFT", "d0", "pb", "vin", "vin", d["MPSHIFT"]),
+             line("MPTAIL", "tail", "pb", "vin", "vin", d["MPTAIL"]),
+             line("MPCLAMP", "nk", "pb", "vin", "vin", d["MPCLAMP"]),
+             line("MPRETURN", "nb", "pb", "vin", "vin", d["MPRETURN"]),
+             line("MPDETECT", "detect", "pb", "vin", "vin", d["MPDETECT"]),
+             line("MPULLREF", "pbu", "pbu", "vin", "vin", d["MPULLREF"]),
+             line("MNREF", "nb", "nb", "0", "0", d["MNREF"]),
+             line("MNTAIL", "sink", "nb", "0", "0", d["MNTAIL"]),
+             line("MNHOLD", "h2", "nb", "0", "0", d["MNHOLD"]),
+             line("MNPULL", "pbu", "nb", "0", "0", d["MNPULL"]),
+             line("MPULLUP", "vgate", "pbu", "vin", "vin", amp["pull_up"])]
+    lines += [f"v{node} {node} 0 {voltage:.6g}" for node, voltage in held.items()]
+    lines += [".control", "op", "let reference = v(x) / 1", "print reference"]
+    lines += [f"let copy_{node} = abs(i(v{node}))" for node in held] + [f"print copy_{node}" for node in held]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def size_bias(s, vref, amp, hold, opamp, softstart, core_runs, prereg):
     reference = 1e-6
     width = 0.35
     ohms = vref / reference
-    return {"reference_a": reference, "resistor_ohm": ohms, "resistor_width_um": width,
-            "resistor_length_um": bandgap.unit_length(width, ohms),
-            "amplifier_a": 1e-6, "return_branch_a": 1e-6}
+
+    # MSHIFT carries one pmos finger and MFOLLOW the reference at the same density, so X sits at VREF
+    shift = mos("nfet_g5v0d10v5", 10.0, 2.0)
+    follow = mos("nfet_g5v0d10v5", shift["w"] * reference / PMOS_FINGER_A, shift["l"])
+    start = mos("nfet_g5v0d10v5", 1.0, 4.0, 1)
+
+    # pmos mirror of 2/4 fingers and nmos mirror of 5/2 fingers, each copy a whole number of fingers
+    def pmos(current, what):
+        count = fingers(current, PMOS_FINGER_A, what)
+        return mos("pfet_g5v0d10v5", 2.0 * count, 4.0, count)
+
+    def nmos(current, what):
+        count = fingers(current, NMOS_FINGER_A, what)
+        return mos("nfet_g5v0d10v5", 5.0 * count, 2.0, count)
+
+    copies = {"MPREF": (reference, "reference through MFOLLOW and RBIAS"),
+              "MPSHIFT": (PMOS_FINGER_A, "MSHIFT"),
+              "MPTAIL": (amp["tail_a"], "error amplifier tail"),
+              "MPCLAMP": (amp["n1_clamp_current_a"], "first-stage clamp"),
+              "MPRETURN": (reference, "nmos mirror's reference"),
+              "MPDETECT": (softstart["tail_a"], "soft-start comparator tail"),
+              "MNREF": (reference, "nmos mirror's reference"),
+              "MNTAIL": (opamp["tail_a"], "bandgap op amp tail"),
+              "MNHOLD": (hold["replica_current_a"], "gate-hold sink"),
+              "MNPULL": (amp["pull_up_master_a"], "pull-up master")}
+    devices = {"MSHIFT": shift, "MFOLLOW": follow, "MSTART": start, "MPULLREF": amp["pull_up_master"]}
+    for name, (current, what) in copies.items():
+        devices[name] = (pmos if name.startswith("MP") else nmos)(current, f"{name} ({what})")
+
+    # MSTART lifts D0 from zero; in operation its gate sits below D0 = VREF + MSHIFT's gate voltage
+    start_leak = {}
+    for corner in CORNERS:
+        for temp in TEMPERATURES:
+            name = f"{corner} {temp}"
+            d0 = (core_runs[corner][temp]["vref"] + s.point(
+                "nfet_g5v0d10v5", corner, temp, shift["l"], 0.5, PMOS_FINGER_A / resistor_ratio(corner),
+                shift["w"]).vgs)
+            gate = max(0.0, prereg["runs"][name]["vpre_max"] - d0)
+            leak = s.tables.curve("nfet_g5v0d10v5", corner, temp, start["l"], 1.2).at_vgs(
+                gate).id_per_um * start["w"]
+            # the leak adds to MSHIFT's current and lifts X by leak / gm
+            gm_id = s.point("nfet_g5v0d10v5", corner, temp, shift["l"], 0.5,
+                            PMOS_FINGER_A / resistor_ratio(corner), shift["w"]).gm_id
+            start_leak[name] = (leak, leak / (gm_id * PMOS_FINGER_A / resistor_ratio(corner))
+                                / core_runs[corner][temp]["vref"])
+    leak_case, (leak, reference_error) = worst(start_leak, key=lambda value: value[1])
+    s.check("reference error from the start device in operation", reference_error, 0.001, "")
+
+    bias = {"reference_a": reference, "resistor_ohm": ohms, "resistor_width_um": width,
+            "resistor_length_um": bandgap.unit_length(width, ohms), "devices": devices,
+            "copies": copies, "start_leak_a": leak, "start_leak_case": leak_case,
+            "start_reference_error": reference_error,
+            # branches from VIN in units of the reference: MPREF, MPSHIFT, MPRETURN, MPDETECT
+            "vin_branches": (reference + PMOS_FINGER_A + reference + softstart["tail_a"]) / reference}
+    output = spice.run(bias_deck(bias, amp, vref), s.folder / "runs" / "bias_tt")
+    nodes = ("tail", "nk", "detect", "sink", "h2", "vgate")
+    found = spice.figures(output, ["reference"] + [f"copy_{node}" for node in nodes])
+    measured = {node: found[f"copy_{node}"] for node in nodes}
+    bias["simulated_reference_a"] = found["reference"] / bandgap.resistance(width, bias["resistor_length_um"])
+    bias["simulated_a"] = measured
+    # the pull-up's five fingers copy the one-finger master less than five times over
+    bias["designed_a"] = {"tail": amp["tail_a"], "nk": amp["n1_clamp_current_a"], "detect": softstart["tail_a"],
+                          "sink": opamp["tail_a"], "h2": hold["replica_current_a"], "vgate": PULL_UP_A}
+    bias["pull_fingers_derived"] = round(devices["MNPULL"]["nf"] * PULL_UP_A / measured["vgate"])
+    s.keep("nmos fingers of MNPULL for a 10 uA pull-up", bias["pull_fingers_derived"], devices["MNPULL"]["nf"])
+    return bias
 
 
 # currents
@@ -733,10 +1062,11 @@ def currents(s, result):
     low = 1 / resistor_ratio("ff")
     bias_scale = vref_hot / vref_tt * low
     opamp = result["opamp"]["tail_a"]
-    pull_up = result["startup"]["pull_up_current_a"]
+    pull_up = result["startup"]["sense_current_a"]
     first_stage = result["error_amp"]["tail_a"] + result["error_amp"]["n1_clamp_current_a"]
     hold = result["hold"]["replica_current_a"]
-    bias_total = bias["reference_a"] + bias["amplifier_a"] + bias["return_branch_a"]
+    driver = result["error_amp"]["amplifier"]["pull_up_a"] + result["error_amp"]["pull_up_master_a"]
+    bias_total = bias["reference_a"] * bias["vin_branches"]
     divider = prereg["runs"]["tt 27"]["vpre_tt"] / prereg["divider_ohm"]
     divider_hot = prereg["runs"]["ff 125"]["vpre_top"] / prereg["divider_ohm"] * low
 
@@ -746,8 +1076,7 @@ def currents(s, result):
         "pre-regulator": (prereg["runs"]["tt 27"]["r3_tt"] + divider,
                           prereg["runs"]["ff 125"]["r3_top"] + divider_hot, True),
         "error amplifier first stage": (first_stage, first_stage * bias_scale, True),
-        "driver stage": (result["error_amp"]["amplifier"]["pull_up_a"],
-                         result["error_amp"]["amplifier"]["pull_up_a"] * bias_scale, True),
+        "driver stage": (driver, driver * bias_scale, True),
         "feedback string": (string["current_a"], string["current_a"] * low, True),
         "pass gate hold": (hold, hold * bias_scale, True),
         "bias": (bias_total, bias_total * bias_scale, True),
@@ -866,7 +1195,7 @@ def size(folder, tables_, coefficients, strict=True):
     result["opamp"] = size_opamp(s, result["bandgap_figures"], scale)
     result["startup"] = size_startup(s, result["opamp"], result["bandgap_figures"])
     load = (2 * result["bandgap_figures"]["branch_current_a"] + result["opamp"]["tail_a"]
-            + result["startup"]["pull_up_current_a"])
+            + result["startup"]["sense_current_a"])
     result["prereg"] = size_prereg(s, load)
     opamp = result["opamp"]
     drains = {name: run["vpre_max"] - s.point("pfet_g5v0d10v5", *name.split()[:1], int(name.split()[1]),
@@ -874,9 +1203,17 @@ def size(folder, tables_, coefficients, strict=True):
                                                 opamp["load"]["w"]).vgs
               for name, run in result["prereg"]["runs"].items()}
     opamp["drain_case"], opamp["drain_max_v"] = worst(drains)
-    result["bias"] = size_bias(vref)
+    cascode = opamp["cascode"]
+    bounds = {name: run["vpre_max"] - s.point("nfet_g5v0d10v5", *name.split()[:1], int(name.split()[1]),
+                                              cascode["l"], 1.2, opamp["tail_a"] / 2, cascode["w"]).vgs
+              for name, run in result["prereg"]["runs"].items()}
+    opamp["cascode_bound_case"], opamp["cascode_bound_v"] = worst(bounds)
+    result["softstart"] = size_softstart(s, vref)
+    result["bias"] = size_bias(s, vref, result["error_amp"], result["hold"], opamp, result["softstart"],
+                               result["bandgap"]["runs"], result["prereg"])
     result["currents"] = currents(s, result)
     result["accuracy"] = accuracy(s, result)
     result["misses"] = [str(error) for error in s.misses]
     result["lines_over"] = [str(error) for error in s.lines_over]
+    result["disagreements"] = s.disagreements
     return result
