@@ -17,11 +17,11 @@ DECKS := $(BENCHES:%=build/bench/%.spice)
 
 XSCHEM_BATCH = $(XSCHEM) -n -s -q -x --rcfile xschemrc
 
-.PHONY: all views gds netlists benches signoff pytest geometry sizing layouts test clean
+.PHONY: all views gds netlists benches signoff pytest geometry sizes-check sizing layouts test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views geometry signoff
+all: views geometry sizes-check signoff
 
 views: gds netlists benches
 
@@ -55,6 +55,9 @@ geometry: gds
 		$(PYTHON) -m ustile.geometry $$cell || status=1; \
 	done; exit $$status
 
+sizes-check: build/netlist/ldo.spice
+	$(PYTHON) -m ustile.sizing.netlist
+
 sizing:
 	$(PYTHON) -m ustile.sizing
 
@@ -63,7 +66,7 @@ LAYOUT_FIGURES := resistor_string mim_array pnp_array
 layouts: $(LAYOUT_FIGURES:%=build/gds/%.gds)
 	$(PYTHON) doc/plot_layout.py $(LAYOUT_FIGURES)
 
-test: views pytest geometry signoff
+test: views pytest geometry sizes-check signoff
 
 clean:
 	rm -rf build

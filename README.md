@@ -6,8 +6,9 @@ ustile draws SKY130 analog layout primitives with klayout.db and builds blocks f
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout (`build/gds`), schematic netlist (`build/netlist`) and testbench deck (`build/bench`) from source, runs the geometric check of every test cell, then runs `signoff run` on every configuration in `signoff/` |
+| `make` | builds every layout (`build/gds`), schematic netlist (`build/netlist`) and testbench deck (`build/bench`) from source, runs the geometric check of every test cell and the LDO's size check, then runs `signoff run` on every configuration in `signoff/` |
 | `make test` | the same, with pytest; this is what CI (`.ci/run`) calls |
+| `make sizes-check` | holds every device of the LDO's netlist (`build/netlist/ldo.spice`) to the device table of `cells/ldo/sizes.toml` with `python -m ustile.sizing.netlist`: model, W, L and finger count of each MOS, width and length of each resistor and the unit count of each capacitor; it ends with `SIZES PASS` or `SIZES FAIL` |
 | `make geometry` | builds every layout and runs `python -m ustile.geometry CELL` on each test cell: centroid, dummy count, ring closure and the pnp unit's place, read from the GDS alone |
 | `make layouts` | draws the layout figures of the resistor, MIM and pnp datasheets (`doc/CELL_layout.png`) from the built GDS with `doc/plot_layout.py` |
 | `python -m ustile.sizing` | sizes the LDO from ngspice operating points and writes `cells/ldo/sizes.toml` and `doc/sizing.rst`; it writes nothing and exits 1 when a budget does not close (`make sizing` runs it) |
