@@ -434,3 +434,32 @@ def test_margin_falls_with_a_tenth_of_cc(sizing):
         margins[load] = ldo.phase_margin(cut, op, load, result["string"])["pm_deg"]
         assert margins[load] < full - 10
     assert margins[budget.LOAD_MIN_A] < budget.PHASE_MARGIN_MIN_DEG
+
+
+# schematic values and mirror fingers
+
+def test_keep_lists_a_value_the_schematic_does_not_hold():
+    s = ldo.Sizing(None, None, None)
+    assert s.keep("units", 6, 6) == 6 and s.disagreements == []
+    assert s.keep("units", 7, 6) == 6
+    assert s.disagreements == [{"term": "units", "derived": 7, "drawn": 6, "unit": ""}]
+
+
+@pytest.mark.parametrize("current, count", [(2.75e-6, 11), (0.25e-6, 1), (2e-6, 8)])
+def test_copies_are_whole_fingers(current, count):
+    assert ldo.fingers(current, 0.25e-6, "copy") == count
+
+
+@pytest.mark.parametrize("current", [0.3e-6, 0.1e-6, 0.0, 2.75e-6 * (1 + 1e-5)])
+def test_a_copy_between_fingers_fails(current):
+    with pytest.raises(ValueError, match="whole number"):
+        ldo.fingers(current, 0.25e-6, "copy")
+
+
+def test_device_table_is_written_as_an_array_of_tables():
+    text = report.toml({"bias": {"reference_current_a": 1e-6},
+                        "device": [{"cell": "bias", "name": "MNREF", "nf": 8},
+                                   {"cell": "prereg", "name": "CP[5:0]", "units": 6}]})
+    assert tomllib.loads(text)["device"] == [{"cell": "bias", "name": "MNREF", "nf": 8},
+                                             {"cell": "prereg", "name": "CP[5:0]", "units": 6}]
+    assert "[[device]]" in text and "[bias]" in text

@@ -77,3 +77,34 @@ def test_prereg_regulation_against_m1(sizing):
     m1 = prereg["m1"]
     vgs = table.curve("nfet_g5v0d10v5", "tt", 27, m1["l"], 1.2).at_density(run["r3_top"] / m1["w"]).vgs
     assert run["vpre_top"] == pytest.approx(vgs / prereg["divider_fraction"], rel=0.03)
+
+
+def test_hold_sink_is_the_last_finger_count_that_fits(sizing):
+    """One more nmos finger of sink lets the pass device, held with 3 V across it, carry more
+    than half the string's current at some corner."""
+    hold = sizing["result"]["hold"]
+    held, allowed = hold["held_by_fingers_a"], hold["held_allowed_a"]
+    fingers = hold["sink_fingers"]
+    assert all(held[name][fingers] <= allowed[name] for name in held)
+    assert any(held[name][fingers + 1] > allowed[name] for name in held)
+    assert hold["replica_current_a"] == pytest.approx(fingers * 0.125e-6)
+
+
+def test_soft_start_time_constant_by_hand(sizing):
+    from ustile.sizing import bandgap
+    soft = sizing["result"]["softstart"]
+    unit_f = 2e-15 * (30.0 + 0.15) ** 2
+    resistor = bandgap.resistance(0.35, 170.0)
+    assert soft["tau_s"] == pytest.approx(soft["units"] ** 2 * resistor * unit_f, rel=1e-9)
+    assert soft["residue_v"] == pytest.approx(2.5 * math.exp(-1e-3 / soft["tau_s"]), rel=1e-9)
+    for units in (soft["units"] - 1, soft["units"] + 1):
+        assert abs(units ** 2 * resistor * unit_f - 150e-6) > abs(soft["tau_s"] - 150e-6)
+
+
+def test_capacitor_counts_against_their_targets(sizing):
+    result = sizing["result"]
+    unit_f = 2e-15 * (30.0 + 0.15) ** 2
+    cp = result["prereg"]["cp_units"]
+    assert cp * unit_f >= 10e-12 > (cp - 1) * unit_f
+    cm = result["opamp"]["miller_units"]
+    assert 5e-12 <= cm * unit_f <= 10e-12 < (cm + 1) * unit_f <= 20e-12

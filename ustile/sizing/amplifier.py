@@ -1,8 +1,8 @@
 """Kit-level decks of the sized error amplifier, gate hold and pass device.
 
-The bias mirrors are not sized yet, so the tail, the pull-up bias and the
-clamp currents are ideal current-controlled sources copying VREF over the sized
-res_xhigh_po bias resistor, which tracks the resistor corner as the LDO's bias will.
+The tail, the pull-up bias and the clamp currents are ideal current-controlled
+sources in place of the bias block's mirrors, copying VREF over the sized
+res_xhigh_po bias resistor, which tracks the resistor corner as the LDO's bias does.
 """
 
 import math

@@ -273,7 +273,7 @@ def size_hold(s, passes, string):
             "clamp_fingers_derived": derived_fingers,
             "held_pass_a": {name: value[fingers] for name, value in held.items()},
             "held_pass_at_density_a": {name: value[old_fingers] for name, value in held.items()},
-            "held_allowed_a": allowed,
+            "held_allowed_a": allowed, "held_by_fingers_a": held,
             "shift": shift, "clamp": clamp, "hold_vsg_v": level}
 
 

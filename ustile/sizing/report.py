@@ -671,6 +671,11 @@ def report(result, coefficients):
         "asked for. A four-point test table misses it by more than 1 %, and the error on the 720-point "
         "sweeps of the sizing is not measured. The check of a gate length accepts the bool True as a length "
         "of 1 um.\n")
+    if result["undershoot"]["dip_v"] > ldo.UNDERSHOOT_TARGET_V:
+        out.append(
+            f"The undershoot estimate ({_mv(result['undershoot']['dip_v'])} mV) is above its target of four fifths "
+            "of the limit while the schematic keeps its gm1 Rz, so the test that holds the estimate to that "
+            "target is kept as a strict expected failure (``tests/test_sizing_loop.py``).\n")
     out.append(
         "In regulation the nfet_01v8 pair's drains sit one load gate-source voltage below ``VPRE``, at most "
         f"{_g(opamp['drain_max_v'], 3)} V above ground ({opamp['drain_case']} C, at the highest ``VPRE``). When the op "
