@@ -254,7 +254,7 @@ def size_hold(s, passes, string):
     replica_current = fingers * NMOS_FINGER_A
     derived_fingers = round(PULL_UP_A / replica_current)
     s.keep("hold clamp fingers at the shift diode's density", derived_fingers, clamp["nf"])
-    old_fingers = round(density_current / NMOS_FINGER_A)
+    density_fingers = round(density_current / NMOS_FINGER_A)
 
     level = {}
     for corner in CORNERS:
@@ -272,7 +272,7 @@ def size_hold(s, passes, string):
             "density_current_a": density_current, "pass_current_at_hold_a": string["current_a"] / 2,
             "clamp_fingers_derived": derived_fingers,
             "held_pass_a": {name: value[fingers] for name, value in held.items()},
-            "held_pass_at_density_a": {name: value[old_fingers] for name, value in held.items()},
+            "held_pass_at_density_a": {name: value[density_fingers] for name, value in held.items()},
             "held_allowed_a": allowed, "held_by_fingers_a": held,
             "shift": shift, "clamp": clamp, "hold_vsg_v": level}
 
