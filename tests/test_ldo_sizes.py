@@ -13,13 +13,12 @@ ROOT = Path(__file__).resolve().parents[1]
 
 @pytest.fixture(scope="module")
 def built():
-    path = ROOT / "build" / "netlist" / "ldo.spice"
-    if not path.is_file():
-        environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"),
-                           PDK=os.environ.get("PDK", "sky130A"))
-        subprocess.run(["make", "build/netlist/ldo.spice"], cwd=ROOT, env=environment, check=True,
-                       capture_output=True)
-    return path.read_text()
+    # make rebuilds the netlist when it is missing or older than a schematic
+    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"),
+                       PDK=os.environ.get("PDK", "sky130A"))
+    subprocess.run(["make", "build/netlist/ldo.spice"], cwd=ROOT, env=environment, check=True,
+                   capture_output=True)
+    return (ROOT / "build" / "netlist" / "ldo.spice").read_text()
 
 
 def edited(folder, text, old, new):
