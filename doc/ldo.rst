@@ -169,3 +169,55 @@ The benches are xschem testbenches under ``benches/``, netlisted by ``make bench
    * - ``ldo_reference``
      - ``drift_ppm_per_c``
      - ``VREF`` over a temperature sweep from -40 to 125 C, box method
+
+Local loops
+-----------
+
+The pre-regulator and the bandgap op amp each close a loop of their own. ``python -m ustile.loops`` breaks each with a loop probe at every corner and temperature, at 2.8, 3.3 and 5.5 V input, and with and without 30 pF added on ``VPRE`` for the layout, and writes ``doc/ldo_loops.rst``. The least margins of that page's run are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 20 20
+
+   * - Loop
+     - Condition
+     - Margin (deg)
+     - Crossover (kHz)
+   * - pre-regulator
+     - ff, -40 C, 5.5 V, 30 pF on ``VPRE``
+     - 70.3
+     - 168.8
+   * - bandgap op amp
+     - ff, -40 C, 5.5 V, 30 pF on ``VPRE``
+     - 54.0
+     - 46.6
+
+At 2.8 V and -40 C (tt and ss) M1 is cut off, and the pre-regulator's loop gain peaks at -3.1 and -7.3 dB without crossing 0 dB. The loop check gives such a run no passing figure, so these four runs are a listed miss, and the strict expected failure ``test_prereg_at_the_bottom_of_the_input_range_holds_45_degrees`` in ``tests/test_ldo_loops.py`` keeps it in.
+
+Second figures
+--------------
+
+``tests/test_ldo_figures.py`` runs the ``ldo_dc`` and ``ldo_iq`` decks at tt, 27 C and 3.3 V on the project's own runner (signoff's start-up file, one thread a run), and 30 mismatch samples of ``ldo_dc`` there with seeds 1 to 30, and compares each figure with a second one. The figures below are from a run of its deck and runner functions at the commit that added this section, in which all 30 samples ran and read 2.4822 to 2.5126 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Bench
+     - Second figure
+     - Band
+   * - quiescent current
+     - 28.14 uA
+     - 28.1 uA, the sizing's current table
+     - 0.8 to 1.25 times
+   * - ``VOUT`` at no load
+     - 2.5006 V
+     - ``VREF`` x 55/27 = 2.5010 V
+     - 0.5 %
+   * - 3 sigma of ``VOUT`` over 30 samples
+     - 20.3 mV
+     - 23.6 mV, the sizing's root-sum-square of the mismatch terms
+     - 0.6 to 1.5 times
+
+The sizing's table held 26.7 uA before the bias block and the start-up release were sized, and the bench read 28.14 uA against it as well. One tap off in the string moves ``VOUT`` by 3.7 %, outside the 0.5 % band. The root-sum-square takes each term at its worst temperature, so it lies above the spread at 27 C.
