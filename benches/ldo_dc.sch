@@ -27,11 +27,31 @@ C {devices/code_shown.sym} -400 400 0 0 {name=MEASURE only_toplevel=true
 value="
 * default for a run by hand; each corner sets its own vdd after this line
 .param vdd=3.3
-* the operating point starts from benches/ldo_nodeset.spice, which signoff/ldo.toml includes
-.option itl1=500
+* every op starts from benches/ldo_nodeset.spice, which signoff/ldo.toml includes; nodeset_temp and
+* nodeset_load pick its nodes at the run's temperature and load, and the input is set through vdd so
+* that the nodes which follow it move with it. reltol=1e-4 holds an op to about 10 uV, where the
+* default leaves up to 1 mV.
+.option itl1=500 reltol=1e-4
 .control
 set numdgt=7
+* a failed op must void the run, not end on a short transient
+optran 1 1 1 0 1 0
+* a false solution of the kit's res_xhigh_po puts a string node far outside the rails; such an op is
+* tried again with node damping, and voids the run if it stays there
+alias rails let sane = (v(vout) gt -0.5) and (v(vout) lt v(vin) + 0.5) and (v(x1.vfb) gt -0.5) and (v(x1.vfb) lt v(vin) + 0.5) and (v(x1.vgate) gt -0.5) and (v(x1.vgate) lt v(vin) + 0.5) and (v(x1.vref) gt -0.5) and (v(x1.vref) lt v(vin) + 0.5) and (v(x1.xbandgap.ta) gt -0.5) and (v(x1.xbandgap.ta) lt v(vin) + 0.5)
+alterparam nodeset_temp = $temp
+reset
 op
+rails
+if sane = 0
+  option nodedamping=1
+  op
+  option nodedamping=0
+  rails
+end
+if sane = 0
+  echo \\"Error: the operating point has a node outside the rails\\"
+end
 let vout = v(vout)
 let vref_v = v(x1.vref)
 let vpre_v = v(x1.vpre)
@@ -40,8 +60,20 @@ echo \\"vout = $&vout\\"
 echo \\"vref_v = $&vref_v\\"
 echo \\"vpre_v = $&vpre_v\\"
 echo \\"startup_branch_na = $&startup_branch_na\\"
+alterparam nodeset_load = 10m
+reset
 alter iload dc = 10m
 op
+rails
+if sane = 0
+  option nodedamping=1
+  op
+  option nodedamping=0
+  rails
+end
+if sane = 0
+  echo \\"Error: the operating point has a node outside the rails\\"
+end
 let vout = v(vout)
 echo \\"vout = $&vout\\"
 .endc

@@ -27,10 +27,18 @@ C {devices/code_shown.sym} -400 400 0 0 {name=MEASURE only_toplevel=true
 value="
 * default for a run by hand; each corner sets its own vdd after this line
 .param vdd=3.3
-* the operating point starts from benches/ldo_nodeset.spice, which signoff/ldo.toml includes
-.option itl1=500
+* every op starts from benches/ldo_nodeset.spice, which signoff/ldo.toml includes; nodeset_temp and
+* nodeset_load pick its nodes at the run's temperature and load, and the input is set through vdd so
+* that the nodes which follow it move with it. reltol=1e-4 holds an op to about 10 uV, where the
+* default leaves up to 1 mV.
+.option itl1=500 reltol=1e-4
 .control
 set numdgt=7
+* a failed op must void the run, not end on a short transient
+optran 1 1 1 0 1 0
+* the sweep's first op is at -40 C
+alterparam nodeset_temp = -40
+reset
 * the box method over the row's whole range, at the corner's input
 dc temp -40 125 5
 meas dc vref_max max v(x1.vref)
