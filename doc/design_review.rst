@@ -142,7 +142,7 @@ The third review read the second review's fixes with only the requirements and t
      - The op amp forces the two taps equal, so a ratio error of either tap divider acts as an offset and is magnified by 1/f like the op amp's own. At f = 0.4 a 30-sample run of the core (300 um2 resistors, ideal op amp) gave a sigma of 17.5 to 30.3 mV at ``VREF``, against 2.1 to 3.5 mV for the same core without taps. The offset gain with the current-ratio term is 28 at ``VREF``, not 25. The locked row has no statistic, so all 30 samples must hold. An Avt of 9.9 mV um read for nfet_g5v0d10v5 did not stand, since 120 diode-connected instances at W = L = 10 um gave 7.95 mV um, close to the card's 8.2.
      - high
      - Taps at f of at least 0.9 with an nfet_01v8 input pair (common mode 0.52 to 0.84 V, gate-source voltage 0.40 to 0.57 V), core resistors sized for the tapped sensitivity of 1.7 V (about 2,400 um2 each), and the accuracy budget rebuilt on the model library's coefficients and on the worst of 30 samples.
-     - ``ustile:review:t1_tap_resistor_gain``, ``ldo:spec:vout_mismatch``; sized in step 3 (taps at f = 0.94, resistors from the core's linear sensitivities), and ``tests/test_sizing_bandgap.py`` holds the resistor and pnp terms against 30-sample runs of the sized core with an ideal op amp, each with mismatch on one kind of device. On the schematic (step 6), ``vout_mismatch/schematic`` of ``signoff run signoff/ldo.toml`` runs 30 samples at each of its conditions, and ``tests/test_ldo_figures.py`` holds the spread of 30 samples at tt, 27 C and 3.3 V against the sizing's root-sum-square (3 sigma 20.3 mV against 23.6 mV, ``doc/ldo.rst``, section Second figures)
+     - ``ustile:review:t1_tap_resistor_gain``, ``ldo:spec:vout_mismatch``; sized in step 3 (taps at f = 0.94, resistors from the core's linear sensitivities), and ``tests/test_sizing_bandgap.py`` holds the resistor and pnp terms against 30-sample runs of the sized core with an ideal op amp, each with mismatch on one kind of device. On the schematic (step 6), ``vout_mismatch/schematic`` of ``signoff run signoff/ldo.toml`` passes with all 240 samples of its eight conditions within the row (2.4662 to 2.5096 V, ``doc/ldo.rst``, section Figures on the schematic), and ``tests/test_ldo_figures.py`` holds the spread of 30 samples at tt, 27 C and 3.3 V against the sizing's root-sum-square (3 sigma 20.3 mV against 23.6 mV, ``doc/ldo.rst``, section Second figures)
    * - T2
      - The kit's models that signoff loads stop near L = 20 um, so the planned long loads of low gm/Id do not exist. Five 40/20 devices in series for a gm/Id of 3.8 need 1.68 V at ss and -40 C, which leaves 22 mV for the input drains above the 1.70 V floor.
      - high

@@ -121,26 +121,74 @@ The sizing sized the pass device, the gate hold, the error amplifier, the feedba
 Floor
 -----
 
-The reference must work from a ``VPRE`` of 1.70 V at ss and -40 C. The ``dc`` bench was run at 2.7 V input at ss and -40 C (``signoff sim signoff/ldo.toml dc --corner ss --schematic --at vdd=2.7,3.3 --at temp=-40``):
+The reference must work from a ``VPRE`` of 1.70 V at ss and -40 C. The ``dc`` bench was run at 2.7 V input at ss and -40 C, with 3.3 V beside it and 30 mismatch samples at each (``signoff sim signoff/ldo.toml dc --corner ss --schematic --at vdd=2.7,3.3 --at temp=-40``, 7 s on 8 cores).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 16 16 16 26 26
 
    * - Input
      - ``VPRE`` (V)
      - ``VREF`` (V)
      - ``VOUT`` (V), no load and 10 mA
+     - ``VOUT`` (V), 30 samples
    * - 2.7 V
      - 1.8691
      - 1.2268
-     - 2.4983, 2.4984
+     - 2.4984, 2.4983
+     - 2.4812 to 2.5117
    * - 3.3 V
      - 2.1554
      - 1.2266
-     - see below
+     - 2.4981, 2.4979
+     - 2.4809 to 2.5113
 
-At 2.7 V ``VREF`` lies 0.19 mV above its value at 3.3 V (1.22676 against 1.22658 V, read with the project's own runner from the same deck). ``VPRE`` keeps 0.17 V above the floor. In the same run, the no-load operating point at 3.3 V ended in a false state of the feedback string (``VFB`` at 2456 V, ``VOUT`` 3.159 V) after gmin stepping, and 4 of 30 mismatch samples at 2.7 V and 5 of 30 at 3.3 V were voided by an Error line from the resistor model. 3.3 V is no condition of the locked rows.
+At 2.7 V ``VREF`` lies 0.19 mV above its value at 3.3 V (1.22676 against 1.22658 V in the project's own run of the same deck), and ``VPRE`` keeps 0.17 V above the floor. The sigma of ``VREF`` over the samples is 3.3 mV at both inputs.
+
+Figures on the schematic
+------------------------
+
+``signoff run signoff/ldo.toml`` holds every row on the schematic at tt, ss and ff and at each condition of the row. The table gives its run on 8 cores at the commit that added this section (23 s in all). Every run of every bench gave a figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 24 40
+
+   * - Row
+     - Limit
+     - Range read
+     - Worst case
+   * - ``vout``
+     - 2.425 to 2.575 V
+     - 2.4854 to 2.5027 V (36 values)
+     - 2.4854 V at ff, 125 C, 2.8 V
+   * - ``vout_mismatch``
+     - 2.425 to 2.575 V
+     - 2.4662 to 2.5096 V (240 values)
+     - 2.4662 V at tt, 125 C, 2.8 V, sample 17
+   * - ``dropout``
+     - at most 300 mV
+     - 88.8 to 150.2 mV
+     - 150.2 mV at ss, 125 C
+   * - ``line_regulation``
+     - -5 to 5 mV/V
+     - -0.36 to 0.57 mV/V
+     - 0.57 mV/V at ss, 125 C
+   * - ``quiescent_current``
+     - at most 120 uA
+     - 23.4 to 38.4 uA
+     - 38.4 uA at ff, 125 C, 5.5 V
+   * - ``reference_drift`` (stretch)
+     - at most 50 ppm/C
+     - 31.9 to 35.0 ppm/C
+     - 35.0 ppm/C at ss
+
+The rows ``phase_margin``, ``undershoot``, ``startup`` and ``thin_oxide_stress`` have no bench yet.
+
+Operating points
+----------------
+
+The kit's res_xhigh_po body resistance depends on the voltage across it, and turns negative beyond about 180 V across a segment. When the first Newton steps of an operating point start far from the answer, gmin stepping can carry the strings' inner nodes there, where ngspice either overflows the model (an Error line, which voids the run) or settles on a solution with a string node at kilovolts. Every LDO bench therefore starts from ``benches/ldo_nodeset.spice``, which ``python3 benches/ldo_nodeset.py`` writes from runs at tt at -40, 27 and 125 C and at 0, 1 and 10 mA, with the nodes that follow the input written against ``{vdd}``. Each bench sets ``nodeset_temp`` and ``nodeset_load`` to pick the nearest entry, and runs with ``reltol=1e-4``, since at the default tolerance an operating point could stop 0.5 mV from the answer. After each operating point five nodes are held between -0.5 V and the input plus 0.5 V. A point outside is rerun once with ``nodedamping``, and a second miss prints an Error line, so the run gives no figure instead of a false one. ``.option optran`` is set so that a failed operating point is reported as such instead of being replaced by a short transient.
 
 Benches
 -------
