@@ -60,7 +60,7 @@ Blocks
 Parts set on the schematic
 --------------------------
 
-The sizing sized the pass device, the gate hold, the error amplifier, the feedback string, the pre-regulator's devices, the bandgap core and its op amp's input and load devices. The parts below were set with operating points of the schematic. The currents of the table are read from the ``dc`` bench's deck at tt, 27 C and 3.3 V, at no load, with the device currents printed.
+The parts below were set with operating points of the schematic. The sizing derives each of them as well (``doc/sizing.rst``), and where a derivation asks for another value, the schematic's value is kept and the sizing report lists both. The currents of the table are read from the ``dc`` bench's deck at tt, 27 C and 3.3 V, at no load, with the device currents printed.
 
 .. list-table::
    :header-rows: 1
