@@ -1,7 +1,5 @@
-import os
 import re
 import statistics
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -32,20 +30,14 @@ def deck(bench, corner="tt", temp=27, vdd=VDD_V, seed=None):
                       spice.header(corner, seed), f".temp {temp}", NODESET.read_text(), body])
 
 
+def signoff_errors(output):
+    return [line for line in output.splitlines() if ERROR.search(line)]
+
+
 def simulate(text, folder):
     """One run as signoff makes it: its start-up file, one thread, and no Error line."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(probe.STARTUP)
-    (folder / "run.spice").write_text(text)
-    process = subprocess.run(["ngspice", "-b", "run.spice"], cwd=folder, capture_output=True,
-                             text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    output = process.stdout + process.stderr
-    bad = [line for line in output.splitlines() if ERROR.search(line)]
-    if process.returncode != 0 or bad:
-        raise spice.SimulationError(f"ngspice in {folder}: {bad[0] if bad else process.returncode}")
     found = {}
-    for name, value in FIGURE.findall(process.stdout):
+    for name, value in FIGURE.findall(spice.run(text, folder, startup=probe.STARTUP, judge=signoff_errors)):
         found.setdefault(name, []).append(float(value))
     return found
 

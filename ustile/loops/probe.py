@@ -1,8 +1,6 @@
 """Loop-probe decks of the LDO's local loops, built from the netlisted schematic."""
 
-import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -281,25 +279,9 @@ def fatal_lines(output):
 def simulate(body, folder):
     """One deck in its own folder with signoff's start-up file and one thread."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     for name in (VOLTAGE_FILE, CURRENT_FILE):
         (folder / name).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(STARTUP)
-    (folder / "run.spice").write_text(body)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        process = subprocess.run(["ngspice", "-b", "run.spice"], cwd=folder, env=environment,
-                                 capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise spice.SimulationError("ngspice is not installed") from error
-    output = process.stdout + process.stderr
-    (folder / "run.log").write_text(output)
-    if process.returncode != 0:
-        raise spice.SimulationError(f"ngspice exited with {process.returncode} in {folder}")
-    bad = fatal_lines(output)
-    if bad:
-        raise spice.SimulationError(f"ngspice reported in {folder}: {bad[0].strip()}")
-    return output
+    return spice.run(body, folder, startup=STARTUP, judge=fatal_lines)
 
 
 def probe_runs(driver, loop_input, voltage_source, current_source):

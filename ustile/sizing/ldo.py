@@ -236,15 +236,9 @@ def size_hold(s, passes, string):
     # the clamp is drawn at the shift diode's density at 625 nA, not at the sink's
     clamp = mos("pfet_g5v0d10v5", shift["w"] * 16, shift["l"])
 
-    jobs = [(hold_deck(passes, replica, shift, clamp, corner), s.folder / "runs" / f"hold_{corner}")
-            for corner in CORNERS]
-    outputs = spice.run_all(jobs)
-    held = {}
-    for corner, output in zip(CORNERS, outputs):
-        for temp in TEMPERATURES:
-            tag = f"{temp}".replace("-", "m")
-            found = spice.figures(output, [f"pass{k}_{tag}" for k in HOLD_FINGERS])
-            held[f"{corner} {temp}"] = {k: found[f"pass{k}_{tag}"] for k in HOLD_FINGERS}
+    runs = corner_figures(s, "hold", lambda corner: hold_deck(passes, replica, shift, clamp, corner),
+                          [f"pass{k}" for k in HOLD_FINGERS])
+    held = {name: {k: run[f"pass{k}"] for k in HOLD_FINGERS} for name, run in runs.items()}
     allowed = {name: string["current_a"] / resistor_ratio(name.split()[0]) / 2 for name in held}
     fitting = [k for k in HOLD_FINGERS if all(held[name][k] <= allowed[name] for name in held)]
     if not fitting:
@@ -476,6 +470,18 @@ def undershoot(s, error_amp, passes, hold, string):
 
 def drift_span(values):
     return max(values) - min(values)
+
+
+def corner_figures(s, name, deck, keys):
+    """One deck a corner, each printing KEY_TAG at every temperature; figures by "corner temp"."""
+    jobs = [(deck(corner), s.folder / "runs" / f"{name}_{corner}") for corner in CORNERS]
+    figures = {}
+    for corner, output in zip(CORNERS, spice.run_all(jobs)):
+        for temp in TEMPERATURES:
+            tag = f"{temp}".replace("-", "m")
+            found = spice.figures(output, [f"{key}_{tag}" for key in keys])
+            figures[f"{corner} {temp}"] = {key: found[f"{key}_{tag}"] for key in keys}
+    return figures
 
 
 def run_cores(s, name, cores, corner, temperatures, seed=None):
@@ -759,17 +765,9 @@ def size_startup(s, opamp, figures):
                "release_ohm": release_ohm, "release_width_um": width,
                "release_length_um": bandgap.unit_length(width, release_ohm)}
     threshold = RELEASE_FRACTION_OF_CORE * 2 * figures["branch_current_a"]
-    jobs = [(startup_deck(startup, opamp, figures["vref_v"], corner, threshold),
-             s.folder / "runs" / f"startup_{corner}") for corner in CORNERS]
-    outputs = spice.run_all(jobs)
-    runs = {}
-    for corner, output in zip(CORNERS, outputs):
-        for temp in TEMPERATURES:
-            tag = f"{temp}".replace("-", "m")
-            names = [f"{key}_{tag}" for key in ("rest", "on_floor", "on_ceiling", "release_floor",
-                                                "release_ceiling")]
-            found = spice.figures(output, names)
-            runs[f"{corner} {temp}"] = {name.rsplit("_", 1)[0]: value for name, value in found.items()}
+    runs = corner_figures(s, "startup",
+                          lambda corner: startup_deck(startup, opamp, figures["vref_v"], corner, threshold),
+                          ["rest", "on_floor", "on_ceiling", "release_floor", "release_ceiling"])
     final = opamp["tail_a"] / 2
     release = {name: max(run["release_floor"], run["release_ceiling"]) * resistor_ratio(name.split()[0]) / final
                for name, run in runs.items()}
@@ -858,17 +856,9 @@ def size_prereg(s, load_a, vpre_guess=budget.VPRE_TARGET_V):
               "m1_op": op_dict(s.point("nfet_g5v0d10v5", "tt", 27, m1["l"], 1.2, m1_current, m1["w"])),
               "m2_op": op_dict(s.point("nfet_g5v0d10v5", "tt", 27, m2["l"], 1.2, load_a, m2["w"]))}
 
-    jobs = [(prereg_deck(prereg, corner, TEMPERATURES, load_a), s.folder / "runs" / f"prereg_{corner}")
-            for corner in CORNERS]
-    outputs = spice.run_all(jobs)
-    figures = {}
-    for corner, output in zip(CORNERS, outputs):
-        for temp in TEMPERATURES:
-            tag = f"{temp}".replace("-", "m")
-            names = [f"{key}_{tag}" for key in ("vpre_floor", "vpre_max", "vpre_low", "vpre_high",
-                                                "r3_top", "r3_tt", "vpre_tt", "vpre_top")]
-            found = spice.figures(output, names)
-            figures[f"{corner} {temp}"] = {name.rsplit("_", 1)[0]: value for name, value in found.items()}
+    figures = corner_figures(s, "prereg", lambda corner: prereg_deck(prereg, corner, TEMPERATURES, load_a),
+                             ["vpre_floor", "vpre_max", "vpre_low", "vpre_high", "r3_top", "r3_tt",
+                              "vpre_tt", "vpre_top"])
     prereg["runs"] = figures
     floor = figures["ss -40"]["vpre_floor"]
     s.check_floor("VPRE at 2.7 V input, ss, -40 C", floor, budget.VPRE_FLOOR_V, "V")

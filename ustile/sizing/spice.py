@@ -62,11 +62,16 @@ def header(corner, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder):
-    """Run one deck in its own folder; return stdout and stderr together."""
+def error_lines(output):
+    return [line for line in output.splitlines() if _ERROR.search(line)]
+
+
+def run(deck, folder, startup="set num_threads=1\n", judge=error_lines):
+    """Run one deck in its own folder; return stdout and stderr together. judge picks the
+    lines of the output that fail the run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(startup)
     (folder / "run.spice").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
@@ -78,7 +83,7 @@ def run(deck, folder):
     (folder / "run.log").write_text(output)
     if process.returncode != 0:
         raise SimulationError(f"ngspice exited with {process.returncode} in {folder}")
-    bad = [line for line in output.splitlines() if _ERROR.search(line)]
+    bad = judge(output)
     if bad:
         raise SimulationError(f"ngspice reported in {folder}: {bad[0].strip()}")
     return output
