@@ -8,7 +8,8 @@ CELLS := mirror_n5v mirror_p5v mirror_n1v8 pair_n5v pair_p5v pair_n1v8 ptap_ring
 BLOCKS := ldo
 BENCHES := mirror_n5v mirror_p5v mirror_n1v8 pair_n5v pair_p5v pair_n1v8 \
 	resistor_string mim_array pnp_array \
-	ldo_dc ldo_dropout ldo_line ldo_iq ldo_reference
+	ldo_dc ldo_dropout ldo_line ldo_iq ldo_reference \
+	ldo_loop ldo_load_step ldo_startup ldo_stress ldo_psrr ldo_noise
 CONFIGS := primitives ldo
 
 GDS := $(CELLS:%=build/gds/%.gds)

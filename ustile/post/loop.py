@@ -1,0 +1,70 @@
+"""Phase margins of the LDO's loop from the loop bench's probe runs.
+
+Run by signoff after the loop bench's deck: it reads the voltage and current injection runs
+that the deck wrote in $SIGNOFF_DIR for each load, and prints the least margin of each.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from ustile.loops import margin
+from ustile.sizing import spice
+
+# file tag, load and the figure it is printed under
+LOADS = (("0p1ma", "0.1 mA", "pm_deg"), ("1ma", "1 mA", "pm_deg"), ("10ma", "10 mA", "pm_deg"),
+         ("no_load", "no load", "pm_no_load_deg"))
+
+
+def gains(folder, tag):
+    """Frequencies and loop gains of one load's two probe runs."""
+    folder = Path(folder)
+    voltage = spice.read_columns(folder / f"loop_{tag}_voltage.data")
+    current = spice.read_columns(folder / f"loop_{tag}_current.data")
+    for columns, names in ((voltage, ("frequency", "driver_re", "driver_im", "input_re", "input_im")),
+                           (current, ("frequency", "current_re", "current_im"))):
+        if sorted(columns) != sorted(names):
+            raise spice.SimulationError(f"the probe files of {tag} hold {sorted(columns)}, not {sorted(names)}")
+    if current["frequency"] != voltage["frequency"]:
+        raise spice.SimulationError(f"the two probe runs of {tag} were swept over different frequencies")
+    found = []
+    for k, frequency in enumerate(voltage["frequency"]):
+        driver = complex(voltage["driver_re"][k], voltage["driver_im"][k])
+        loop_input = complex(voltage["input_re"][k], voltage["input_im"][k])
+        through = complex(current["current_re"][k], current["current_im"][k])
+        found.append(margin.tian(driver, loop_input, through))
+    return voltage["frequency"], found
+
+
+def least(folder, tag):
+    """The crossing of least margin; a loop that never crosses 0 dB has none, which is an error."""
+    frequencies, loop = gains(folder, tag)
+    result = margin.margins(frequencies, loop)
+    if result.least is None:
+        raise margin.LoopError(f"the loop gain at {tag} never crosses 0 dB (peak {result.peak_db:.1f} dB)")
+    return result
+
+
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("loop: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    lines = []
+    try:
+        for tag, load, name in LOADS:
+            result = least(folder, tag)
+            crossings = ", ".join(f"{crossing.frequency_hz / 1e3:.4g} kHz at {crossing.margin_deg:.2f} degrees"
+                                  for crossing in result.crossings)
+            lines.append(f"loop at {load} crosses 0 dB at {crossings}")
+            lines.append(f"{name} = {result.least.margin_deg:.4f}")
+    except (spice.SimulationError, margin.LoopError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
