@@ -156,6 +156,22 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 370 0 1 {name=l50 lab=OA}
 C {devices/lab_pin.sym} 1400 430 0 1 {name=l51 lab=VREF}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=CDA[0:0]
+W=30
+L=30
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1600 370 0 1 {name=l90 lab=DA}
+C {devices/lab_pin.sym} 1600 430 0 1 {name=l91 lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 400 0 0 {name=CDB[0:0]
+W=30
+L=30
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1800 370 0 1 {name=l92 lab=DB}
+C {devices/lab_pin.sym} 1800 430 0 1 {name=l93 lab=GND}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 800 0 0 {name=MINJECT
 L=4
 W=2

@@ -28,6 +28,8 @@ THIN_OXIDE_V = 1.8
 # Miller capacitor settled a stand-in of the sized core from 5 to 20 pF
 PREREG_CP_F = 10e-12
 MILLER_SETTLED_F = (5e-12, 20e-12)
+# one cap_mim_m3_1 unit on each first-stage drain of the bandgap op amp; see the stress run in doc/ldo.rst
+DRAIN_UNITS = 1
 
 
 def mim_unit_f(side_um=MIM_UNIT_SIDE_UM):
@@ -695,7 +697,13 @@ def size_opamp(s, figures, vout_over_vref):
     middle = math.sqrt(low * high)
     miller_units = s.keep("bandgap Miller capacitor units", math.floor(middle / mim_unit_f()), 5)
 
-    return {"tail_a": 2 * half, "pair": pair, "load": load, "output": output,
+    # the kit's model moves the pair's drain charge with its gate (about 2 pF at -40 C) while a drain
+    # netlisted without diffusion areas has almost no capacitance of its own, so a drain whose cascode
+    # is off during the input ramp was driven to 3.6 V; a unit on each drain holds it near 1.2 V
+    drain_units = DRAIN_UNITS
+
+    return {"tail_a": 2 * half, "pair": pair, "load": load, "output": output, "drain_units": drain_units,
+            "drain_f": drain_units * mim_unit_f(),
             "cascode": cascode, "cascode_triode_v": triode_margin, "cascode_triode_case": triode_case,
             "miller_units": miller_units, "miller_f": miller_units * mim_unit_f(), "miller_target_f": middle,
             "pair_op": op_dict(pair_tt), "load_op": op_dict(load_tt), "output_op": op_dict(output_tt),

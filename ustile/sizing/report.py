@@ -143,6 +143,7 @@ def devices(result):
         _mos("bandgap", "MLOADA", opamp["load"]), _mos("bandgap", "MLOADB", opamp["load"]),
         _mos("bandgap", "MOUTPUT", opamp["output"]),
         _capacitor("bandgap", "CM", opamp["miller_units"]),
+        _capacitor("bandgap", "CDA", opamp["drain_units"]), _capacitor("bandgap", "CDB", opamp["drain_units"]),
         _mos("bandgap", "MINJECT", startup["inject"]),
         _mos("bandgap", "MSENSE", startup["sense"]),
         _resistor("bandgap", "RSTART", startup["release_width_um"], startup["release_length_um"])]
@@ -298,6 +299,7 @@ def report(result, coefficients):
          _si(amp["cc_f"], "F")],
         ["CP (pre-regulator)", f"{prereg['cp_units']} units", "", _si(prereg["cp_f"], "F")],
         ["CM (bandgap op amp)", f"{opamp['miller_units']} units", "", _si(opamp["miller_f"], "F")],
+        ["CDA, CDB (bandgap op amp drains)", f"{opamp['drain_units']} unit each", "", _si(opamp["drain_f"], "F")],
         ["CSS (soft start)", f"{softstart['units']} units", "", _si(softstart["css_f"], "F")],
     ]
     out.append("The res_xhigh_po resistors and the cap_mim_m3_1 arrays (W x L in um, value at tt; every MIM "
@@ -484,7 +486,9 @@ def report(result, coefficients):
         f"In a stand-in of the sized core a Miller capacitor of {_si(low, 'F')} to {_si(high, 'F')} settled, "
         "while 1 pF left ``VREF`` in a relaxation oscillation (*ustile architecture*, section Blocks). CM is "
         f"sized to the geometric middle of that range, {_si(opamp['miller_target_f'], 'F')}, rounded down to "
-        f"{opamp['miller_units']} units ({_si(opamp['miller_f'], 'F')}) from ``OA`` to ``VREF``.\n")
+        f"{opamp['miller_units']} units ({_si(opamp['miller_f'], 'F')}) from ``OA`` to ``VREF``. CDA and CDB, "
+        f"{opamp['drain_units']} unit each, hold the pair's drains ``DA`` and ``DB`` to ``GND``. Without them "
+        "the stress bench drove ``DB`` to 3.6 V at -40 C during the input ramp (doc/ldo.rst, section Stress).\n")
     runs = startup["runs"]
     out.append(
         f"The start-up injector MINJECT ({_size(startup['inject'])}) sources current from ``VPRE`` into ``VREF`` "
