@@ -39,7 +39,7 @@ Blocks
      - M1 (nfet_g5v0d10v5, 10/10) with R3 (1 MOhm) as a common-source stage whose output drives the gate of M2 (nfet_g5v0d10v5, 100/0.5 in 10 fingers, isolated p-well with its body on its source). M2's source is ``VPRE``, and the divider RT/RB feeds it back to M1. CP, six MIM units (10.9 pF), from M2's gate to ``GND`` sets the local loop's dominant pole.
      - ``VIN``
    * - ``bandgap``
-     - Q1 and eight Q8 units of the 3x3 pnp array, the branch strings RA and RB of 17 units of 5.73/123.94 with taps one unit below ``VREF`` (f = 0.94), and R1 as five series by three parallel units. The op amp has an nfet_01v8 input pair (150/10), thick-oxide cascodes, pfet loads (160/20) and MOUTPUT (18/2) driving ``VREF``, with CM (five MIM units) from its output to ``VREF``. MINJECT and MSENSE form the start-up path.
+     - Q1 and eight Q8 units of the 3x3 pnp array, the branch strings RA and RB of 17 units of 5.73/123.94 with taps one unit below ``VREF`` (f = 0.94), and R1 as five series by three parallel units. The op amp has an nfet_01v8 input pair (150/10), thick-oxide cascodes, pfet loads (160/20) and MOUTPUT (18/2) driving ``VREF``, with CM (five MIM units) from its output to ``VREF`` and one MIM unit (CDA, CDB) from each of the pair's drains to ``GND``. MINJECT and MSENSE form the start-up path.
      - ``VPRE``
    * - ``bias``
      - ``VREF`` over RBIAS (1.23 MOhm) sets 1 uA, which a pmos and an nmos mirror copy to the error amplifier's tail, its first-stage clamp, the bandgap op amp's tail, the gate hold, the driver's pull-up and the soft start's comparator.
@@ -112,6 +112,8 @@ The parts below were set with operating points of the schematic. The sizing deri
 
 **Bandgap op amp.** CM is five MIM units (9.1 pF) from the op amp's output ``OA`` to ``VREF``, inside the 5 to 20 pF that settled in the sizing's stand-in. The thick-oxide cascodes MCASCODEA and MCASCODEB have their gates on ``VPRE``, so the nfet_01v8 pair's drains stay one threshold below ``VPRE`` whatever the output stage does (0.92 and 0.93 V at ss, -40 C and 3.3 V). The cascodes take no headroom from the loads, which hang from ``VPRE`` above them.
 
+**Pair drains.** CDA and CDB, one MIM unit (1.8 pF) each, hold the drains ``DA`` and ``DB`` of the nfet_01v8 pair to ``GND``. Without them the ``stress`` bench drove ``DB`` to 3.64 V (tt) and 3.69 V (ss) at -40 C during the input ramp (section Stress). They leave the operating point unchanged and lower the bandgap op amp's least margin from 54.0 to 53.2 degrees (``doc/ldo_loops.rst``).
+
 **Start-up.** MINJECT, a pfet from ``VPRE``, pushes current into ``VREF`` while its gate ``SU`` is low. MSENSE copies half of a load's current of the op amp into RSTART (5 MOhm), so ``SU`` rises to ``VPRE`` once the op amp carries its tail current, and MINJECT lets go. At the operating point MINJECT carries 0.1 fA at tt and 27 C, and 3 fA at ss and -40 C.
 
 **Soft start.** RSS and CSS make a time constant of about 145 us between ``VREF`` and ``VREFS``, which passes the overshoot of ``VREF`` towards ``VPRE`` during the input ramp (25 to 40 us in the sizing's stand-in) to the error amplifier reduced several times.
@@ -148,7 +150,7 @@ At 2.7 V ``VREF`` lies 0.19 mV above its value at 3.3 V (1.22676 against 1.22658
 Figures on the schematic
 ------------------------
 
-``signoff run signoff/ldo.toml`` holds every row on the schematic at tt, ss and ff and at each condition of the row. The table gives its run on 8 cores at the commit that added this section (23 s in all). Every run of every bench gave a figure.
+``signoff run signoff/ldo.toml`` holds every row on the schematic at tt, ss and ff and at each condition of the row. The table gives its run at commit RUNCOMMIT on 8 cores (RUNTIME in all). Every run of every bench gave a figure, and every binding row is met on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -164,12 +166,16 @@ Figures on the schematic
      - 2.4854 V at ff, 125 C, 2.8 V
    * - ``vout_mismatch``
      - 2.425 to 2.575 V
-     - 2.4662 to 2.5096 V (240 values)
-     - 2.4662 V at tt, 125 C, 2.8 V, sample 17
+     - 2.4636 to 2.5076 V (240 values)
+     - 2.4636 V at tt, 125 C, 2.8 V, sample 17
    * - ``dropout``
      - at most 300 mV
      - 88.8 to 150.2 mV
      - 150.2 mV at ss, 125 C
+   * - ``phase_margin``
+     - at least 45 deg
+     - 60.2 to 87.6 deg (54 values)
+     - 60.2 deg at 0.1 mA, ff, 125 C, 2.8 V
    * - ``line_regulation``
      - -5 to 5 mV/V
      - -0.36 to 0.57 mV/V
@@ -178,12 +184,36 @@ Figures on the schematic
      - at most 120 uA
      - 23.4 to 38.4 uA
      - 38.4 uA at ff, 125 C, 5.5 V
+   * - ``undershoot``
+     - at most 50 mV
+     - 9.2 to 40.5 mV
+     - 40.5 mV at ff, 125 C, 2.8 V (the last step)
+   * - ``startup``
+     - 2.425 to 2.575 V
+     - 2.4853 to 2.5018 V (36 values)
+     - 2.4853 V at ss, 125 C, 2.8 V, 10 mA
+   * - ``thin_oxide_stress``
+     - at most 1.8 V
+     - 1.151 to 1.223 V
+     - 1.223 V at ff, -40 C, 5.5 V
+   * - ``phase_margin_no_load`` (stretch)
+     - at least 45 deg
+     - 27.1 to 79.7 deg
+     - 27.1 deg at tt, 125 C, 2.8 V; missed at 9 of 18 conditions
    * - ``reference_drift`` (stretch)
      - at most 50 ppm/C
      - 31.9 to 35.0 ppm/C
      - 35.0 ppm/C at ss
+   * - ``psrr`` (stretch)
+     - at least 40 dB
+     - 21.6 to 29.7 dB
+     - 21.6 dB at 10 mA, ss, 2.8 V; missed everywhere
+   * - ``output_noise`` (stretch)
+     - no limit
+     - 260 to 307 uV
+     - 307 uV at ff
 
-The rows ``phase_margin``, ``undershoot``, ``startup`` and ``thin_oxide_stress`` have no bench yet.
+``vout_mismatch`` read 2.4662 to 2.5096 V before CDA and CDB were added. The capacitors do not move the operating point, but the kit's cap_mim_m3_1 card draws a mismatch value of its own for each instance, which shifts the random draws of the devices after them, so each sample changed.
 
 Operating points
 ----------------
@@ -193,7 +223,7 @@ The kit's res_xhigh_po body resistance depends on the voltage across it, and tur
 Benches
 -------
 
-The benches are xschem testbenches under ``benches/``, netlisted by ``make benches`` to ``build/bench/`` and entered in ``signoff/ldo.toml``. Each holds the LDO with ``VSENSE`` on ``VOUT``, 1 uF with 10 mOhm ESR and a current load on ``VOUT``, and starts its operating point from ``benches/ldo_nodeset.spice``, which ``signoff/ldo.toml`` includes.
+The benches are xschem testbenches under ``benches/``, netlisted by ``make benches`` to ``build/bench/`` and entered in ``signoff/ldo.toml``. Each holds the LDO with ``VSENSE`` on ``VOUT`` (the loop bench opens it with its probe), 1 uF with 10 mOhm ESR and a current load on ``VOUT``, and starts its operating point from ``benches/ldo_nodeset.spice``, which ``signoff/ldo.toml`` includes.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +247,118 @@ The benches are xschem testbenches under ``benches/``, netlisted by ``make bench
    * - ``ldo_reference``
      - ``drift_ppm_per_c``
      - ``VREF`` over a temperature sweep from -40 to 125 C, box method
+   * - ``ldo_loop``
+     - ``pm_deg`` at 0.1, 1 and 10 mA, ``pm_no_load_deg``
+     - a loop probe between ``VOUT`` and ``VSENSE`` (Tian's method, a voltage and a current injection run from 0.1 Hz to 1 GHz at 40 points a decade for each load, each from its own operating point); ``python3 -m ustile.post.loop`` reads the two runs' files and prints the least margin of the 0 dB crossings, and voids the run where the gain never crosses
+   * - ``ldo_load_step``
+     - ``undershoot_mv``, ``dip_first_mv``, ``dip_last_mv``, ``rise_mv``
+     - a transient from the operating point at 0.1 mA: 10 mA at 20 us, 0.1 mA at 120 us and 10 mA again at 320 us, each edge 1 us, to 420 us with a time step of at most 0.2 us; each dip is read from ``VOUT`` just before its step, ``undershoot_mv`` is the larger and ``rise_mv`` is the rise after the release; a run whose output is not within 0.1 V of 2.5 V before the first step prints an Error line
+   * - ``ldo_startup``
+     - ``vout`` at no load and at 10 mA, ``startup_branch_na``
+     - a transient from every node at 0 V (``uic``) with the input ramped from 0 V to ``{vdd}`` in 100 us, read at 1.1 ms; the branch current is MINJECT's drain current at that time
+   * - ``ldo_stress``
+     - ``thin_oxide_max_v``
+     - a transient from the operating point at 0 V input: the input ramps to ``{vdd}`` in 100 us, falls to 2.8 V in 1 us at 400 us and steps back to ``{vdd}`` in 1 us at 700 us, to 900 us with a time step of at most 0.1 us; ``python3 -m ustile.post.stress`` takes every nfet_01v8 from the run's netlist and prints the largest voltage across any pair of its drain, gate, source and body, and voids the run when the netlist holds none or the raw file lacks a terminal's node
+   * - ``ldo_psrr``
+     - ``psrr_db`` at 1 and 10 mA
+     - 1 V of AC on the input, ``-db(v(vout))`` at 10 kHz
+   * - ``ldo_noise``
+     - ``noise_uv``
+     - ``.noise`` at ``VOUT`` from 10 Hz to 100 kHz at 1 mA, integrated
+
+Loop
+----
+
+The ``loop`` bench opens the main loop between ``VOUT`` and ``VSENSE``, so the probe sees the pass device, the output capacitor and the load on one side and the feedback string on the other. The crossover and margin of each load in the run of section Figures on the schematic are these (18 conditions a load).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Load
+     - Crossover (kHz)
+     - Margin (deg)
+     - Least margin at
+   * - 0.1 mA
+     - 6.9 to 15.6
+     - 60.2 to 80.3
+     - ff, 125 C, 2.8 V
+   * - 1 mA
+     - 39.9 to 98.6
+     - 82.5 to 84.2
+     - ff, 125 C, 2.8 V
+   * - 10 mA
+     - 55.1 to 310.1
+     - 72.3 to 87.6
+     - ss, -40 C, 5.5 V
+   * - no load
+     - 0.44 to 1.95
+     - 27.1 to 79.7
+     - tt, 125 C, 2.8 V
+
+Every condition crosses 0 dB once. The crossovers lie near the budget of about 8 kHz at 0.1 mA and 150 kHz at 10 mA (*ustile architecture*, section Loop). At no load only the feedback string and the hold's share load the output, the output pole falls below the zero of Rz and Cc, and the margin at 2.8 V input is 27.1 to 33.9 degrees at every corner and temperature, as the architecture's model foresaw (23 to 32 degrees). At 5.5 V it is 61.4 to 79.7 degrees. The stretch row ``phase_margin_no_load`` is therefore missed at 2.8 V.
+
+Load steps
+----------
+
+The ``load_step`` bench runs the sequence that the second and third reviews asked for (S2 and T3). After the release to 0.1 mA the output rises 6.5 to 20.9 mV, below the pull-down's threshold of about 50 mV, and the last step comes 0.2 ms later, before the output has settled back. At 2.8 V input and 125 C that last dip is the larger (40.5 mV at ff against 24.9 mV on the first step, 40.2 mV at tt and 37.4 mV at ss), because the pass gate has risen towards ``VIN`` meanwhile (at ff it sits at 2.42 V before the last step against 2.10 V before the first), so it must travel further. Everywhere else the two dips differ by less than 2 mV. The worst dip leaves 9.5 mV to the limit. ``doc/ldo_load_step.png`` shows the worst run.
+
+Start-up
+--------
+
+The ``startup`` bench ramps the input from 0 V, with every node at 0 V at the start. ``VOUT`` reads 2.4853 to 2.5018 V at 1.1 ms, and in none of the 18 runs at no load does it rise above its final value. The start-up injector MINJECT carries at most 6.4e-4 nA at the end (ff, 125 C, 5.5 V) and 1e-7 nA at tt and 27 C, the same as at the final operating point of the ``dc`` bench. That is less than a millionth of the core's branch current (747 nA at tt and 27 C), against the 3 mV term of the accuracy budget (third review, T5). ``doc/ldo_startup.png`` shows the start-up at tt, 27 C and 5.5 V.
+
+Stress
+------
+
+The ``stress`` bench reads every terminal pair of the two nfet_01v8 devices, the bandgap op amp's input pair MPAIRA and MPAIRB, over the input ramp, a fall from 5.5 to 2.8 V and a step back to 5.5 V. The largest voltage is 1.151 to 1.223 V, between the drain and the body of MPAIRB, during the step back to 5.5 V at every corner and temperature.
+
+The first schematic had no capacitor on the pair's drains, and its stress runs read 3.64 V (tt), 3.69 V (ss) and 3.61 V (ff) at -40 C, 63 to 68 us into the ramp, with ``VIN`` near 3.5 V and ``VPRE`` near 2.1 V. In about 1 us ``DB`` rose from 1.24 V to 3.6 V, above every net that it touches, and came back. Saved device currents showed why. The cascode MCASCODEB sits 0.83 V below its gate at that point, which at -40 C leaves it nearly off, and signoff's netlist of the schematic gives the devices no diffusion areas, so the drain's own capacitance is about 10 aF. The kit's model meanwhile moves the 150/10 pair's drain charge with its gate at about -2 pF (``cdg``), so the small fall of ``TA`` at that moment set the voltage of a node with almost no capacitance of its own. A shorter time step (0.02 us), ``method=gear`` and tighter tolerances gave the same peak. With the xschem netlist, which carries diffusion areas, the peak from the operating point at 0 V input was 3.94 V, so the drain junctions alone do not hold the node. One cap_mim_m3_1 unit from each drain to ``GND`` (CDA and CDB) brought every run to at most 1.22 V. A layout's wiring adds capacitance of its own, but the drains no longer depend on it.
+
+The bench starts from an operating point rather than from every node at 0 V. With ``uic`` and the diffusion areas of the xschem netlist, the inconsistent initial charges put up to 2.7 V on ``DB`` within the first 0.1 us, while the input was still below 10 mV.
+
+Supply rejection and noise
+--------------------------
+
+The ``psrr`` bench reads 25.5 to 29.6 dB at 1 mA and 21.6 to 29.7 dB at 10 mA, against the stretch row's 40 dB. At 10 kHz the loop gain is only 12 to 20 dB at 1 mA (crossovers of 40 to 99 kHz), and the rejection cannot exceed it by much, so the row would need several times the loop bandwidth. The ``noise`` bench reads 260 to 307 uV from 10 Hz to 100 kHz at 1 mA (stretch row, no limit).
+
+Run time
+--------
+
+CI must end within 60 minutes on two cores, and the LDO's share is 35 minutes (*ustile architecture*, section CI). Each transient run of the signoff run of section Figures on the schematic was run again alone on one pinned core, with signoff's deck and start-up file and one ngspice thread, while other jobs used the other cores. The wall times include loading the models (about 4.5 s a run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 14 14 14 24
+
+   * - Bench
+     - Runs the rows need
+     - tt (s)
+     - ss (s)
+     - ff (s)
+     - All runs, one thread
+   * - ``startup``
+     - 18 (36 transients)
+     - 18.3
+     - 24.1
+     - 18.9
+     - 368 s (15.5 to 28.0 s a run)
+   * - ``load_step``
+     - 18
+     - 10.0
+     - 9.4
+     - 7.8
+     - 164 s (7.1 to 15.9 s a run)
+   * - ``stress``
+     - 9
+     - 35.3
+     - 35.6
+     - 35.6
+     - 319 s (30.7 to 41.4 s a run)
+
+Each corner's figure is the mean of its six (``stress``: three) conditions. The 63 transients take 851 s on one thread, about 7 minutes on two cores. A schematic start-up transient of 1.1 ms takes about 6 to 12 s, against the 167 s of the architecture's synthetic deck of about the LDO's size with 2,000 RC elements. The whole ``signoff run signoff/ldo.toml`` took RUN8 on 8 cores and RUN2 pinned to two cores (``taskset -c 0,1``), both at commit RUNCOMMIT.
+
+The extracted netlist of step 7 is not built, so its time is projected. If each extracted transient is as much slower than the schematic as the synthetic deck is (about 14 to 28 times), the 63 transients need 3 to 7 hours on one thread and 1.7 to 3.3 hours on two cores, far beyond the 35 minutes. If extraction makes them three times slower than the schematic, they need about 43 minutes on one thread and 21 minutes on two cores, inside the share with the dc, loop and ac benches. Step 7 times one extracted run of each bench before the table is set. The benches are already short where that keeps their meaning: ``load_step`` starts from the operating point at 0.1 mA instead of simulating its settling, and ``stress`` bounds its time step to 0.1 us over the whole 900 us, where a bound near the four edges alone would keep the reading.
 
 Local loops
 -----------

@@ -40,8 +40,9 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. The geometric check 
 | `ustile/geometry/` | the geometric check of matched groups, dummies and guard rings |
 | `ustile/sizing/` | the wide-range LDO paper's two-stage derivation, operating-point tables, mismatch coefficients and the LDO sizing |
 | `ustile/loops/` | the loop probe (Tian's method) of the LDO's local loops, its margin reading and its hand models |
+| `ustile/post/` | the scripts that signoff runs after the LDO's `loop` and `stress` benches: the phase margin of each load from the probe's files, and the largest terminal-pair voltage of every nfet_01v8 in the netlist from the run's raw file |
 | `cells/NAME/` | one test cell: layout script, schematic, symbol, sizes and the geometric check's expectation; `cells/ldo/sizes.toml` holds the LDO's generated sizes |
-| `benches/` | xschem testbenches of the test cells and of the LDO (`ldo_dc`, `ldo_dropout`, `ldo_line`, `ldo_iq`, `ldo_reference`), and the LDO's nodeset |
+| `benches/` | xschem testbenches of the test cells and of the LDO (`ldo_dc`, `ldo_dropout`, `ldo_line`, `ldo_iq`, `ldo_reference`, `ldo_loop`, `ldo_load_step`, `ldo_startup`, `ldo_stress`, `ldo_psrr`, `ldo_noise`), and the LDO's nodeset |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `doc/` | datasheets of the primitives (`mirror.rst`, `pair.rst`, `guard_ring.rst`, `resistor_string.rst`, `mim_array.rst`, `pnp_array.rst`) with their layout figures, the geometric check, the LDO sizing report (`sizing.rst`, generated), the LDO's page (`ldo.rst`) and its local loops (`ldo_loops.rst`, generated), the design review, and `runs/` with the decks of figures quoted there |
 | `tests/` | pytest; `cases/` holds the project's own inputs, `faults/` the planted patches |
