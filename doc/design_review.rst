@@ -108,7 +108,7 @@ The second review's cases were found by reading the architecture after the first
      - medium
      - The error amplifier must not wind up while ``VOUT`` is above its target and the pass gate is at ``VIN``, just as it must not in dropout. The ``load_step`` bench steps the load 0.1, 10, 0.1 and 10 mA with about 0.2 ms before the last step, and prints the larger of the two dips as ``undershoot_mv``.
      - ``ustile:review:s2_windup``, ``ldo:spec:undershoot``; ``tests/test_sizing_loop.py`` runs the sequence on a transistor-level stand-in of the sized amplifier
-     - sized in step 3: the first stage is clamped where the driver still carries 5 % of its pull-up, gm1 Rz is raised to 75 for the hot corners, and the stand-in dips 35.7 mV at ss and 34.9 mV at ff, 125 C and 2.8 V; bench in step 6
+     - sized in step 3: the first stage is clamped where the driver still carries 5 % of its pull-up, gm1 Rz is raised to 75 for the hot corners, and the stand-in dips 35.7 mV at ss and 34.9 mV at ff, 125 C and 2.8 V. On the schematic (step 6) the ``load_step`` bench of ``signoff run signoff/ldo.toml`` runs the sequence at every corner and condition: the last dip is the larger at 2.8 V and 125 C (40.5 mV at ff, against 24.9 mV on the first step) and the worst is within the 50 mV limit (``doc/ldo.rst``, section Load steps)
    * - S3
      - The bandgap op amp's inputs are taken from taps above the diodes. With ``VREF`` at 1.2 V, a hot Vbe of 0.45 V and the tap at 0.9 V, a tap passes (1.2 - 0.9)/(1.2 - 0.45) = 0.4 of the difference between the branches. The fraction is fixed by the resistor ratio and holds at all temperatures. The offset then reaches ``VREF`` 10/0.4 = 25 times and ``VOUT`` about 52 times, not 21. An op amp sigma of 0.6 mV gives about 94 mV at 3 sigma against the 38 mV budgeted.
      - held
@@ -152,17 +152,17 @@ The third review read the second review's fixes with only the requirements and t
      - After a load release the pass gate sits at ``VIN``, so the last 10 mA step must move it by the whole gate-source voltage (1.77 V at ss, 125 C and 2.8 V). An ideal amplifier around the kit's pass device dipped 26.5 mV on a single step but 53.3 mV on the last step of the sequence, with or without a first-stage clamp.
      - high
      - ``VGATE`` is held one pass-replica gate-source voltage below ``VIN`` (replica at about half the feedback string's current). The same stand-in held 0.64 V below ``VIN`` dipped 38.6 mV. The sequence is run again at transistor level at ss, 125 C and 2.8 V.
-     - ``ustile:review:t3_gate_hold``, ``ldo:spec:undershoot``; the hold is sized in step 3 and ``tests/test_sizing_loop.py`` runs the sequence at ss and ff, 125 C and 2.8 V
+     - ``ustile:review:t3_gate_hold``, ``ldo:spec:undershoot``; the hold is sized in step 3 and ``tests/test_sizing_loop.py`` runs the sequence at ss and ff, 125 C and 2.8 V. The schematic's ``load_step`` runs dip 37.4 mV at ss and 40.5 mV at ff, 125 C and 2.8 V on the last step, in the run of ``doc/ldo.rst``, section Figures on the schematic
    * - T4
      - A synthetic deck of about the LDO's size took 167 s on one thread for a 1.1 ms start-up. A start-up mismatch sweep of 120 transients would need about 340 core-minutes against the LDO's 70.
      - high
      - The start-up mismatch sweep moves to the step 8 study outside CI, with misses listed. Steps 6 and 7 time one schematic and one extracted transient of the startup and load_step benches, and the CI budget is corrected from them.
-     - ``ustile:review:t4_transient_time``
+     - ``ustile:review:t4_transient_time``; the 63 schematic transients take 851 s on one thread (``doc/ldo.rst``, section Run time), and the extracted ones of step 7 are not timed yet, so the row stays open for them
    * - T5
      - Releasing the start-up path within 100 mV of the final ``VREF`` cannot be set, because a threshold detector moves 0.29 V between corners (0.877 V at ss and -40 C, 0.592 V at ff and 125 C). A subthreshold detector still carries about 3 % of its drive at the final point, about 40 mV at ``VOUT`` if it pulls on the op amp.
      - medium
      - The path injects into ``VREF`` alone and lets go on the op amp's own tail current. The startup bench prints the branch current left at the final point, which is held against a 3 mV term of the accuracy budget.
-     - ``ustile:review:t5_startup_release``, ``ldo:spec:startup``; the release is sized in step 3 (at most 26 % of the tail's final current). The schematic's release senses the op amp's load current (``doc/ldo.rst``, section Parts set on the schematic), and the ``dc`` bench prints the branch current at the final operating point as ``startup_branch_na`` (1.1e-7 nA at tt, 27 C and 3.3 V, and at most 1.4e-7 nA over the 30 mismatch samples there, in the run of ``doc/ldo.rst``, section Second figures). The ``startup`` bench, which prints it after the ramp, is step 6's second half
+     - ``ustile:review:t5_startup_release``, ``ldo:spec:startup``; the release is sized in step 3 (at most 26 % of the tail's final current). The schematic's release senses the op amp's load current (``doc/ldo.rst``, section Parts set on the schematic), and the ``dc`` bench prints the branch current at the final operating point as ``startup_branch_na`` (1.1e-7 nA at tt, 27 C and 3.3 V, and at most 1.4e-7 nA over the 30 mismatch samples there, in the run of ``doc/ldo.rst``, section Second figures). The ``startup`` bench prints it 1 ms after the ramp at every corner and condition, at most 6.4e-4 nA (``doc/ldo.rst``, section Start-up)
 
 Fourth review
 -------------
@@ -187,4 +187,4 @@ The fourth review read the sizing before the schematic was drawn, with the requi
      - The CI table counted 18 start-up transients, but the locked row reads at no load and at 10 mA, so it needs 36, and the stress row adds 9. With 18 load_step runs that makes 63 transients, about 141 minutes on one core at the synthetic deck's 167 s a run.
      - medium
      - The count is in the architecture's CI section. One schematic transient of each bench is timed with these counts, and the CI table is set from those figures before layout.
-     - ``ustile:review:t4_transient_time``, ``ustile:review:u2_transient_count``; the transient benches and their times come with the second half of step 6, so the row stays open
+     - ``ustile:review:t4_transient_time``, ``ustile:review:u2_transient_count``; one schematic run of each transient bench was timed at every condition on one thread, 851 s for the 63 transients (``doc/ldo.rst``, section Run time), which closes U2. The extracted part stays under T4

@@ -358,7 +358,7 @@ CI must end within 60 minutes on two cores, and the LDO's share is 35 minutes (*
 
 Each corner's figure is the mean of its six (``stress``: three) conditions. The 63 transients take 851 s on one thread, about 7 minutes on two cores. A schematic start-up transient of 1.1 ms takes about 6 to 12 s, against the 167 s of the architecture's synthetic deck of about the LDO's size with 2,000 RC elements. The whole ``signoff run signoff/ldo.toml`` took RUN8 on 8 cores and RUN2 pinned to two cores (``taskset -c 0,1``), both at commit RUNCOMMIT.
 
-The extracted netlist of step 7 is not built, so its time is projected. If each extracted transient is as much slower than the schematic as the synthetic deck is (about 14 to 28 times), the 63 transients need 3 to 7 hours on one thread and 1.7 to 3.3 hours on two cores, far beyond the 35 minutes. If extraction makes them three times slower than the schematic, they need about 43 minutes on one thread and 21 minutes on two cores, inside the share with the dc, loop and ac benches. Step 7 times one extracted run of each bench before the table is set. The benches are already short where that keeps their meaning: ``load_step`` starts from the operating point at 0.1 mA instead of simulating its settling, and ``stress`` bounds its time step to 0.1 us over the whole 900 us, where a bound near the four edges alone would keep the reading.
+The extracted netlist of step 7 is not built, so its time is projected. If each extracted transient is as much slower than the schematic as the synthetic deck is (about 14 to 28 times), the 63 transients need 3 to 7 hours on one thread and 1.7 to 3.3 hours on two cores, far beyond the 35 minutes. If extraction makes them three times slower than the schematic, they need about 43 minutes on one thread and 21 minutes on two cores, inside the share with the dc, loop and ac benches. Step 7 times one extracted run of each bench before the table is set. The benches are already short where that keeps their meaning: ``load_step`` starts from the operating point at 0.1 mA instead of simulating its settling, and ``stress`` bounds its time step to 0.1 us over the whole 900 us, where a bound near the four edges alone is the first shortening to try in step 7.
 
 Local loops
 -----------
