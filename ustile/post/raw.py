@@ -58,7 +58,10 @@ def read(path):
             row = words[point * (len(names) + 1):(point + 1) * (len(names) + 1)]
             if len(row) != len(names) + 1:
                 raise RawError(f"{path} ends inside point {point}")
-            values.extend(float(word) for word in row[1:])
+            try:
+                values.extend(float(word) for word in row[1:])
+            except ValueError as error:
+                raise RawError(f"{path}: point {point} holds a value that is not a number") from error
 
     columns = {name: list(values[k::len(names)]) for k, name in enumerate(names)}
     for name, column in columns.items():
