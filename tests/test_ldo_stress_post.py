@@ -166,7 +166,8 @@ def test_post_runs_as_signoff_calls_it(binary_run):
 def test_ascii_raw_reads_as_the_binary_one(binary_run, ascii_run, capsys):
     binary = raw.read(binary_run / stress.RAW)
     text = raw.read(ascii_run / stress.RAW)
-    assert (ascii_run / stress.RAW).read_bytes().count(b"Values:\n") == 1
+    assert b"Binary:\n" in (binary_run / stress.RAW).read_bytes()
+    assert b"Values:\n" in (ascii_run / stress.RAW).read_bytes()
     assert sorted(text) == sorted(binary)
     for name, column in binary.items():
         assert text[name] == pytest.approx(column, rel=1e-12, abs=1e-18), name
