@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -11,7 +12,7 @@ import pytest
 from test_ldo_figures import deck, signoff_errors, simulate
 from ustile.loops import probe
 from ustile.post import loop
-from ustile.sizing import amplifier, spice
+from ustile.sizing import amplifier, bandgap, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "build" / "bench"
@@ -19,6 +20,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 LIMITS = ROOT / "signoff" / "ldo.limits.toml"
 SIZES = ROOT / "cells" / "ldo" / "sizes.toml"
 SIZING_PAGE = ROOT / "doc" / "sizing.rst"
+NETLIST = ROOT / "build" / "netlist" / "ldo.spice"
 
 # load_step bench: steps at 20, 120 (release) and 320 us, end at 420 us
 FIRST_S, RELEASE_S, LAST_S, STOP_S = 20e-6, 120e-6, 320e-6, 420e-6
@@ -27,10 +29,14 @@ DIP_TOLERANCE_MV = 0.05
 # start-up stand-in: VOUT behind 2 Ohm, into the bench's 1 uF and its 0 or 10 mA load
 SOURCE_OHM = 2.0
 COUT_F = 1e-6
+ESR_OHM = 0.01
 READ_S = 1.1e-3
 LOADS_A = (0.0, 10e-3)
 
 VIN_V = 2.8
+INJECTOR = "@m.x1.xbandgap.xminject.msky130_fd_pr__pfet_g5v0d10v5"
+REFERENCE_PFET = "@m.x1.xbias.xmpshift.msky130_fd_pr__pfet_g5v0d10v5"
+PASS = "@m.x1.xoutput.xmpass.msky130_fd_pr__pfet_g5v0d10v5"
 
 # the sized stand-in holds the schematic's amplifier, hold and pass device with an ideal
 # bias and reference, so the two must agree closely; the schematic with twice its Cc
@@ -39,6 +45,18 @@ PM_TOLERANCE_DEG = 2.5
 CROSSOVER_FACTOR = 1.15
 UNDERSHOOT_RATIO = (0.8, 1.25)
 
+# the start-up estimate extrapolates over more than 20 times n UT with n read from one
+# operating point, so 1 % in n moves it by a quarter; 1.5 either way still leaves a
+# factor of 2 outside
+BRANCH_FACTOR = 1.5
+
+# a factor of 2 is 6 dB
+PSRR_TOLERANCE_DB = 2.0
+NOISE_RATIO = (0.8, 1.25)
+
+PSRR_HZ = 10e3
+NOISE_BAND_HZ = (10.0, 100e3)
+BOLTZMANN = 1.380649e-23
 
 
 # stand-in decks
@@ -166,6 +184,10 @@ def inserted(text, anchor, lines):
     return text[:found.end()] + "\n" + "\n".join(lines) + text[found.end():]
 
 
+def echoed(name, expression):
+    return [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
+
+
 def printed(output):
     """Echoed figures and meas results by name, in the order printed."""
     found = {}
@@ -201,8 +223,70 @@ def run_step(folder):
     return printed(spice.run(text, folder, startup=probe.STARTUP, judge=signoff_errors))
 
 
+def run_startup(folder):
+    lines = echoed("injector_id", f"{INJECTOR}[id][last]") + echoed("reference_id", f"{REFERENCE_PFET}[id]")
+    for device, prefix in ((INJECTOR, "injector"), (REFERENCE_PFET, "reference")):
+        for quantity in ("vgs", "vth", "gm"):
+            lines += echoed(f"{prefix}_{quantity}", f"{device}[{quantity}]")
+    text = inserted(deck("ldo_startup", "tt", 27, VIN_V), 'echo "startup_branch_na = $&startup_branch_na"', lines)
+    return printed(spice.run(text, folder, startup=probe.STARTUP, judge=signoff_errors))
+
+
+def run_psrr(folder):
+    lines = (echoed("pass_gm", f"{PASS}[gm]") + echoed("pass_gds", f"{PASS}[gds]")
+             + echoed("vrefs_re", "real(v(x1.vrefs))") + echoed("vrefs_im", "imag(v(x1.vrefs))"))
+    text = inserted(deck("ldo_psrr", "tt", 27, VIN_V), 'echo "psrr_db = $&psrr_db"', lines)
+    return printed(spice.run(text, folder, startup=probe.STARTUP, judge=signoff_errors))
+
+
+def nfets_5v():
+    """Instance paths of every nfet_g5v0d10v5 of the ldo."""
+    if not NETLIST.is_file():
+        raise spice.SimulationError(f"{NETLIST} is missing; make build/netlist/ldo.spice writes it")
+    blocks, devices, current = {}, [], None
+    for line in NETLIST.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+        elif current == "ldo" and words[0].lower().startswith("x"):
+            blocks[words[-1].lower()] = words[0].lower()
+        elif "sky130_fd_pr__nfet_g5v0d10v5" in words:
+            devices.append((current, words[0].lower()))
+    return [f"x1.{blocks[block]}.{name}" for block, name in devices]
+
+
+def run_noise(folder):
+    low, high = NOISE_BAND_HZ
+    before = []
+    for number, path in enumerate(nfets_5v()):
+        for quantity in ("vds", "vdsat"):
+            before += [f"let nfet{number}_{quantity} = @m.{path}.msky130_fd_pr__nfet_g5v0d10v5[{quantity}]",
+                       f'echo "op {path} {quantity} = $&nfet{number}_{quantity}"']
+    after = [f"noise v(vout) vin dec 20 {low:g} {high:g} 1", "print all > noise_terms.txt",
+             f"noise v(x1.vrefs) vin dec 20 {low:g} {high:g}"] + echoed("vrefs_uv", "1e6 * onoise_total")
+    text = deck("ldo_noise", "tt", 27, VIN_V)
+    text = inserted(text, "alter iload dc = 1m", before)
+    text = inserted(text, 'echo "noise_uv = $&noise_uv"', after)
+    output = spice.run(text, folder, startup=probe.STARTUP, judge=signoff_errors)
+    operating = {}
+    for path, quantity, value in re.findall(r"^op (\S+) (\w+) = (\S+)$", output, re.M):
+        operating.setdefault(path, {})[quantity] = float(value)
+    terms_path = Path(folder) / "noise_terms.txt"
+    if not terms_path.is_file():
+        raise spice.SimulationError(f"{terms_path} was not written")
+    terms = dict(re.findall(r"^(\S+) = (\S+)$", terms_path.read_text(), re.M))
+    return {"figures": printed(output), "operating": operating, "terms": terms}
+
+
 def committed_sizes():
     return tomllib.loads(SIZES.read_text())
+
+
+def gain_over_beta():
+    feedback = committed_sizes()["feedback"]
+    return feedback["segments"] / feedback["bottom_segments"]
 
 
 def sizing_margin(page):
@@ -219,11 +303,14 @@ def runs(tmp_path_factory):
     work = tmp_path_factory.mktemp("ldo_dynamics")
     sizes = committed_sizes()
     jobs = {
+        "startup": lambda: run_startup(work / "startup"),
         "step": lambda: run_step(work / "step"),
         "standin_step": lambda: amplifier.load_step(sizes, "ss", 125, VIN_V, work / "standin_step"),
         "loop": lambda: run_loop(work / "loop", deck("ldo_loop", "tt", 27, VIN_V)),
         "loop_cc": lambda: run_loop(work / "loop_cc", doubled_cc(deck("ldo_loop", "tt", 27, VIN_V))),
         "standin_loop": lambda: amplifier.loop_gain(sizes, "tt", 27, VIN_V, 1e-4, work / "standin_loop"),
+        "psrr": lambda: run_psrr(work / "psrr"),
+        "noise": lambda: run_noise(work / "noise"),
     }
     pool = ThreadPoolExecutor(max_workers=min(2, spice.workers()))
     futures = {name: pool.submit(job) for name, job in jobs.items()}
@@ -262,6 +349,102 @@ def test_undershoot_against_the_stand_in(runs):
         assert low < bench_mv / standin_mv < high, f"bench {bench_mv:.2f} mV, stand-in {standin_mv:.2f} mV"
 
 
+def ekv_current(normalized):
+    """EKV's forward current in units of the specific current, at (VP - VS) / UT."""
+    return math.log1p(math.exp(normalized / 2)) ** 2
+
+
+def ekv_inversion(gm_n_ut_over_id):
+    """Inversion coefficient whose gm n UT / Id, (1 - exp(-sqrt(IC))) / sqrt(IC), is the given one."""
+    low, high = 1e-9, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        root = math.sqrt(middle)
+        if (1 - math.exp(-root)) / root > gm_n_ut_over_id:
+            low = middle
+        else:
+            high = middle
+    return middle
+
+
+def test_startup_branch_against_the_subthreshold_current(runs):
+    found = {name: values[0] for name, values in runs["startup"].result().items()}
+    branch_a = found["startup_branch_na"] * 1e-9
+    ut = bandgap.thermal_voltage(27)
+
+    # MINJECT sits in weak inversion, where gm / Id = 1 / (n UT) gives its slope factor n.
+    # MPSHIFT in the bias block is the same pfet_g5v0d10v5, W = 2 and L = 4, in moderate
+    # inversion: its gm n UT / Id gives its inversion coefficient IC and so the specific current
+    # Id / IC and its (VP - VS) / UT = 2 ln(exp(sqrt(IC)) - 1). MINJECT lies lower by its lower
+    # overdrive over n UT, and carries the specific current times EKV's ln^2(1 + exp(v / 2)).
+    # Both report VSG and the threshold as magnitudes.
+    slope = found["injector_id"] / (found["injector_gm"] * ut)
+    inversion = ekv_inversion(found["reference_gm"] * slope * ut / found["reference_id"])
+    specific_a = found["reference_id"] / inversion
+    level = 2 * math.log(math.expm1(math.sqrt(inversion)))
+    overdrive_v = ((found["reference_vgs"] - found["reference_vth"])
+                   - (found["injector_vgs"] - found["injector_vth"]))
+    hand_a = specific_a * ekv_current(level - overdrive_v / (slope * ut))
+
+    assert found["injector_id"] == pytest.approx(branch_a, rel=1e-4)
+    assert 1 / BRANCH_FACTOR < branch_a / hand_a < BRANCH_FACTOR, f"bench {branch_a:.3g} A, hand {hand_a:.3g} A"
+
+
+def test_psrr_against_the_loop_gain(runs):
+    found = runs["psrr"].result()
+    frequencies, gains = loop.gains(runs["loop"].result()["folder"], "1ma")
+    index = min(range(len(frequencies)), key=lambda k: abs(frequencies[k] - PSRR_HZ))
+    assert frequencies[index] == pytest.approx(PSRR_HZ, rel=1e-3)
+    loop_gain = gains[index]
+
+    # with VFB held, Cc and Rz make MDRIVER a diode on the gate, so the gate stays put and
+    # the input drives the pass device's gm + gds into gds and Cout with its ESR; the ripple
+    # on VREFS reaches the output as 1/beta T / (1 + T), and both paths are divided by 1 + T
+    omega = 2 * math.pi * PSRR_HZ
+    gm, gds = found["pass_gm"][0], found["pass_gds"][0]
+    output_admittance = gds + 1 / (ESR_OHM + 1 / (1j * omega * COUT_F))
+    open_loop = (gm + gds) / output_admittance
+    reference = gain_over_beta() * complex(found["vrefs_re"][0], found["vrefs_im"][0]) * loop_gain
+    hand_db = -20 * math.log10(abs((open_loop + reference) / (1 + loop_gain)))
+
+    bench_db = found["psrr_db"][0]
+    assert bench_db == pytest.approx(hand_db, abs=PSRR_TOLERANCE_DB), f"bench {bench_db:.2f} dB, hand {hand_db:.2f} dB"
+
+
+def test_noise_against_the_reference_and_the_string(runs):
+    found = {name: values[0] for name, values in runs["noise"].result()["figures"].items()}
+    low, high = NOISE_BAND_HZ
+    feedback = committed_sizes()["feedback"]
+
+    # the string's thermal noise at VFB, from its two halves in parallel, and the
+    # reference's noise at VREFS both reach the output times 1/beta
+    segment = bandgap.resistance(feedback["segment_w"], feedback["segment_l"])
+    top = (feedback["segments"] - feedback["bottom_segments"]) * segment
+    bottom = feedback["bottom_segments"] * segment
+    string_uv = 1e6 * math.sqrt(4 * BOLTZMANN * (27 + 273.15) * top * bottom / (top + bottom) * (high - low))
+    hand_uv = gain_over_beta() * math.hypot(found["vrefs_uv"], string_uv)
+
+    ratio = found["noise_uv"] / hand_uv
+    assert NOISE_RATIO[0] < ratio < NOISE_RATIO[1], f"bench {found['noise_uv']:.1f} uV, hand {hand_uv:.1f} uV"
+
+
+def test_noise_terms_are_not_negative(runs):
+    result = runs["noise"].result()
+    terms, operating = result["terms"], result["operating"]
+    assert float(terms["onoise_total"]) == pytest.approx(result["figures"]["noise_uv"][0] * 1e-6, rel=1e-4)
+    devices = [name for name in terms if name.startswith("onoise_total.")]
+    assert len(devices) > 100
+    bad = [name for name in devices if not float(terms[name]) >= 0]
+    assert bad == []
+
+    # the linear-region nfet_g5v0d10v5 are where the kit's thermal noise can turn negative
+    linear = [path for path, values in operating.items() if values["vds"] < values["vdsat"]]
+    assert len(operating) == len(nfets_5v())
+    for path in linear:
+        thermal = f"onoise_total.m.{path}.msky130_fd_pr__nfet_g5v0d10v5.id"
+        assert float(terms[thermal]) > 0, path
+
+
 # helpers
 
 def test_a_missing_anchor_fails():
@@ -274,3 +457,10 @@ def test_sizing_page_without_the_margin_fails():
     assert sizing_margin(page)[0] > 45
     with pytest.raises(ValueError, match="no phase margin"):
         sizing_margin(page.replace("phase margin at 0.1 mA", "phase margin at 0.2 mA"))
+
+
+def test_ekv_inversion_inverts_its_ratio():
+    for inversion in (1e-3, 0.5, 2.0, 30.0):
+        root = math.sqrt(inversion)
+        assert ekv_inversion((1 - math.exp(-root)) / root) == pytest.approx(inversion, rel=1e-6)
+    assert ekv_current(2 * math.log(math.expm1(math.sqrt(2.0)))) == pytest.approx(2.0, rel=1e-9)
