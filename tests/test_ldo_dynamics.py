@@ -26,10 +26,12 @@ NETLIST = ROOT / "build" / "netlist" / "ldo.spice"
 FIRST_S, RELEASE_S, LAST_S, STOP_S = 20e-6, 120e-6, 320e-6, 420e-6
 DIP_TOLERANCE_MV = 0.05
 
-# start-up stand-in: VOUT behind 2 Ohm, into the bench's 1 uF and its 0 or 10 mA load
-SOURCE_OHM = 2.0
+# output capacitor of every LDO bench
 COUT_F = 1e-6
 ESR_OHM = 0.01
+
+# start-up stand-in: VOUT behind 2 Ohm, read at 1.1 ms at no load and at 10 mA
+SOURCE_OHM = 2.0
 READ_S = 1.1e-3
 LOADS_A = (0.0, 10e-3)
 
