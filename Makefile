@@ -18,7 +18,7 @@ DECKS := $(BENCHES:%=build/bench/%.spice)
 
 XSCHEM_BATCH = $(XSCHEM) -n -s -q -x --rcfile xschemrc
 
-.PHONY: all views gds netlists benches signoff pytest geometry sizes-check sizing layouts test clean
+.PHONY: all views gds netlists benches signoff pytest geometry sizes-check sizing layouts probes test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -66,6 +66,22 @@ LAYOUT_FIGURES := resistor_string mim_array pnp_array
 
 layouts: $(LAYOUT_FIGURES:%=build/gds/%.gds)
 	$(PYTHON) doc/plot_layout.py $(LAYOUT_FIGURES)
+
+# patch, bench and the row that the patch must break
+PROBES := cc_tenth:loop:phase_margin pass_quarter_width:dropout:dropout
+PROBE_DIR ?= build/probes
+
+# a probe copies the tree without build/, so every view is rebuilt from the patched sources
+probes:
+	@status=0; for probe in $(PROBES); do \
+		set -- $$(echo $$probe | tr : ' '); copy=$(PROBE_DIR)/$$1; \
+		rm -rf $$copy && mkdir -p $$copy && rsync -a --exclude /build --exclude /.git ./ $$copy/ && \
+		patch -d $$copy -p1 -s < tests/cases/ldo_probe_$$1.patch && \
+		$(MAKE) -C $$copy -s build/netlist/ldo.spice benches && \
+		(cd $$copy && $(SIGNOFF) sim signoff/ldo.toml $$2 --schematic --out build/signoff/probe) | tee $$copy/probe.log; \
+		grep -q "^row $$3, missed" $$copy/probe.log && echo "PROBE $$1 CAUGHT by $$3" || \
+			{ echo "PROBE $$1 NOT CAUGHT by $$3"; status=1; }; \
+	done; exit $$status
 
 test: views pytest geometry sizes-check signoff
 

@@ -11,6 +11,7 @@ ustile draws SKY130 analog layout primitives with klayout.db and builds blocks f
 | `make sizes-check` | holds every device of the LDO's netlist (`build/netlist/ldo.spice`) to the device table of `cells/ldo/sizes.toml` with `python -m ustile.sizing.netlist`: model, W, L and finger count of each MOS, width and length of each resistor and the unit count of each capacitor; it ends with `SIZES PASS` or `SIZES FAIL` |
 | `make geometry` | builds every layout and runs `python -m ustile.geometry CELL` on each test cell: centroid, dummy count, ring closure and the pnp unit's place, read from the GDS alone |
 | `make layouts` | draws the layout figures of the resistor, MIM and pnp datasheets (`doc/CELL_layout.png`) from the built GDS with `doc/plot_layout.py` |
+| `make probes` | applies each `tests/cases/ldo_probe_*.patch` to a copy of the tree in `build/probes/`, runs its bench on the schematic with `signoff sim` and fails unless the row that the patch must break is missed; `make` and `make test` leave it out |
 | `python -m ustile.sizing` | sizes the LDO from ngspice operating points and writes `cells/ldo/sizes.toml` and `doc/sizing.rst`; it writes nothing and exits 1 when a budget does not close (`make sizing` runs it) |
 | `python -m ustile.loops` | runs the loop probes of the LDO's two local loops (pre-regulator and bandgap op amp) at every corner, temperature and input, and writes `doc/ldo_loops.rst` |
 | `python3 benches/ldo_nodeset.py` | writes `benches/ldo_nodeset.spice`, the `.nodeset` of every LDO node from which the LDO benches start their operating points |
