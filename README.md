@@ -27,7 +27,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. The geometric check 
 | xschem, ngspice 45, Magic, netgen, KLayout | on the machine | schematics and netlists, simulation, extraction and checks |
 | klayout (Python module) | PyPI | drawing the layouts and the datasheets' layout figures |
 | pytest | PyPI | the unit tests |
-| matplotlib | PyPI (extra `doc`) | the sizing report's gm/Id figure, drawn by `doc/plot_gm_id.py` |
+| matplotlib | PyPI (extra `doc`) | the sizing report's gm/Id figure, drawn by `doc/plot_gm_id.py`, and the LDO's start-up, load-step and loop figures, drawn by `doc/plot_ldo.py` from signoff runs |
 | make, rsync | Debian | the build and the lock copy |
 
 `.ci/run` installs the Debian and PyPI packages that are missing, creates `$HOME/.xschem` (xschem needs it, and CI runs with an empty HOME) and fails when a machine tool is absent. Every package that the specification names is served.
