@@ -30,11 +30,12 @@ value="
 .option itl1=500 reltol=1e-4
 .control
 set numdgt=7
-* the run starts from every node at 0 V, as a power-up does
+* the run starts from the operating point at 0 V input, where every node is at 0 V; uic would start
+* from the nodeset that signoff includes
 save v(vout) v(vin) v(x1.vref) v(x1.vpre) v(x1.vrefs) v(x1.vgate) @m.x1.xbandgap.xminject.msky130_fd_pr__pfet_g5v0d10v5[id]
 set wr_singlescale
 set wr_vecnames
-tran 0.5u 1.1m uic
+tran 0.5u 1.1m
 * the waveforms go out ahead of the figures, because let vout replaces the vector v(vout)
 wrdata startup_no_load.data v(vin) v(vout) v(x1.vref) v(x1.vpre)
 let last = length(time) - 1
@@ -43,7 +44,7 @@ let startup_branch_na = 1e9 * @m.x1.xbandgap.xminject.msky130_fd_pr__pfet_g5v0d1
 echo \\"vout = $&vout\\"
 echo \\"startup_branch_na = $&startup_branch_na\\"
 alter iload dc = 10m
-tran 0.5u 1.1m uic
+tran 0.5u 1.1m
 wrdata startup_10ma.data v(vin) v(vout) v(x1.vref) v(x1.vpre)
 let last = length(time) - 1
 let vout = v(vout)[last]
