@@ -40,7 +40,7 @@ LOADS = (("0p1ma", "0.1 mA", "tab:blue"), ("10ma", "10 mA", "tab:red"))
 STARTUP_FILES = (("startup_no_load.data", "no load"), ("startup_10ma.data", "10 mA"))
 STARTUP_TRACES = (("v(vin)", "VIN", "tab:gray"), ("v(vout)", "VOUT", "tab:red"),
                   ("v(x1.vref)", "VREF", "tab:blue"), ("v(x1.vpre)", "VPRE", "tab:green"))
-STARTUP_READ_S = 1e-3
+STARTUP_READ_S = 1.1e-3
 # above 50 MHz the loop gain is below -120 dB and its phase is numerical noise
 SHOWN_TOP_HZ = 5e7
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
@@ -125,13 +125,12 @@ def draw_startup(folder, output):
 
     vout = figures(folder).get("vout", [])
     read = ", ".join(f"{value:.4f} V" for value in vout)
-    figure.suptitle(f"LDO start-up, {condition(folder)}: VOUT at 1 ms (dotted) {read}",
+    figure.suptitle(f"LDO start-up, {condition(folder)}: VOUT 1 ms after the ramp (dotted) {read}",
                     fontsize=9)
-    note = source("startup", folder)
-    if max(first_vout) > 1.0:
-        # uic takes the .nodeset of [spice] as the initial state, so the output does not start at 0 V
-        note += f"\nVOUT starts at {max(first_vout):.2f} V, the .nodeset value that uic applies"
-    footnote(figure, note)
+    # the 10 mA source draws its current through the junctions on VOUT before the input rises
+    if abs(first_vout[0]) > 0.01:
+        raise SystemExit(f"{folder}: VOUT starts at {first_vout[0]:.3f} V at no load, not from 0 V")
+    footnote(figure, source("startup", folder) + f"\nat 10 mA VOUT starts at {first_vout[1]:.2f} V")
     figure.tight_layout(rect=(0, 0.07, 1, 1))
     figure.savefig(output, dpi=90, metadata={"Description": MARK})
     plt.close(figure)
