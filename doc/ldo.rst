@@ -255,7 +255,7 @@ The benches are xschem testbenches under ``benches/``, netlisted by ``make bench
      - a transient from the operating point at 0.1 mA: 10 mA at 20 us, 0.1 mA at 120 us and 10 mA again at 320 us, each edge 1 us, to 420 us with a time step of at most 0.2 us; each dip is read from ``VOUT`` just before its step, ``undershoot_mv`` is the larger and ``rise_mv`` is the rise after the release; a run whose output is not within 0.1 V of 2.5 V before the first step prints an Error line
    * - ``ldo_startup``
      - ``vout`` at no load and at 10 mA, ``startup_branch_na``
-     - a transient from every node at 0 V (``uic``) with the input ramped from 0 V to ``{vdd}`` in 100 us, read at 1.1 ms; the branch current is MINJECT's drain current at that time
+     - a transient from the operating point at 0 V input with the input ramped from 0 V to ``{vdd}`` in 100 us, read at 1.1 ms; the branch current is MINJECT's drain current at that time
    * - ``ldo_stress``
      - ``thin_oxide_max_v``
      - a transient from the operating point at 0 V input: the input ramps to ``{vdd}`` in 100 us, falls to 2.8 V in 1 us at 400 us and steps back to ``{vdd}`` in 1 us at 700 us, to 900 us with a time step of at most 0.1 us; ``python3 -m ustile.post.stress`` takes every nfet_01v8 from the run's netlist and prints the largest voltage across any pair of its drain, gate, source and body, and voids the run when the netlist holds none or the raw file lacks a terminal's node
@@ -306,7 +306,9 @@ The ``load_step`` bench runs the sequence that the second and third reviews aske
 Start-up
 --------
 
-The ``startup`` bench ramps the input from 0 V, with every node at 0 V at the start. ``VOUT`` reads 2.4853 to 2.5018 V at 1.1 ms, and in none of the 18 runs at no load does it rise above its final value. The start-up injector MINJECT carries at most 6.4e-4 nA at the end (ff, 125 C, 5.5 V) and 1e-7 nA at tt and 27 C, the same as at the final operating point of the ``dc`` bench. That is less than a millionth of the core's branch current (747 nA at tt and 27 C), against the 3 mV term of the accuracy budget (third review, T5). ``doc/ldo_startup.png`` shows the start-up at tt, 27 C and 5.5 V.
+The ``startup`` bench ramps the input from 0 V and starts from the operating point at 0 V input, where every node of the block is at 0 V. At 10 mA the current-source load draws its current through the junctions on ``VOUT`` before the input rises, so ``VOUT`` starts near -1.1 V there. The soft start brings ``VOUT`` up without overshoot in every run, and at 1.1 ms it reads 2.4768 to 2.4994 V, still rising by up to 9 mV towards its operating point (2.4853 V at ss, 125 C and 2.8 V at 10 mA, where the reading is lowest). The start-up injector MINJECT carries at most 6.4e-4 nA at the end (ff, 125 C, 5.5 V) and 1e-7 nA at tt and 27 C, the same as at the final operating point of the ``dc`` bench. That is less than a millionth of the core's branch current (747 nA at tt and 27 C), against the 3 mV term of the accuracy budget (third review, T5).
+
+The bench first ran with ``uic``. ngspice then took the nodeset that ``signoff/ldo.toml`` includes as the initial state, so ``VOUT`` started at 2.5 V on the output capacitor and the row read a recovery, not a start-up (2.4853 to 2.5018 V). The figures above are from the corrected bench (``signoff sim signoff/ldo.toml startup --schematic``, all corners and conditions, 59 s on 8 cores). ``doc/ldo_startup.png`` shows the start-up at tt, 27 C and 5.5 V.
 
 Stress
 ------
@@ -315,7 +317,7 @@ The ``stress`` bench reads every terminal pair of the two nfet_01v8 devices, the
 
 The first schematic had no capacitor on the pair's drains, and its stress runs read 3.64 V (tt), 3.69 V (ss) and 3.61 V (ff) at -40 C, 63 to 68 us into the ramp, with ``VIN`` near 3.5 V and ``VPRE`` near 2.1 V. In about 1 us ``DB`` rose from 1.24 V to 3.6 V, above every net that it touches, and came back. Saved device currents showed why. The cascode MCASCODEB sits 0.83 V below its gate at that point, which at -40 C leaves it nearly off, and signoff's netlist of the schematic gives the devices no diffusion areas, so the drain's own capacitance is about 10 aF. The kit's model meanwhile moves the 150/10 pair's drain charge with its gate at about -2 pF (``cdg``), so the small fall of ``TA`` at that moment set the voltage of a node with almost no capacitance of its own. A shorter time step (0.02 us), ``method=gear`` and tighter tolerances gave the same peak. With the xschem netlist, which carries diffusion areas, the peak from the operating point at 0 V input was 3.94 V, so the drain junctions alone do not hold the node. One cap_mim_m3_1 unit from each drain to ``GND`` (CDA and CDB) brought every run to at most 1.22 V. A layout's wiring adds capacitance of its own, but the drains no longer depend on it.
 
-The bench starts from an operating point rather than from every node at 0 V. With ``uic`` and the diffusion areas of the xschem netlist, the inconsistent initial charges put up to 2.7 V on ``DB`` within the first 0.1 us, while the input was still below 10 mV.
+The bench starts from the operating point at 0 V input, in which every node lies within 1 nV of 0 V. With ``uic`` ngspice would start from the included nodeset instead (section Start-up), and with the diffusion areas of the xschem netlist it put up to 2.7 V on ``DB`` within the first 0.1 us.
 
 Supply rejection and noise
 --------------------------
@@ -339,10 +341,10 @@ CI must end within 60 minutes on two cores, and the LDO's share is 35 minutes (*
      - All runs, one thread
    * - ``startup``
      - 18 (36 transients)
-     - 18.3
-     - 24.1
-     - 18.9
-     - 368 s (15.5 to 28.0 s a run)
+     - 18.8
+     - 19.7
+     - 19.2
+     - 346 s (15.9 to 22.3 s a run)
    * - ``load_step``
      - 18
      - 10.0
@@ -356,9 +358,33 @@ CI must end within 60 minutes on two cores, and the LDO's share is 35 minutes (*
      - 35.6
      - 319 s (30.7 to 41.4 s a run)
 
-Each corner's figure is the mean of its six (``stress``: three) conditions. The 63 transients take 851 s on one thread, about 7 minutes on two cores. A schematic start-up transient of 1.1 ms takes about 6 to 12 s, against the 167 s of the architecture's synthetic deck of about the LDO's size with 2,000 RC elements. The whole ``signoff run signoff/ldo.toml`` took RUN8 on 8 cores and RUN2 pinned to two cores (``taskset -c 0,1``), both at commit RUNCOMMIT.
+Each corner's figure is the mean of its six (``stress``: three) conditions. The 63 transients take 829 s on one thread, about 7 minutes on two cores. A schematic start-up transient of 1.1 ms takes about 6 to 9 s, against the 167 s of the architecture's synthetic deck of about the LDO's size with 2,000 RC elements. The whole ``signoff run signoff/ldo.toml`` took RUN8 on 8 cores and RUN2 pinned to two cores (``taskset -c 0,1``), both at commit RUNCOMMIT.
 
-The extracted netlist of step 7 is not built, so its time is projected. If each extracted transient is as much slower than the schematic as the synthetic deck is (about 14 to 28 times), the 63 transients need 3 to 7 hours on one thread and 1.7 to 3.3 hours on two cores, far beyond the 35 minutes. If extraction makes them three times slower than the schematic, they need about 43 minutes on one thread and 21 minutes on two cores, inside the share with the dc, loop and ac benches. Step 7 times one extracted run of each bench before the table is set. The benches are already short where that keeps their meaning: ``load_step`` starts from the operating point at 0.1 mA instead of simulating its settling, and ``stress`` bounds its time step to 0.1 us over the whole 900 us, where a bound near the four edges alone is the first shortening to try in step 7.
+The extracted netlist of step 7 is not built, so its time is projected. If each extracted transient is as much slower than the schematic as the synthetic deck is (about 19 to 28 times), the 63 transients need 4.4 to 6.4 hours on one thread and 2.2 to 3.2 hours on two cores, far beyond the 35 minutes. If extraction makes them three times slower than the schematic, they need about 41 minutes on one thread and 21 minutes on two cores, inside the share with the dc, loop and ac benches. Step 7 times one extracted run of each bench before the table is set. The benches are already short where that keeps their meaning: ``load_step`` starts from the operating point at 0.1 mA instead of simulating its settling, and ``stress`` bounds its time step to 0.1 us over the whole 900 us, where a bound near the four edges alone is the first shortening to try in step 7.
+
+Probes on copies
+----------------
+
+Two design faults must be caught on the schematic. Each is a patch under ``tests/cases/`` whose first lines say that it is a deliberate test bug, and ``make probes`` applies each to a copy of the tree in ``build/probes/``, runs its bench with ``signoff sim`` at every corner and condition, and fails unless the row is missed. The ``[[fault]]`` entries of ``signoff/ldo.toml`` get their own patches with the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 28 30
+
+   * - Probe
+     - Row
+     - Range read
+     - Verdict
+   * - Cc cut to a tenth (nine units of 9.49 x 9.49 um, 1.68 pF at tt)
+     - ``phase_margin``
+     - 22.6 to 73.4 deg, least at 0.1 mA, ff, 125 C, 2.8 V
+     - missed at all 18 conditions
+   * - pass device at a quarter width (200/0.5 in 20 fingers)
+     - ``dropout``
+     - 358 to 589 mV, greatest at ss, 125 C
+     - missed at all 9 conditions
+
+With Cc cut to a tenth the least margin at tt and 27 C is 32.2 degrees at 2.8 V and 33.5 degrees at 5.5 V, close to the 31 to 32 degrees of the architecture's small-signal model (*ustile architecture*, section Loop). The shrunk units keep more perimeter than area, so they hold 10.2 % of Cc rather than 10 %.
 
 Local loops
 -----------
@@ -411,3 +437,36 @@ Second figures
      - 0.6 to 1.5 times
 
 The sizing's table held 26.7 uA before the bias block and the start-up release were sized, and the bench read 28.14 uA against it as well. One tap off in the string moves ``VOUT`` by 3.7 %, outside the 0.5 % band. The root-sum-square takes each term at its worst temperature, so it lies above the spread at 27 C.
+
+``tests/test_ldo_dynamics.py`` does the same for the transient and ac benches, each at one point on 2.8 V input (or 3.3 V for noise), on the xschem netlist with its diffusion areas. It also runs the ``load_step`` and ``startup`` benches' own measurement lines on stand-in outputs in ``tests/cases/``. The figures are from its run at the commit that added them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 30 20
+
+   * - Figure
+     - Bench
+     - Second figure
+     - Band
+   * - ``pm_deg`` at 0.1 mA, tt, 27 C
+     - 73.27 deg at 10.78 kHz
+     - 74.0 deg at 10.8 kHz, the sizing's small-signal model; 74.09 deg at 11.23 kHz, the sized amplifier's stand-in run again
+     - 2.5 deg, crossover within 1.15 times; twice Cc reads 80.94 deg, outside
+   * - undershoot at ss, 125 C, both dips from the output before the first step
+     - 27.31 and 36.17 mV
+     - 26.40 and 37.45 mV, the stand-in
+     - 0.8 to 1.25 times
+   * - ``startup_branch_na`` at tt, 27 C
+     - 9.07e-8 nA
+     - 9.52e-8 nA, MINJECT's subthreshold current scaled from MPSHIFT (the same 2/4 device, EKV inversion 2.48) by its gate drive and slope factor 1.774
+     - 1.5 times
+   * - ``psrr_db`` at 1 mA, tt, 27 C
+     - 25.52 dB
+     - 25.37 dB: the pass device's gm + gds (10.6 and 0.70 mS) into its gds and the output capacitor, and the 12 mV of ripple on ``VREFS`` times 1/beta, both over 1 + T with T = 6.18 at -107 deg from the probe files
+     - 2 dB
+   * - ``noise_uv`` at 1 mA, tt, 27 C
+     - 284.4 uV
+     - 284.2 uV, the reference's noise at ``VREFS`` (138.8 uV) times 55/27 with the string's thermal noise
+     - 0.8 to 1.25 times
+
+The bench's own ``dip_last_mv`` there is 38.23 mV, against 37.4 mV in signoff's run, whose netlist carries no diffusion areas. The stand-in's 35.1 mV and 73.85 degrees of earlier sizing reports came from sizes before the bias block was sized. The noise is mostly the pnp's flicker noise (Q1 alone 221 uV), and no device's noise term is negative or nan in the run: the three nfet_g5v0d10v5 in their linear region (the bandgap cascodes and a soft-start load) carry 21 to 37 mV and are not the fully-on switches of the kit's trap.
