@@ -438,7 +438,7 @@ Second figures
 
 The sizing's table held 26.7 uA before the bias block and the start-up release were sized, and the bench read 28.14 uA against it as well. One tap off in the string moves ``VOUT`` by 3.7 %, outside the 0.5 % band. The root-sum-square takes each term at its worst temperature, so it lies above the spread at 27 C.
 
-``tests/test_ldo_dynamics.py`` does the same for the transient and ac benches, each at one point on 2.8 V input (or 3.3 V for noise), on the xschem netlist with its diffusion areas. It also runs the ``load_step`` and ``startup`` benches' own measurement lines on stand-in outputs in ``tests/cases/``. The figures are from its run at the commit that added them.
+``tests/test_ldo_dynamics.py`` does the same for the transient and ac benches, each at one point at 2.8 V input, on the xschem netlist with its diffusion areas. It also runs the ``load_step`` and ``startup`` benches' own measurement lines on stand-in outputs in ``tests/cases/``. The figures are from its run at the commit that added them.
 
 .. list-table::
    :header-rows: 1
@@ -465,8 +465,8 @@ The sizing's table held 26.7 uA before the bias block and the start-up release w
      - 25.37 dB: the pass device's gm + gds (10.6 and 0.70 mS) into its gds and the output capacitor, and the 12 mV of ripple on ``VREFS`` times 1/beta, both over 1 + T with T = 6.18 at -107 deg from the probe files
      - 2 dB
    * - ``noise_uv`` at 1 mA, tt, 27 C
-     - 284.4 uV
+     - 284.4 uV (284.6 uV at 3.3 V in signoff's run)
      - 284.2 uV, the reference's noise at ``VREFS`` (138.8 uV) times 55/27 with the string's thermal noise
      - 0.8 to 1.25 times
 
-The bench's own ``dip_last_mv`` there is 38.23 mV, against 37.4 mV in signoff's run, whose netlist carries no diffusion areas. The stand-in's 35.1 mV and 73.85 degrees of earlier sizing reports came from sizes before the bias block was sized. The noise is mostly the pnp's flicker noise (Q1 alone 221 uV), and no device's noise term is negative or nan in the run: the three nfet_g5v0d10v5 in their linear region (the bandgap cascodes and a soft-start load) carry 21 to 37 mV and are not the fully-on switches of the kit's trap.
+The bench's own ``dip_last_mv`` there is 38.23 mV, against 37.4 mV in signoff's run, whose netlist carries no diffusion areas. The stand-in run at the committed sizes reads 37.45 mV and 74.09 degrees, not the 35.1 mV and 73.85 degrees quoted for it before this step, and the comparison uses the run. The noise is mostly the pnp's flicker noise (Q1 alone 221 uV), and no device's noise term is negative or nan in the run: the three nfet_g5v0d10v5 in their linear region (the bandgap cascodes and a soft-start load) carry 21 to 37 mV and are not the fully-on switches of the kit's trap.
