@@ -150,7 +150,7 @@ At 2.7 V ``VREF`` lies 0.19 mV above its value at 3.3 V (1.22676 against 1.22658
 Figures on the schematic
 ------------------------
 
-``signoff run signoff/ldo.toml`` holds every row on the schematic at tt, ss and ff and at each condition of the row. The table gives its run at commit RUNCOMMIT on 8 cores (RUNTIME in all). Every run of every bench gave a figure, and every binding row is met on the schematic.
+``signoff run signoff/ldo.toml`` holds every row on the schematic at tt, ss and ff and at each condition of the row. The table gives its run at commit a0c52a3 on 8 cores (166 s in all). Every run of every bench gave a figure, and every binding row is met on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -190,8 +190,8 @@ Figures on the schematic
      - 40.5 mV at ff, 125 C, 2.8 V (the last step)
    * - ``startup``
      - 2.425 to 2.575 V
-     - 2.4853 to 2.5018 V (36 values)
-     - 2.4853 V at ss, 125 C, 2.8 V, 10 mA
+     - 2.4768 to 2.4994 V (36 values)
+     - 2.4768 V at ss, 125 C, 2.8 V, 10 mA
    * - ``thin_oxide_stress``
      - at most 1.8 V
      - 1.151 to 1.223 V
@@ -308,7 +308,7 @@ Start-up
 
 The ``startup`` bench ramps the input from 0 V and starts from the operating point at 0 V input, where every node of the block is at 0 V. At 10 mA the current-source load draws its current through the junctions on ``VOUT`` before the input rises, so ``VOUT`` starts near -1.1 V there. The soft start brings ``VOUT`` up without overshoot in every run, and at 1.1 ms it reads 2.4768 to 2.4994 V, still rising by up to 9 mV towards its operating point (2.4853 V at ss, 125 C and 2.8 V at 10 mA, where the reading is lowest). The start-up injector MINJECT carries at most 6.4e-4 nA at the end (ff, 125 C, 5.5 V) and 1e-7 nA at tt and 27 C, the same as at the final operating point of the ``dc`` bench. That is less than a millionth of the core's branch current (747 nA at tt and 27 C), against the 3 mV term of the accuracy budget (third review, T5).
 
-The bench first ran with ``uic``. ngspice then took the nodeset that ``signoff/ldo.toml`` includes as the initial state, so ``VOUT`` started at 2.5 V on the output capacitor and the row read a recovery, not a start-up (2.4853 to 2.5018 V). The figures above are from the corrected bench (``signoff sim signoff/ldo.toml startup --schematic``, all corners and conditions, 59 s on 8 cores). ``doc/ldo_startup.png`` shows the start-up at tt, 27 C and 5.5 V.
+The bench first ran with ``uic``. ngspice then took the nodeset that ``signoff/ldo.toml`` includes as the initial state, so ``VOUT`` started at 2.5 V on the output capacitor and the row read a recovery, not a start-up (2.4853 to 2.5018 V). The figures above are from the corrected bench, in the run of section Figures on the schematic. ``doc/ldo_startup.png`` shows the start-up at tt, 27 C and 5.5 V.
 
 Stress
 ------
@@ -358,7 +358,7 @@ CI must end within 60 minutes on two cores, and the LDO's share is 35 minutes (*
      - 35.6
      - 319 s (30.7 to 41.4 s a run)
 
-Each corner's figure is the mean of its six (``stress``: three) conditions. The 63 transients take 829 s on one thread, about 7 minutes on two cores. A schematic start-up transient of 1.1 ms takes about 6 to 9 s, against the 167 s of the architecture's synthetic deck of about the LDO's size with 2,000 RC elements. The whole ``signoff run signoff/ldo.toml`` took RUN8 on 8 cores and RUN2 pinned to two cores (``taskset -c 0,1``), both at commit RUNCOMMIT.
+Each corner's figure is the mean of its six (``stress``: three) conditions. The 63 transients take 829 s on one thread, about 7 minutes on two cores. A schematic start-up transient of 1.1 ms takes about 6 to 9 s, against the 167 s of the architecture's synthetic deck of about the LDO's size with 2,000 RC elements. The whole ``signoff run signoff/ldo.toml`` took 166 s on 8 cores and 545 s (9.1 minutes) pinned to two cores (``taskset -c 0,1``), both at commit a0c52a3 on an otherwise idle machine but for a 12 s test run during the second.
 
 The extracted netlist of step 7 is not built, so its time is projected. If each extracted transient is as much slower than the schematic as the synthetic deck is (about 19 to 28 times), the 63 transients need 4.4 to 6.4 hours on one thread and 2.2 to 3.2 hours on two cores, far beyond the 35 minutes. If extraction makes them three times slower than the schematic, they need about 41 minutes on one thread and 21 minutes on two cores, inside the share with the dc, loop and ac benches. Step 7 times one extracted run of each bench before the table is set. The benches are already short where that keeps their meaning: ``load_step`` starts from the operating point at 0.1 mA instead of simulating its settling, and ``stress`` bounds its time step to 0.1 us over the whole 900 us, where a bound near the four edges alone is the first shortening to try in step 7.
 

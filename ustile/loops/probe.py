@@ -312,18 +312,20 @@ def check_regulation(figures):
         raise spice.SimulationError(f"VOUT at {vout:.6g} V is not near {VOUT_V} V: the LDO is not in regulation")
 
 
-def loop_gain(folder):
+def loop_gain(folder, voltage_file=VOLTAGE_FILE, current_file=CURRENT_FILE):
     """Frequencies and loop gains from the two files of a probe run."""
     folder = Path(folder)
-    voltage = spice.read_columns(folder / VOLTAGE_FILE)
-    current = spice.read_columns(folder / CURRENT_FILE)
+    voltage = spice.read_columns(folder / voltage_file)
+    current = spice.read_columns(folder / current_file)
     for columns, names in ((voltage, ("frequency", "driver_re", "driver_im", "input_re", "input_im")),
                            (current, ("frequency", "current_re", "current_im"))):
         if sorted(columns) != sorted(names):
-            raise spice.SimulationError(f"the probe files hold {sorted(columns)}, not {sorted(names)}")
+            raise spice.SimulationError(f"the probe files {voltage_file} and {current_file} hold "
+                                        f"{sorted(columns)}, not {sorted(names)}")
     frequencies = voltage["frequency"]
     if current["frequency"] != frequencies:
-        raise spice.SimulationError("the probe's two runs were swept over different frequencies")
+        raise spice.SimulationError(f"the probe's two runs ({voltage_file}, {current_file}) were swept "
+                                    "over different frequencies")
     gains = []
     for k in range(len(frequencies)):
         driver = complex(voltage["driver_re"][k], voltage["driver_im"][k])

@@ -6,9 +6,8 @@ that the deck wrote in $SIGNOFF_DIR for each load, and prints the least margin o
 
 import os
 import sys
-from pathlib import Path
 
-from ustile.loops import margin
+from ustile.loops import margin, probe
 from ustile.sizing import spice
 
 # file tag, load and the figure it is printed under
@@ -18,22 +17,7 @@ LOADS = (("0p1ma", "0.1 mA", "pm_deg"), ("1ma", "1 mA", "pm_deg"), ("10ma", "10 
 
 def gains(folder, tag):
     """Frequencies and loop gains of one load's two probe runs."""
-    folder = Path(folder)
-    voltage = spice.read_columns(folder / f"loop_{tag}_voltage.data")
-    current = spice.read_columns(folder / f"loop_{tag}_current.data")
-    for columns, names in ((voltage, ("frequency", "driver_re", "driver_im", "input_re", "input_im")),
-                           (current, ("frequency", "current_re", "current_im"))):
-        if sorted(columns) != sorted(names):
-            raise spice.SimulationError(f"the probe files of {tag} hold {sorted(columns)}, not {sorted(names)}")
-    if current["frequency"] != voltage["frequency"]:
-        raise spice.SimulationError(f"the two probe runs of {tag} were swept over different frequencies")
-    found = []
-    for k, frequency in enumerate(voltage["frequency"]):
-        driver = complex(voltage["driver_re"][k], voltage["driver_im"][k])
-        loop_input = complex(voltage["input_re"][k], voltage["input_im"][k])
-        through = complex(current["current_re"][k], current["current_im"][k])
-        found.append(margin.tian(driver, loop_input, through))
-    return voltage["frequency"], found
+    return probe.loop_gain(folder, f"loop_{tag}_voltage.data", f"loop_{tag}_current.data")
 
 
 def least(folder, tag):
