@@ -327,7 +327,7 @@ The ``psrr`` bench reads 25.5 to 29.6 dB at 1 mA and 21.6 to 29.7 dB at 10 mA, a
 Run time
 --------
 
-CI must end within 60 minutes on two cores, and the LDO's share is 35 minutes (*ustile architecture*, section CI). Each transient run of the signoff run of section Figures on the schematic was run again alone on one pinned core, with signoff's deck and start-up file and one ngspice thread, while other jobs used the other cores. The wall times include loading the models (about 4.5 s a run).
+CI must end within 60 minutes on two cores, and the LDO's share is 35 minutes (*ustile architecture*, section CI). Each run of the ``startup``, ``load_step`` and ``stress`` benches that signoff wrote (``load_step`` and ``stress`` at commit 2481e07, ``startup`` at d289481, decks unchanged since) was run again alone on one pinned core, with signoff's deck and start-up file and one ngspice thread, while other jobs used the other cores. The wall times include loading the models (about 4.5 s a run).
 
 .. list-table::
    :header-rows: 1
