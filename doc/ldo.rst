@@ -315,7 +315,7 @@ Stress
 
 The ``stress`` bench reads every terminal pair of the two nfet_01v8 devices, the bandgap op amp's input pair MPAIRA and MPAIRB, over the input ramp, a fall from 5.5 to 2.8 V and a step back to 5.5 V. The largest voltage is 1.151 to 1.223 V, between the drain and the body of MPAIRB, during the step back to 5.5 V at every corner and temperature.
 
-The first schematic had no capacitor on the pair's drains, and its stress runs read 3.64 V (tt), 3.69 V (ss) and 3.61 V (ff) at -40 C, 63 to 68 us into the ramp, with ``VIN`` near 3.5 V and ``VPRE`` near 2.1 V. In about 1 us ``DB`` rose from 1.24 V to 3.6 V, above every net that it touches, and came back. Saved device currents showed why. The cascode MCASCODEB sits 0.83 V below its gate at that point, which at -40 C leaves it nearly off, and signoff's netlist of the schematic gives the devices no diffusion areas, so the drain's own capacitance is about 10 aF. The kit's model meanwhile moves the 150/10 pair's drain charge with its gate at about -2 pF (``cdg``), so the small fall of ``TA`` at that moment set the voltage of a node with almost no capacitance of its own. A shorter time step (0.02 us), ``method=gear`` and tighter tolerances gave the same peak. With the xschem netlist, which carries diffusion areas, the peak from the operating point at 0 V input was 3.94 V, so the drain junctions alone do not hold the node. One cap_mim_m3_1 unit from each drain to ``GND`` (CDA and CDB) brought every run to at most 1.22 V. A layout's wiring adds capacitance of its own, but the drains no longer depend on it.
+The first schematic had no capacitor on the pair's drains, and its stress runs read 3.64 V (tt), 3.69 V (ss) and 3.61 V (ff) at -40 C, 63 to 68 us into the ramp, with ``VIN`` near 3.5 V and ``VPRE`` near 2.1 V. In about 1 us ``DB`` rose from 1.24 V to 3.6 V, above every net that it touches, and came back. Saved device currents showed why. The cascode MCASCODEB sits 0.83 V below its gate at that point, which at -40 C leaves it nearly off, and signoff's netlist of the schematic gives the devices no diffusion areas, so the drain's own capacitance is about 10 aF. The kit's model meanwhile moves the 150/10 pair's drain charge with its gate at about -2 pF (``cdg``), so the small fall of ``TA`` at that moment set the voltage of a node with almost no capacitance of its own. A shorter time step (0.02 us), ``method=gear`` and tighter tolerances gave the same peak. With the xschem netlist, which carries diffusion areas, the peak from the operating point at 0 V input was 3.94 V, so the drain junctions alone do not hold the node. One cap_mim_m3_1 unit from each drain to ``GND`` (CDA and CDB) brought every run to at most 1.22 V. With the capacitors, the xschem netlist's runs at -40 C and 5.5 V (own runner, signoff's deck and start-up file) read 1.203 V at tt and 1.187 V at ss. A layout's wiring adds capacitance of its own, but the drains no longer depend on it.
 
 The bench starts from the operating point at 0 V input, in which every node lies within 1 nV of 0 V. With ``uic`` ngspice would start from the included nodeset instead (section Start-up), and with the diffusion areas of the xschem netlist it put up to 2.7 V on ``DB`` within the first 0.1 us.
 
