@@ -36,20 +36,19 @@ save v(vout) v(vin) v(x1.vref) v(x1.vpre) v(x1.vrefs) v(x1.vgate) @m.x1.xbandgap
 set wr_singlescale
 set wr_vecnames
 tran 0.5u 1.1m
-* the waveforms go out ahead of the figures, because let vout replaces the vector v(vout)
 wrdata startup_no_load.data v(vin) v(vout) v(x1.vref) v(x1.vpre)
 let last = length(time) - 1
-let vout = v(vout)[last]
+let vout_end = v(vout)[last]
 let startup_branch_na = 1e9 * @m.x1.xbandgap.xminject.msky130_fd_pr__pfet_g5v0d10v5[id][last]
-echo \\"vout = $&vout\\"
+echo \\"vout = $&vout_end\\"
 echo \\"startup_branch_na = $&startup_branch_na\\"
 alter iload dc = 10m
 tran 0.5u 1.1m
 wrdata startup_10ma.data v(vin) v(vout) v(x1.vref) v(x1.vpre)
 let last = length(time) - 1
-let vout = v(vout)[last]
+let vout_end = v(vout)[last]
 let startup_branch_na = 1e9 * @m.x1.xbandgap.xminject.msky130_fd_pr__pfet_g5v0d10v5[id][last]
-echo \\"vout = $&vout\\"
+echo \\"vout = $&vout_end\\"
 echo \\"startup_branch_na = $&startup_branch_na\\"
 .endc
 "}

@@ -23,6 +23,20 @@ def bench_lines(bench):
     return path.read_text().splitlines()
 
 
+def bench_body(bench):
+    """The netlisted bench without its subckts, model library and .end."""
+    kept, inside = [], False
+    for line in bench_lines(bench):
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt":
+            inside = True
+        if not inside and word not in (".lib", ".end"):
+            kept.append(line)
+        if word == ".ends":
+            inside = False
+    return kept
+
+
 def deck_with(bench, standin, folder, **values):
     """The netlisted bench without the kit models, its cell swapped for a stand-in.
 

@@ -9,13 +9,13 @@ from pathlib import Path
 
 import pytest
 
+from standin import bench_body
 from test_ldo_figures import deck, signoff_errors, simulate
 from ustile.loops import probe
 from ustile.post import loop
 from ustile.sizing import amplifier, bandgap, spice
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "build" / "bench"
 CASES = Path(__file__).resolve().parent / "cases"
 LIMITS = ROOT / "signoff" / "ldo.limits.toml"
 SIZES = ROOT / "cells" / "ldo" / "sizes.toml"
@@ -65,18 +65,7 @@ BOLTZMANN = 1.380649e-23
 
 def standin_deck(bench, case, header="", **values):
     """The bench without its subckts, model library and .end, around a stand-in ldo."""
-    path = BENCHES / f"{bench}.spice"
-    if not path.is_file():
-        raise spice.SimulationError(f"{path} is missing; make benches writes it")
-    lines, inside = [], False
-    for line in path.read_text().splitlines():
-        word = line.split()[0].lower() if line.split() else ""
-        if word == ".subckt":
-            inside = True
-        if not inside and word not in (".lib", ".end"):
-            lines.append(line)
-        if word == ".ends":
-            inside = False
+    lines = bench_body(bench)
     text = (CASES / case).read_text()
     for key, value in values.items():
         if key.upper() not in text:
@@ -142,7 +131,7 @@ def test_step_bench_without_the_feedback_node_fails(tmp_path):
 
 
 def test_stand_in_of_a_missing_bench_fails():
-    with pytest.raises(spice.SimulationError, match="missing"):
+    with pytest.raises(FileNotFoundError, match="missing"):
         standin_deck("ldo_nokit", "ldo_step_standin.spice", wave="0 2.5")
 
 

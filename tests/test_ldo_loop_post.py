@@ -9,13 +9,13 @@ from pathlib import Path
 
 import pytest
 
+from standin import bench_body
 from ustile.loops import margin, probe
 from ustile.post import loop
 from ustile.sizing import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-BENCH = ROOT / "build" / "bench" / "ldo_loop.spice"
 LIMITS = ROOT / "signoff" / "ldo.limits.toml"
 
 # the bench's output capacitor and its ESR, which set the stand-in's low pole and its zero
@@ -71,23 +71,8 @@ def hand_margin(gain, low_pole, high_pole, zero):
 
 # the stand-in in the bench
 
-def bench_lines():
-    if not BENCH.is_file():
-        raise FileNotFoundError(f"{BENCH} is missing: run 'make benches' first")
-    kept, inside = [], False
-    for line in BENCH.read_text().splitlines():
-        word = line.split()[0].lower() if line.split() else ""
-        if word == ".subckt":
-            inside = True
-        if not inside and word not in (".lib", ".end"):
-            kept.append(line)
-        if word == ".ends":
-            inside = False
-    return kept
-
-
 def standin_deck(error_gain):
-    lines = bench_lines()
+    lines = bench_body("ldo_loop")
     assert COUT_LINE in lines and ESR_LINE in lines
     text = (CASES / "ldo_loop_standin.spice").read_text()
     values = {"DIVIDER_R": DIVIDER_OHM, "OUTPUT_R": OUTPUT_OHM, "PASS_GM": PASS_S, "POLE_R": POLE_OHM,

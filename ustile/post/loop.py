@@ -4,10 +4,10 @@ Run by signoff after the loop bench's deck: it reads the voltage and current inj
 that the deck wrote in $SIGNOFF_DIR for each load, and prints the least margin of each.
 """
 
-import os
 import sys
 
 from ustile.loops import margin, probe
+from ustile.post import run_folder
 from ustile.sizing import spice
 
 # file tag, load and the figure it is printed under
@@ -30,10 +30,8 @@ def least(folder, tag):
 
 
 def main(argv=None):
-    arguments = sys.argv[1:] if argv is None else argv
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("loop: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+    folder = run_folder("loop", argv)
+    if folder is None:
         return 2
     lines = []
     try:

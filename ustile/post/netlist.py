@@ -4,6 +4,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from ustile.sizing.netlist import logical_lines
+
 GROUND = {"0", "gnd"}
 
 _ASSIGNMENT = re.compile(r"\s+[\w.]+\s*=\s*('[^']*'|\{[^}]*\}|\"[^\"]*\"|\S+)")
@@ -28,14 +30,8 @@ def _lines(path, seen):
     if path.resolve() in seen:
         raise NetlistError(f"{path} includes itself")
     seen = seen | {path.resolve()}
-    joined = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
     lines = []
-    for line in joined:
+    for _, line in logical_lines(path.read_text()):
         words = line.split()
         if words and words[0].lower() == ".include":
             target = line.split(None, 1)[1].strip().strip("\"'")

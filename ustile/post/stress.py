@@ -5,12 +5,11 @@ wrote in $SIGNOFF_DIR, and prints thin_oxide_max_v.
 """
 
 import itertools
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import netlist, raw
+from . import netlist, raw, run_folder
 
 MODEL = "sky130_fd_pr__nfet_01v8"
 DECK = "run.sp"
@@ -66,10 +65,8 @@ def measure(folder):
 
 
 def main(argv=None):
-    arguments = sys.argv[1:] if argv is None else argv
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("stress: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+    folder = run_folder("stress", argv)
+    if folder is None:
         return 2
     try:
         devices, found = measure(folder)

@@ -60,7 +60,7 @@ def resistor_width(model):
     return float(f"{match.group(1)}.{match.group(2)}")
 
 
-def _lines(text):
+def logical_lines(text):
     """Logical lines with their first line number; a '+' line continues the one before."""
     joined = []
     for number, raw in enumerate(text.splitlines(), start=1):
@@ -120,7 +120,7 @@ def _device(cell, tokens, number, subcircuits):
 
 def parse(text):
     """Kit devices by (cell, instance name); a line that cannot be read is listed as a problem."""
-    lines = _lines(text)
+    lines = logical_lines(text)
     subcircuits = {line.split()[1] for _, line in lines
                    if line.lower().startswith(".subckt") and len(line.split()) > 1}
     netlist = Netlist()
