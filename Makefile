@@ -6,6 +6,8 @@ SIGNOFF ?= signoff
 CELLS := mirror_n5v mirror_p5v mirror_n1v8 pair_n5v pair_p5v pair_n1v8 ptap_ring nwell_ring \
 	resistor_string mim_array pnp_array
 BLOCKS := ldo
+# blocks of the LDO that are drawn, each cells/ldo/NAME.py and cells/ldo/NAME.sch
+DRAWN_BLOCKS := bias softstart
 BENCHES := mirror_n5v mirror_p5v mirror_n1v8 pair_n5v pair_p5v pair_n1v8 \
 	resistor_string mim_array pnp_array \
 	ldo_dc ldo_dropout ldo_line ldo_iq ldo_reference \
@@ -13,7 +15,9 @@ BENCHES := mirror_n5v mirror_p5v mirror_n1v8 pair_n5v pair_p5v pair_n1v8 \
 CONFIGS := primitives ldo
 
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
+BLOCK_GDS := $(DRAWN_BLOCKS:%=build/gds/%.gds)
+BLOCK_NETLISTS := $(DRAWN_BLOCKS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice) $(BLOCK_NETLISTS)
 DECKS := $(BENCHES:%=build/bench/%.spice)
 
 XSCHEM_BATCH = $(XSCHEM) -n -s -q -x --rcfile xschemrc
@@ -26,13 +30,23 @@ all: views geometry sizes-check signoff
 
 views: gds netlists benches
 
-gds: $(GDS)
+gds: $(GDS) $(BLOCK_GDS)
 netlists: $(NETLISTS)
 benches: $(DECKS)
 
 build/gds/%.gds: cells/$$*/$$*.py $$(wildcard cells/$$*/sizes.toml) $(wildcard ustile/*.py ustile/*/*.py)
 	@mkdir -p $(@D)
 	$(PYTHON) cells/$*/$*.py $@
+
+$(BLOCK_GDS): build/gds/%.gds: cells/ldo/%.py cells/ldo/sizes.toml $(wildcard ustile/*.py ustile/*/*.py)
+	@mkdir -p $(@D)
+	$(PYTHON) $< $@
+
+# a block's schematic netlisted alone, as its own subcircuit
+$(BLOCK_NETLISTS): build/netlist/%.spice: cells/ldo/%.sch cells/ldo/%.sym
+	@mkdir -p $(@D)
+	$(XSCHEM_BATCH) --tcl 'set lvs_netlist 1; set undo_type memory' -o $(@D) -N $(@F) $<
+	@test -s $@
 
 build/netlist/%.spice: cells/$$*/$$*.sch $$(wildcard cells/$$*/*.sch cells/$$*/*.sym)
 	@mkdir -p $(@D)
@@ -52,7 +66,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 geometry: gds
-	@status=0; for cell in $(CELLS); do \
+	@status=0; for cell in $(CELLS) $(DRAWN_BLOCKS); do \
 		$(PYTHON) -m ustile.geometry $$cell || status=1; \
 	done; exit $$status
 

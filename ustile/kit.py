@@ -69,13 +69,14 @@ RULES = {
     "li.1": 170,           # li width
     "li.3": 170,           # li spacing
     "li.5": 80,            # li enclosure of contact, two adjacent edges
+    "li.6": 56100,         # li area, nm2
     "ct.1": 170,           # mcon size
     "ct.2": 190,           # mcon spacing
     "m1.1": 140,           # met1 width
     "m1.2": 140,           # met1 spacing
     "m1.4": 30,            # met1 enclosure of mcon
     "m1.5": 60,            # the same, two adjacent edges
-    "m1.6": 83000,         # met1 area, nm2 / 1000
+    "m1.6": 83000,         # met1 area, nm2
     "via.1a": 150,         # via1 size
     "via.2": 170,          # via1 spacing
     "via.4a": 55,          # met1 enclosure of via1
@@ -84,6 +85,7 @@ RULES = {
     "m2.2": 140,           # met2 spacing
     "m2.4": 55,            # met2 enclosure of via1
     "m2.5": 85,            # the same, two adjacent edges
+    "m2.6": 67600,         # met2 area, nm2
     "hvi.1": 600,          # hvi width
     "hvi.enclosure": 185,  # hvi around diffusion, as Magic writes it
     "nsdm.enclosure": 125, # implant around diffusion
@@ -116,6 +118,7 @@ RULES = {
     "m3.1": 300,           # met3 width
     "m3.2": 300,           # met3 spacing
     "m3.3cd": 400,         # spacing to met3 wider than 3 um
+    "m3.6": 240000,        # met3 area, nm2
     "m3.4": 65,            # met3 enclosure of via2
     "via3.1": 200,         # via3 size
     "via3.2": 200,         # via3 spacing
@@ -124,6 +127,7 @@ RULES = {
     "m4.1": 300,           # met4 width
     "m4.2": 300,           # met4 spacing
     "m4.3": 65,            # met4 enclosure of via3
+    "m4.4a": 240000,       # met4 area, nm2
     "m4.5ab": 400,         # spacing to met4 wider than 3 um
 
     # res_xhigh_po, with the enclosures that Magic writes around its body and heads
