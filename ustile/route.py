@@ -125,16 +125,15 @@ def u_path(cell, layer, start, end, width, through, axis="y"):
     return wire(cell, layer, [(x0, y0), *middle, (x1, y1)], width)
 
 
-def _pad(cell, layer, centre, cut_box, enclosure):
-    """A square pad around the cuts, grown to the layer's least width and area."""
+def _half(layer, centre, cut_box, enclosure):
+    """Half the side of a square pad around the cuts, grown to the layer's least width and area."""
     x, y = centre
-    half = max((cut_box[2] - cut_box[0]) // 2 + enclosure, (cut_box[3] - cut_box[1]) // 2 + enclosure,
-               MIN_WIDTH[layer][1] // 2)
-    rule, area = MIN_AREA[layer]
-    while (2 * half) ** 2 < area:
-        half += kit.GRID
+    reach = max(x - cut_box[0], cut_box[2] - x, y - cut_box[1], cut_box[3] - y)
+    half = max(reach + enclosure, MIN_WIDTH[layer][1] // 2)
     half = -(-half // kit.GRID) * kit.GRID
-    return shapes.box(cell, layer, x - half, y - half, x + half, y + half)
+    while (2 * half) ** 2 < MIN_AREA[layer][1]:
+        half += kit.GRID
+    return half
 
 
 def via_stack(cell, place, bottom, top, columns=1, rows=1):
@@ -150,7 +149,9 @@ def via_stack(cell, place, bottom, top, columns=1, rows=1):
     if columns < 1 or rows < 1:
         raise RouteError(f"{columns} x {rows} cuts")
     x, y = point(place)
-    pads = {}
+
+    # cuts
+    halves = {}
     for layer in STACK[low:high]:
         name, size, space, enclose_below, enclose_above = CUTS[layer]
         width = columns * size + (columns - 1) * space
@@ -164,10 +165,12 @@ def via_stack(cell, place, bottom, top, columns=1, rows=1):
                 shapes.box(cell, name, cut_left, cut_bottom, cut_left + size, cut_bottom + size)
         cut_box = (left, lower, left + width, lower + height)
         upper = STACK[STACK.index(layer) + 1]
-        below = _pad(cell, layer, (x, y), cut_box, enclose_below)
-        pads[layer] = max(pads.get(layer, below), below, key=lambda box: box[2] - box[0])
-        pads[upper] = _pad(cell, upper, (x, y), cut_box, enclose_above)
-    return pads
+        halves[layer] = max(halves.get(layer, 0), _half(layer, (x, y), cut_box, enclose_below))
+        halves[upper] = max(halves.get(upper, 0), _half(upper, (x, y), cut_box, enclose_above))
+
+    # pads
+    return {layer: shapes.box(cell, layer, x - half, y - half, x + half, y + half)
+            for layer, half in halves.items()}
 
 
 def connect(cell, ports, first, second, layer, width, shape="l", first_leg="x", through=None, axis="y"):
