@@ -76,7 +76,7 @@ sizes-check: build/netlist/ldo.spice
 sizing:
 	$(PYTHON) -m ustile.sizing
 
-LAYOUT_FIGURES := resistor_string mim_array pnp_array
+LAYOUT_FIGURES := resistor_string mim_array pnp_array $(DRAWN_BLOCKS)
 
 layouts: $(LAYOUT_FIGURES:%=build/gds/%.gds)
 	$(PYTHON) doc/plot_layout.py $(LAYOUT_FIGURES)

@@ -6,11 +6,11 @@ ustile draws SKY130 analog layout primitives with klayout.db and builds blocks f
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout (`build/gds`), schematic netlist (`build/netlist`) and testbench deck (`build/bench`) from source, runs the geometric check of every test cell and the LDO's size check, then runs `signoff run` on every configuration in `signoff/` |
+| `make` | builds every layout (`build/gds`), schematic netlist (`build/netlist`) and testbench deck (`build/bench`) from source, runs the geometric check of every test cell and drawn LDO block and the LDO's size check, then runs `signoff run` on every configuration in `signoff/` |
 | `make test` | the same, with pytest; this is what CI (`.ci/run`) calls |
 | `make sizes-check` | holds every device of the LDO's netlist (`build/netlist/ldo.spice`) to the device table of `cells/ldo/sizes.toml` with `python -m ustile.sizing.netlist`: model, W, L and finger count of each MOS, width and length of each resistor and the unit count of each capacitor; it ends with `SIZES PASS` or `SIZES FAIL` |
-| `make geometry` | builds every layout and runs `python -m ustile.geometry CELL` on each test cell: centroid, dummy count, ring closure and the pnp unit's place, read from the GDS alone |
-| `make layouts` | draws the layout figures of the resistor, MIM and pnp datasheets (`doc/CELL_layout.png`) from the built GDS with `doc/plot_layout.py` |
+| `make geometry` | builds every layout and runs `python -m ustile.geometry CELL` on each test cell and each drawn LDO block: centroid, dummy count, ring closure and what each ring holds, and the pnp unit's place, read from the GDS alone |
+| `make layouts` | draws the layout figures of the resistor, MIM and pnp datasheets and of the drawn LDO blocks (`doc/CELL_layout.png`) from the built GDS with `doc/plot_layout.py` |
 | `make probes` | applies each `tests/cases/ldo_probe_*.patch` to a copy of the tree in `build/probes/`, runs its bench on the schematic with `signoff sim` and fails unless the row that the patch must break is missed; `make` and `make test` leave it out |
 | `python -m ustile.sizing` | sizes the LDO from ngspice operating points and writes `cells/ldo/sizes.toml` and `doc/sizing.rst`; it writes nothing and exits 1 when a budget does not close (`make sizing` runs it) |
 | `python -m ustile.loops` | runs the loop probes of the LDO's two local loops (pre-regulator and bandgap op amp) at every corner, temperature and input, and writes `doc/ldo_loops.rst` |
@@ -38,11 +38,13 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. The geometric check 
 |---|---|
 | `ustile/kit.py` | layers, device models and rule values |
 | `ustile/shapes.py`, `ustile/devices/`, `ustile/primitives/` | boxes and cut arrays, drawn devices, primitives |
+| `ustile/route.py` | Manhattan wires (straight, L and U paths) and via stacks from li to met4 between named ports |
 | `ustile/geometry/` | the geometric check of matched groups, dummies and guard rings |
 | `ustile/sizing/` | the wide-range LDO paper's two-stage derivation, operating-point tables, mismatch coefficients and the LDO sizing |
 | `ustile/loops/` | the loop probe (Tian's method) of the LDO's local loops, its margin reading and its hand models |
 | `ustile/post/` | the scripts that signoff runs after the LDO's `loop` and `stress` benches: the phase margin of each load from the probe's files, and the largest terminal-pair voltage of every nfet_01v8 in the netlist from the run's raw file |
-| `cells/NAME/` | one test cell: layout script, schematic, symbol, sizes and the geometric check's expectation; `cells/ldo/sizes.toml` holds the LDO's generated sizes |
+| `cells/NAME/` | one test cell: layout script, schematic, symbol, sizes and the geometric check's expectation |
+| `cells/ldo/` | the LDO's schematic and one schematic and symbol a block; each drawn block has its layout script `NAME.py` and expectation `NAME.geometry.toml`, and `sizes.toml` holds the LDO's generated sizes |
 | `benches/` | xschem testbenches of the test cells and of the LDO (`ldo_dc`, `ldo_dropout`, `ldo_line`, `ldo_iq`, `ldo_reference`, `ldo_loop`, `ldo_load_step`, `ldo_startup`, `ldo_stress`, `ldo_psrr`, `ldo_noise`), and the LDO's nodeset |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `doc/` | datasheets of the primitives (`mirror.rst`, `pair.rst`, `guard_ring.rst`, `resistor_string.rst`, `mim_array.rst`, `pnp_array.rst`) with their layout figures, the geometric check, the LDO sizing report (`sizing.rst`, generated), the LDO's page (`ldo.rst`) and its local loops (`ldo_loops.rst`, generated), the design review, and `runs/` with the decks of figures quoted there |
