@@ -1,7 +1,7 @@
 Geometric check
 ===============
 
-The geometric check judges the matching, dummies and guard rings of a test cell from its GDS alone, because RC extraction cannot see a pattern that has lost its centroid or a ring with a gap. ``python -m ustile.geometry CELL`` is run from the project root. It reads ``build/gds/CELL.gds`` and ``cells/CELL/CELL.geometry.toml`` and nothing from the generator. The options ``--gds`` and ``--expect`` name other files, which the tests use.
+The geometric check judges the matching, dummies and guard rings of a test cell or a block cell from its GDS alone, because RC extraction cannot see a pattern that has lost its centroid or a ring with a gap. ``python -m ustile.geometry CELL`` is run from the project root. It reads ``build/gds/CELL.gds`` and the cell's expectation and nothing from the generator. The expectation is ``cells/ldo/CELL.geometry.toml`` where that file exists, or where ``cells/ldo/CELL.py`` does, and ``cells/CELL/CELL.geometry.toml`` otherwise. A cell whose expectation lies under ``cells/ldo/`` is a block, and its file must be in the block format (`Block expectation`_). The options ``--gds`` and ``--expect`` name other files, which the tests use; a file given by ``--expect`` is a block's when it lies in a folder ``cells/ldo``, and otherwise its format is read from its tables.
 
 The check prints one line an item, ``PASS ITEM detail`` or ``FAIL ITEM detail``, and a last line ``GEOMETRY PASS CELL`` or ``GEOMETRY FAIL CELL``. Faults that are not items also print as ``FAIL`` lines. The exit code is 0 only on a pass.
 
@@ -150,6 +150,61 @@ Resistor strings, MIM arrays and the pnp array have tables of their own. The cen
 
 A ring may be listed on tap, nwell, poly, li, met1, met2, met3 and met4. A section that names no group, and a file that names no item, are errors. A group name with a colon must hold exactly two different nets, and one item name cannot serve a row, a string and an array at once. The reference and its groups must be of one kind (fingers, bodies, plates or emitters), and a net that names members of two kinds fails.
 
+
+Block expectation
+-----------------
+
+A block holds several matched groups, devices that match nothing and several rings, some on one net. Its expectation names each matched group in a ``[[match]]`` table, lists every other device by its nets in a ``[[device]]`` table, and names in each ring the matches and devices that its hole holds. A file with a ``[[match]]`` or ``[[device]]`` table, or a ring with ``holds``, is in this format; the test-cell tables (``centroid``, ``row``, ``string``, ``array``, ``pnp``) are then unknown keys. Every net that the file names must carry a label in the layout, so a block labels the inner nets that its expectation uses.
+
+.. code-block:: toml
+
+   supplies = ["VIN", "GND"]      # nets that dummies sit on
+
+   [[match]]                      # one matched group; items centroid/nmos/NTAIL and dummies/nmos
+   name = "nmos"
+   kind = "mos"                   # mos, resistor, mim or pnp
+   reference = "NB"               # drain of the reference, as for a test cell
+   groups = ["NTAIL", "NHOLD"]    # drains of the outputs
+   source = "GND"                 # mos only: the net that every active finger of the row shares
+   dummies = [1, 1]               # mos and resistor: each row's or string's ends; mim: complete rings
+
+   [[device]]                     # one device that matches nothing; item device/MSHIFT
+   name = "MSHIFT"
+   kind = "mos"                   # mos, resistor or mim
+   nets = ["D0", "D0", "VREF"]    # mos: drain, gate, source; resistor: its two ends; mim: top, bottom
+
+   [[device]]
+   name = "RBIAS"
+   kind = "resistor"
+   nets = ["X", "GND"]
+
+   [[ring]]                       # one item ring/nmos
+   name = "nmos"
+   net = "GND"
+   layers = ["tap", "li", "met1"]
+   holds = ["nmos"]               # names of matches and devices; the hole holds these and nothing else
+
+A resistor match names its groups by end nets (``reference = "T0:T4"``), a MIM match by top-plate nets, and a pnp match by emitter nets; a pnp match takes ``unit``, the emitter net that must sit in the middle of a 3 x 3 grid (item ``unit/NAME``), and no ``dummies``. A key that does not belong to the match's kind is an error. Names of matches and devices share one namespace. Two devices with the same nets, a resistor device with the ends of a resistor group, and two matches of one kind with the same nets (and, for MOS, the same source) are errors, because the layout cannot tell them apart.
+
+The check gives every gate, resistor body, MIM plate and pnp emitter its owner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Piece
+     - Owner
+   * - MOS finger
+     - A row whose active fingers (gate not on a supply, or on a listed device) differ in two or more nets is a matched row. It belongs to the MOS match whose reference and groups are exactly those nets and whose source is common to all its active fingers, with its dummies; a matched row that no match names fails, and so does a listed device inside it. In any other row each active finger belongs to the device whose gate is the finger's gate and whose drain and source are its two strips, in either order; its dummies belong to the devices of their row. Single devices are therefore drawn on their own diffusion.
+   * - resistor body
+     - The bodies of a group ``X:Y`` or a device ``[X, Y]`` are found as for a test cell's group (`Resistor strings`_). A device's bodies may reach no labelled net besides its ends; a tapped string is a match. Dummy bodies belong to the match or device whose bodies they continue in their string, and a match's dummies are counted at the ends of its run of bodies in each string.
+   * - MIM plate
+     - A plate whose top and bottom nets are a device's belongs to that device. The other active plates of an array belong to the MIM match whose nets are exactly their top nets; an array's dummy plates belong to its match, or to the devices in it.
+   * - pnp emitter
+     - The pnp match that names its net.
+
+A piece with no owner fails. A ring item passes when, on each listed layer, one hole of the ring net's shapes holds every piece of the named matches and devices (the smallest such hole, where they nest) and no other piece touches that hole. Several rings may therefore share a net, and a device that moves out of its ring, or into a ring that does not name it, fails the ring. A polygon with a hole on tap, nwell, li, met1 or met2 must hold the chosen hole of a named ring, unless each of its holes holds one pnp emitter alone, and every other hole of it that holds a piece fails as an unnamed ring.
+
 Items
 -----
 
@@ -171,6 +226,16 @@ Items
      - the emitters form a 3 x 3 grid and the one emitter on NET sits at its middle place
    * - ``ring/NAME``
      - on each listed layer, the net's shapes hold exactly one polygon with holes, that polygon has exactly one hole, and every gate, resistor body, MIM plate and pnp emitter of the cell lies inside the hole
+   * - ``centroid/MATCH/GROUP``
+     - on a block, as ``centroid/GROUP``, over the pieces of the match alone
+   * - ``dummies/MATCH``
+     - on a block, each row, string or array of the match has the expected dummies
+   * - ``unit/MATCH``
+     - on a block, as ``unit/NET``, over the emitters of the pnp match
+   * - ``device/NAME``
+     - on a block, the layout has at least one finger, body or plate of the device, and a resistor device is not tapped
+   * - ``ring/NAME`` (block)
+     - on each listed layer, one hole of the net's shapes holds every piece of the names the ring holds, and no other piece touches it
 
 Centroids are computed exactly, from the polygons' first moments in integer database units with rational arithmetic, so an offset of 0.010 um passes and one of 0.011 um fails. The line gives both offsets from the reference in um and names the worse axis.
 
@@ -197,7 +262,7 @@ Besides its failed items, the check fails on each of the conditions below, with 
      - ``FAIL grid``
    * - expectation missing, unreadable, not TOML, with an unknown or missing key, an empty name, or naming no item
      - ``FAIL expectation``
-   * - a supply, group or ring net that the layout lacks, or one net with two labels
+   * - a supply, group, match, device or ring net that the layout lacks, or one net with two labels
      - ``FAIL net``
    * - a finger or resistor body in two named groups, an active body of a matched string in no named group, or a matched group that the expectation does not name
      - ``FAIL group``
@@ -213,6 +278,8 @@ Besides its failed items, the check fails on each of the conditions below, with 
      - ``FAIL pnp``
    * - a polygon with a hole on tap, nwell, li, met1 or met2 that no named ring accounts for
      - ``FAIL unnamed ring``
+   * - on a block: a matched row or MIM array that no match names, a listed device in a matched row, a finger, body or plate of no match or device, a dummy row, a dummy body or plate beside nothing named, an emitter of no match
+     - ``FAIL group``, ``FAIL device:``, ``FAIL row``, ``FAIL resistor``, ``FAIL mim``, ``FAIL pnp``
    * - a gate whose strips cannot be read
      - ``FAIL finger``
    * - a crash of the check, or a run that judged no item
@@ -228,6 +295,8 @@ The check reads geometry and connectivity, not electrical behaviour. It sees no 
 Strings and arrays are found by geometry, not by intent. Two strings placed side by side at one height read as one string, and two MIM arrays closer than a plate width read as one array. A tapped string is recognised by its labels, so a string whose tap carries no label is not held to naming every body. The expectation has one centroid reference, so one cell can judge the groups of only one kind of device. The unit item takes every emitter of the cell, so a cell with other pnp transistors besides the 3 x 3 array fails it. A closed ring around a single emitter is taken as that pnp's own contact and is never reported as an unnamed ring.
 
 One simplification of the connectivity can let a fault through. Because pieces with the same label are one net, a dummy gate that carries its own supply label without a wire to the rail counts as tied. That case is in the tests, marked as an expected failure. The test cells place one label a port, in the top cell, so none of them relies on it. Labels are not held to the grid, because they have no vertices, and labels in subcells are taken as the top cell's after flattening.
+
+On a block, a device is known by its nets alone: a finger's two strips cannot tell drain from source, the item checks that the device is drawn, not its finger count or size, and a device that no ring names may stand anywhere outside the rings. Two devices that share a diffusion and differ in a net read as a matched row. A shape of a ring's net that joins a second ring on one layer makes that ring's opening a second hole of the same polygon, so a ring nested inside another of the same net and joined to it is named as a ring of its own, and the outer ring names only what lies outside the inner one.
 
 Results
 -------

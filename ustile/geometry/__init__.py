@@ -1,4 +1,4 @@
-"""The geometric check of a test cell: centroid, dummies, the pnp unit's place and ring closure, from its GDS."""
+"""The geometric check of a test cell or a block cell: centroid, dummies, the pnp unit, devices and ring closure, from its GDS."""
 
 from ustile.geometry.check import run
 

@@ -43,10 +43,11 @@ def offset_text(value, limit):
     return text
 
 
-def run(cell, gds, expect):
+def run(cell, gds, expect, block=None):
+    """Judge a cell; block True or False insists on that expectation format, None reads it from the file."""
     report = Report()
     try:
-        _run(cell, gds, expect, report)
+        _run(cell, gds, expect, report, block)
     except Exception as error:  # a crash is a failed check, never a pass
         first_line = (str(error).splitlines() or [""])[0]
         report.error(f"crash: {type(error).__name__}: {first_line}")
@@ -57,14 +58,14 @@ def run(cell, gds, expect):
     return report
 
 
-def _run(cell, gds, expect, report):
+def _run(cell, gds, expect, report, block=None):
     layout = top = expected = None
     try:
         layout, top = layout_module.read(gds, cell)
     except layout_module.LayoutError as error:
         report.error(str(error))
     try:
-        expected = expectation_module.load(expect)
+        expected = expectation_module.load(expect, block)
     except expectation_module.ExpectationError as error:
         for problem in error.problems:
             report.error(f"expectation {problem}")
@@ -85,6 +86,10 @@ def _run(cell, gds, expect, report):
     connectivity = layout_module.Connectivity(layout, top)
     for labels in connectivity.shorts:
         report.error(f"net: one net carries the labels {', '.join(labels)}")
+    if isinstance(expected, expectation_module.Block):
+        from ustile.geometry import block as block_module  # here, since the block module builds on this one
+        block_module.judge(expected, connectivity, report)
+        return
     names = connectivity.names()
     wanted = [(net, "supplies") for net in expected.supplies]
     if expected.reference is not None:
@@ -277,7 +282,6 @@ def _centroid(expected, found, connectivity, report):
         return
 
     dbu = Fraction(repr(connectivity.dbu))
-    limit = Fraction(CENTROID_LIMIT_NM, 1000)
     reference = expected.reference
     reference_kind, reference_members, reference_problem = members[reference]
     for group in expected.groups:
@@ -296,21 +300,27 @@ def _centroid(expected, found, connectivity, report):
         if group in conflicted or reference in conflicted:
             report.item(item, False, f"{group} or {reference} shares a {kind} with another group")
             continue
-        reference_centre = _centre(reference_members)
-        x, y = _centre(group_members)
-        dx = (x - reference_centre[0]) * dbu
-        dy = (y - reference_centre[1]) * dbu
-        if abs(dx) > abs(dy):
-            worse = "x"
-        elif abs(dy) > abs(dx):
-            worse = "y"
-        else:
-            worse = "x and y alike"
-        passed = abs(dx) <= limit and abs(dy) <= limit
-        report.item(item, passed,
-                    f"dx {offset_text(dx, limit)} um, dy {offset_text(dy, limit)} um from {reference} "
-                    f"({_count(len(group_members), kind)} against {len(reference_members)}), "
-                    f"worse axis {worse}, limit {float(limit):.3f} um")
+        centroid_item(report, item, kind, group_members, reference, reference_members, dbu)
+
+
+def centroid_item(report, item, kind, group_members, reference, reference_members, dbu):
+    """One centroid line: the group's offset from the reference, exact, against the limit."""
+    limit = Fraction(CENTROID_LIMIT_NM, 1000)
+    reference_centre = _centre(reference_members)
+    x, y = _centre(group_members)
+    dx = (x - reference_centre[0]) * dbu
+    dy = (y - reference_centre[1]) * dbu
+    if abs(dx) > abs(dy):
+        worse = "x"
+    elif abs(dy) > abs(dx):
+        worse = "y"
+    else:
+        worse = "x and y alike"
+    passed = abs(dx) <= limit and abs(dy) <= limit
+    report.item(item, passed,
+                f"dx {offset_text(dx, limit)} um, dy {offset_text(dy, limit)} um from {reference} "
+                f"({_count(len(group_members), kind)} against {len(reference_members)}), "
+                f"worse axis {worse}, limit {float(limit):.3f} um")
 
 
 def _plural(noun):
@@ -389,29 +399,32 @@ def _array_dummies(expected, arrays, report):
         return
     supplies = set(expected.supplies)
     for named, array in zip(expected.arrays, arrays):
-        item = f"dummies/{named.name}"
-        size = f"{array.columns} x {array.rows}"
-        full = (len(array.places) == array.columns * array.rows
-                and all(len(plates) == 1 for plates in array.places.values()))
-        if not full:
-            report.item(item, False, f"not judged, because the {_count(len(array.plates), 'plate')} do not fill "
-                        f"a grid of {size} places one each")
-            continue
+        report.item(f"dummies/{named.name}", *array_dummies(array, named.dummies, supplies))
 
-        # ring 0 is the outer ring of places
-        def depth(place):
-            column, row = place
-            return min(column, row, array.columns - 1 - column, array.rows - 1 - row)
 
-        dummy = {place: _dummy_plate(plates[0], supplies) for place, plates in array.places.items()}
-        complete = 0
-        while complete < (min(array.columns, array.rows) + 1) // 2 and all(
-                dummy[place] for place in dummy if depth(place) == complete):
-            complete += 1
-        inside = sum(1 for place in dummy if dummy[place] and depth(place) >= complete)
-        passed = complete == named.dummies and inside == 0
-        report.item(item, passed, f"{_count(complete, 'complete ring')} of dummies, {_count(inside, 'dummy')} "
-                    f"inside, expected {named.dummies} ({size} plates)")
+def array_dummies(array, expected, supplies):
+    """Whether exactly the expected outer rings of the array are dummies, and the line that says so."""
+    size = f"{array.columns} x {array.rows}"
+    full = (len(array.places) == array.columns * array.rows
+            and all(len(plates) == 1 for plates in array.places.values()))
+    if not full:
+        return False, (f"not judged, because the {_count(len(array.plates), 'plate')} do not fill "
+                       f"a grid of {size} places one each")
+
+    # ring 0 is the outer ring of places
+    def depth(place):
+        column, row = place
+        return min(column, row, array.columns - 1 - column, array.rows - 1 - row)
+
+    dummy = {place: _dummy_plate(plates[0], supplies) for place, plates in array.places.items()}
+    complete = 0
+    while complete < (min(array.columns, array.rows) + 1) // 2 and all(
+            dummy[place] for place in dummy if depth(place) == complete):
+        complete += 1
+    inside = sum(1 for place in dummy if dummy[place] and depth(place) >= complete)
+    passed = complete == expected and inside == 0
+    return passed, (f"{_count(complete, 'complete ring')} of dummies, {_count(inside, 'dummy')} "
+                    f"inside, expected {expected} ({size} plates)")
 
 
 def _unit(expected, emitters, connectivity, report):
@@ -421,7 +434,11 @@ def _unit(expected, emitters, connectivity, report):
             report.error(f"pnp: the layout has {_count(len(emitters), 'pnp emitter')} "
                          f"and the expectation names no unit")
         return
-    item = f"unit/{unit}"
+    unit_item(report, f"unit/{unit}", unit, emitters, connectivity)
+
+
+def unit_item(report, item, unit, emitters, connectivity):
+    """The emitters form a 3 x 3 grid and the one on the unit's net sits at its middle."""
     units = [emitter for emitter in emitters if emitter.net == unit]
     if len(units) != 1:
         report.item(item, False, f"{unit} is on {_count(len(units), 'emitter')}, the unit has exactly one")
