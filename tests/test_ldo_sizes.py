@@ -62,6 +62,15 @@ def test_every_schematic_device_is_read(built):
     ("XMPASS VOUT VGATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=800 ",
      "XMPASS VOUT VGATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=800.000002 ",
      "output MPASS: W 800 in the netlist, 800 in sizes.toml"),
+    ("XMPTAIL TAIL PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=4 W=22 nf=22 ",
+     "XMPTAIL TAIL PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=4 W=22 nf=11 ",
+     "bias MPTAIL: NF 11 in the netlist, 22 in sizes.toml"),
+    ("XMDETECTB MB VFB DETECT DETECT sky130_fd_pr__pfet_g5v0d10v5 L=2 W=10 nf=4 ",
+     "XMDETECTB MB VFB DETECT DETECT sky130_fd_pr__pfet_g5v0d10v5 L=2 W=10 nf=2 ",
+     "softstart MDETECTB: NF 2 in the netlist, 4 in sizes.toml"),
+    ("XRBIAS[0] GND RB1 GND sky130_fd_pr__res_xhigh_po_0p35 L=83.19 ",
+     "XRBIAS[0] GND RB1 GND sky130_fd_pr__res_xhigh_po_0p35 L=166.38 ",
+     "bias RBIAS[0]: L 166.38 in the netlist, 83.19 in sizes.toml"),
 ])
 def test_a_changed_size_fails_naming_the_device(built, tmp_path, old, new, message):
     differences = netlist.check(edited(tmp_path, built, old, new))
@@ -100,6 +109,12 @@ def test_a_removed_device_fails(built, tmp_path):
     line = "XMSTART VIN VPRE D0 GND sky130_fd_pr__nfet_g5v0d10v5 L=4 W=1 nf=1 m=1\n"
     assert netlist.check(edited(tmp_path, built, line, "")) == [
         "bias MSTART: named in sizes.toml, not in the netlist"]
+
+
+def test_a_resistor_unit_fewer_fails(built, tmp_path):
+    line = "XRBIAS[1] RB1 X GND sky130_fd_pr__res_xhigh_po_0p35 L=83.19 mult=1 m=1\n"
+    assert netlist.check(edited(tmp_path, built, line, "")) == [
+        "bias RBIAS[1]: named in sizes.toml, not in the netlist"]
 
 
 def test_a_missing_netlist_fails(tmp_path, capsys):

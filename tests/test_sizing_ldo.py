@@ -456,6 +456,69 @@ def test_a_copy_between_fingers_fails(current):
         ldo.fingers(current, 0.25e-6, "copy")
 
 
+# layout counts of the bias and soft-start rows
+
+@pytest.mark.parametrize("total, units, unit", [(166.38, 2, 83.19), (166.38, 1, 166.38), (100.01, 3, 33.335)],
+                         ids=["even", "one", "at the limit"])
+def test_series_units_split_the_total_on_the_grid(total, units, unit):
+    assert ldo.series_unit(total, units) == pytest.approx(unit, abs=1e-9)
+    assert round(unit / ldo.LAYOUT_GRID_UM, 6).is_integer()
+
+
+def test_series_units_past_the_length_step_fail():
+    # four units of 25.0 or 25.005 um miss 100.01 um by 0.01 um, twice the sizing's half step
+    with pytest.raises(ValueError, match="miss the total"):
+        ldo.series_unit(100.01, 4)
+
+
+@pytest.mark.parametrize("total, units", [(166.38, 0), (166.38, -2), (166.38, True), (166.38, 2.0), (166.38, "2"),
+                                          (math.nan, 2), (0.0, 2), (-166.38, 2), ("166.38", 2), (None, 2)])
+def test_garbled_series_units_fail(total, units):
+    with pytest.raises(ValueError, match="not a positive"):
+        ldo.series_unit(total, units)
+
+
+def test_pmos_row_has_even_counts_of_one_finger_width(sizing):
+    bias = sizing["result"]["bias"]
+    devices = bias["devices"]
+    assert {name: devices[name]["nf"] for name in ldo.PMOS_ROW} == {
+        "MPREF": 8, "MPTAIL": 22, "MPRETURN": 8, "MPDETECT": 4}
+    for name in ldo.PMOS_ROW:
+        current, _ = bias["copies"][name]
+        assert devices[name]["w"] == pytest.approx(2.0 * current / ldo.PMOS_FINGER_A)
+        assert devices[name]["w"] / devices[name]["nf"] == pytest.approx(1.0)
+        assert devices[name]["nf"] % 2 == 0 and devices[name]["l"] == 4.0
+    for name in ("MPSHIFT", "MPCLAMP"):
+        assert (devices[name]["w"], devices[name]["l"], devices[name]["nf"]) == (2.0, 4.0, 1)
+
+
+def test_nmos_row_keeps_its_counts(sizing):
+    devices = sizing["result"]["bias"]["devices"]
+    assert {name: (devices[name]["w"], devices[name]["nf"]) for name in ("MNREF", "MNTAIL", "MNHOLD", "MNPULL")} == {
+        "MNREF": (40.0, 8), "MNTAIL": (80.0, 16), "MNHOLD": (10.0, 2), "MNPULL": (80.0, 16)}
+
+
+def test_soft_start_rows_use_two_and_a_half_micron_fingers(sizing):
+    soft = sizing["result"]["softstart"]
+    assert [(soft[key]["w"], soft[key]["l"], soft[key]["nf"]) for key in ("detect_a", "detect_b", "load")] == [
+        (5.0, 2.0, 2), (10.0, 2.0, 4), (5.0, 4.0, 2)]
+    assert (soft["pull_down"]["w"], soft["pull_down"]["nf"]) == (10.0, 1)
+
+
+def test_bias_resistor_is_written_as_series_units(sizing):
+    result = sizing["result"]
+    bias = result["bias"]
+    entry = next(item for item in report.devices(result) if item["name"].startswith("RBIAS"))
+    assert (entry["name"], entry["w"], entry["l"]) == ("RBIAS[1:0]", 0.35, 83.19)
+    assert bias["resistor_units"] * bias["resistor_length_um"] == pytest.approx(bias["resistor_total_length_um"])
+    assert bias["resistor_drawn_ohm"] == pytest.approx(2 * bandgap.resistance(0.35, 83.19), rel=1e-12)
+    assert report.sizes(result)["bias"]["resistor_units"] == 2
+
+    deck = ldo.bias_deck(bias, result["error_amp"], result["bandgap_figures"]["vref_v"])
+    chain = [line.split()[:4] for line in deck.splitlines() if line.startswith("xrbias")]
+    assert chain == [["xrbias0", "x", "xrbias_1", "0"], ["xrbias1", "xrbias_1", "0", "0"]]
+
+
 def test_device_table_is_written_as_an_array_of_tables():
     text = report.toml({"bias": {"reference_current_a": 1e-6},
                         "device": [{"cell": "bias", "name": "MNREF", "nf": 8},

@@ -147,7 +147,16 @@ def test_tap_sits_after_the_bottom_segments():
         ["s1", "0"], ["vfb", "s1"], ["s3", "vfb"], ["s4", "s3"], ["vout", "s4"]]
 
 
+def test_bias_resistor_is_chained_units():
+    sizes = {"bias": {"resistor_units": 2, "resistor_w": 0.35, "resistor_l": 83.19}}
+    units = [line.split()[:4] for line in amplifier.bias_lines(sizes) if line.startswith("xbias")]
+    assert units == [["xbias0", "biasr", "biasr1", "0"], ["xbias1", "biasr1", "0", "0"]]
+    assert all("l=83.19" in line for line in amplifier.bias_lines(sizes) if line.startswith("xbias"))
+
+
 @pytest.mark.parametrize("section, key, value, message", [
+    ("bias", "resistor_units", 2.0, "whole number"),
+    ("bias", "resistor_units", 0, "positive"),
     ("pass", "pass_device", "nfet_g5v0d10v5", "not pfet"),
     ("error_amp", "driver_device", "pfet_g5v0d10v5", "not nfet"),
     ("error_amp", "pair_nf", 8.0, "whole number"),
@@ -165,7 +174,7 @@ def test_garbled_sizes_fail(section, key, value, message):
 
 
 @pytest.mark.parametrize("section, key", [("hold", None), ("error_amp", "cc_unit_side"), ("bandgap", "vref_v"),
-                                          ("error_amp", "load_l")])
+                                          ("error_amp", "load_l"), ("bias", "resistor_units")])
 def test_missing_sizes_fail(section, key):
     sizes = copy.deepcopy(committed_sizes())
     if key is None:

@@ -75,11 +75,15 @@ def pass_lines(sizes):
 
 
 def bias_lines(sizes):
-    """VREF over the bias resistor; its current is read by vbiassense."""
+    """VREF over the bias resistor's series units; its current is read by vbiassense."""
     bias = _section(sizes, "bias")
+    units = _number(bias, "resistor_units", integer=True)
+    width, length = _number(bias, "resistor_w"), _number(bias, "resistor_l")
+    nodes = ["biasr"] + [f"biasr{index}" for index in range(1, units)] + ["0"]
     return ["ebias biasref 0 vref 0 1",
-            "vbiassense biasref biasr 0",
-            f"xbias biasr 0 0 {bandgap.RESISTOR} w={_number(bias, 'resistor_w'):g} l={_number(bias, 'resistor_l'):g}"]
+            "vbiassense biasref biasr 0"] + [
+        f"xbias{index} {nodes[index]} {nodes[index + 1]} 0 {bandgap.RESISTOR} w={width:g} l={length:g}"
+        for index in range(units)]
 
 
 def copy(name, source, sink, current, sizes):

@@ -20,6 +20,15 @@ WORST_OF_30_SIGMA = 2.4
 PMOS_FINGER_A = 0.25e-6
 NMOS_FINGER_A = 0.125e-6
 
+# The pmos mirror row pairs its fingers around shared drains, so every device in it needs an even
+# count. Each 2/4 finger of current is drawn there as two 1 um fingers.
+PMOS_ROW = ("MPREF", "MPTAIL", "MPRETURN", "MPDETECT")
+PMOS_ROW_SPLIT = 2
+
+# RBIAS in equal series units on the layout grid
+BIAS_RESISTOR_UNITS = 2
+LAYOUT_GRID_UM = 0.005
+
 # cap_mim_m3_1 unit of the compensation and soft-start arrays
 MIM_UNIT_SIDE_UM = 30.0
 THIN_OXIDE_V = 1.8
@@ -883,6 +892,8 @@ SOFT_START_TAU_S = 150e-6
 SOFT_START_UNIT_L_UM = 170.0
 STARTUP_READ_S = 1e-3
 COMPARATOR_TAIL_A = 2 * PMOS_FINGER_A
+# 2.5 um fingers give even counts: the pair is drawn BBAABB and the load mirror ABBA
+COMPARATOR_FINGER_UM = 2.5
 
 
 def size_softstart(s, vref):
@@ -895,9 +906,9 @@ def size_softstart(s, vref):
     tau = units * unit_ohm * units * mim_unit_f()
 
     # at the trip each side carries half the tail, A at twice B's density
-    side_a = mos("pfet_g5v0d10v5", 5.0, 2.0, 1)
+    side_a = mos("pfet_g5v0d10v5", 5.0, 2.0, round(5.0 / COMPARATOR_FINGER_UM))
     side_b = mos("pfet_g5v0d10v5", 2 * side_a["w"], side_a["l"], 2 * side_a["nf"])
-    load = mos("nfet_g5v0d10v5", 5.0, 4.0, 1)
+    load = mos("nfet_g5v0d10v5", 5.0, 4.0, round(5.0 / COMPARATOR_FINGER_UM))
     pull_down = mos("nfet_g5v0d10v5", 10.0, 1.0, 1)
     trip, leak = {}, {}
     for corner in CORNERS:
@@ -935,6 +946,28 @@ def fingers(current_a, finger_a, what):
     return round(count)
 
 
+def series_unit(total_um, units, grid_um=LAYOUT_GRID_UM):
+    """Length of one of equal series units on the layout grid whose sum stays within the
+    sizing's length step of the total."""
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise ValueError(f"{units!r} series units is not a positive whole number")
+    if isinstance(total_um, bool) or not isinstance(total_um, (int, float)) or not (
+            math.isfinite(total_um) and total_um > 0):
+        raise ValueError(f"total length {total_um!r} um is not a positive number")
+    unit = round(round(total_um / units / grid_um) * grid_um, 3)
+    if not abs(unit * units - total_um) <= bandgap.GRID_UM / 2 + 1e-9:
+        raise ValueError(f"{units} units of {unit} um miss the total of {total_um} um by more than "
+                         f"{bandgap.GRID_UM / 2:g} um")
+    return unit
+
+
+def resistor_chain(name, top, bottom, body, units, width_um, length_um):
+    """Equal res_xhigh_po units in series from top to bottom, the junctions named after the chain."""
+    nodes = [top] + [f"{name}_{index}" for index in range(1, units)] + [bottom]
+    return [f"{name}{index} {nodes[index]} {nodes[index + 1]} {body} {bandgap.RESISTOR} "
+            f"w={width_um} l={length_um}" for index in range(units)]
+
+
 def bias_deck(bias, amp, vref, vin=3.3, vpre=budget.VPRE_TARGET_V):
     """The bias block at tt, 27 C, every copy's drain held near its voltage in regulation."""
     d = bias["devices"]
@@ -950,7 +983,8 @@ def bias_deck(bias, amp, vref, vin=3.3, vpre=budget.VPRE_TARGET_V):
              line("MSHIFT", "d0", "d0", "vref", "0", d["MSHIFT"]),
              line("MFOLLOW", "pb", "d0", "x", "0", d["MFOLLOW"]),
              line("MSTART", "vin", "vpre", "d0", "0", d["MSTART"]),
-             f"xrbias x 0 0 {bandgap.RESISTOR} w={bias['resistor_width_um']} l={bias['resistor_length_um']}",
+             *resistor_chain("xrbias", "x", "0", "0", bias["resistor_units"], bias["resistor_width_um"],
+                             bias["resistor_length_um"]),
              line("MPREF", "pb", "pb", "vin", "vin", d["MPREF"]),
              line("MPSHIFT", "d0", "pb", "vin", "vin", d["MPSHIFT"]),
              line("MPTAIL", "tail", "pb", "vin", "vin", d["MPTAIL"]),
@@ -980,10 +1014,10 @@ def size_bias(s, vref, amp, hold, opamp, softstart, core_runs, prereg):
     follow = mos("nfet_g5v0d10v5", shift["w"] * reference / PMOS_FINGER_A, shift["l"])
     start = mos("nfet_g5v0d10v5", 1.0, 4.0, 1)
 
-    # pmos mirror of 2/4 fingers and nmos mirror of 5/2 fingers, each copy a whole number of fingers
-    def pmos(current, what):
+    # pmos mirror in 2/4 units and nmos mirror in 5/2 fingers, each copy a whole number of them
+    def pmos(current, what, split=1):
         count = fingers(current, PMOS_FINGER_A, what)
-        return mos("pfet_g5v0d10v5", 2.0 * count, 4.0, count)
+        return mos("pfet_g5v0d10v5", 2.0 * count, 4.0, count * split)
 
     def nmos(current, what):
         count = fingers(current, NMOS_FINGER_A, what)
@@ -1001,7 +1035,10 @@ def size_bias(s, vref, amp, hold, opamp, softstart, core_runs, prereg):
               "MNPULL": (amp["pull_up_master_a"], "pull-up master")}
     devices = {"MSHIFT": shift, "MFOLLOW": follow, "MSTART": start, "MPULLREF": amp["pull_up_master"]}
     for name, (current, what) in copies.items():
-        devices[name] = (pmos if name.startswith("MP") else nmos)(current, f"{name} ({what})")
+        if name in PMOS_ROW:
+            devices[name] = pmos(current, f"{name} ({what})", PMOS_ROW_SPLIT)
+        else:
+            devices[name] = (pmos if name.startswith("MP") else nmos)(current, f"{name} ({what})")
 
     # MSTART lifts D0 from zero; in operation its gate sits below D0 = VREF + MSHIFT's gate voltage
     start_leak = {}
@@ -1022,8 +1059,13 @@ def size_bias(s, vref, amp, hold, opamp, softstart, core_runs, prereg):
     leak_case, (leak, reference_error) = worst(start_leak, key=lambda value: value[1])
     s.check("reference error from the start device in operation", reference_error, 0.001, "")
 
+    total_length = bandgap.unit_length(width, ohms)
+    unit_length = series_unit(total_length, BIAS_RESISTOR_UNITS)
     bias = {"reference_a": reference, "resistor_ohm": ohms, "resistor_width_um": width,
-            "resistor_length_um": bandgap.unit_length(width, ohms), "devices": devices,
+            "resistor_units": BIAS_RESISTOR_UNITS, "resistor_length_um": unit_length,
+            "resistor_total_length_um": total_length,
+            "resistor_drawn_ohm": BIAS_RESISTOR_UNITS * bandgap.resistance(width, unit_length),
+            "resistor_whole_ohm": bandgap.resistance(width, total_length), "devices": devices,
             "copies": copies, "start_leak_a": leak, "start_leak_case": leak_case,
             "start_reference_error": reference_error,
             # branches from VIN in units of the reference: MPREF, MPSHIFT, MPRETURN, MPDETECT
@@ -1032,7 +1074,7 @@ def size_bias(s, vref, amp, hold, opamp, softstart, core_runs, prereg):
     nodes = ("tail", "nk", "detect", "sink", "h2", "vgate")
     found = spice.figures(output, ["reference"] + [f"copy_{node}" for node in nodes])
     measured = {node: found[f"copy_{node}"] for node in nodes}
-    bias["simulated_reference_a"] = found["reference"] / bandgap.resistance(width, bias["resistor_length_um"])
+    bias["simulated_reference_a"] = found["reference"] / bias["resistor_drawn_ohm"]
     bias["simulated_a"] = measured
     # the pull-up's five fingers copy the one-finger master less than five times over
     bias["designed_a"] = {"tail": amp["tail_a"], "nk": amp["n1_clamp_current_a"], "detect": softstart["tail_a"],

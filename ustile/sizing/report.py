@@ -86,6 +86,7 @@ def sizes(result):
                     "sense_ratio": startup["sense_ratio"], "release_ohm": startup["release_ohm"],
                     "release_w": startup["release_width_um"], "release_l": startup["release_length_um"]},
         "bias": {"reference_current_a": bias["reference_a"], "resistor_ohm": bias["resistor_ohm"],
+                 "resistor_units": int(bias["resistor_units"]),
                  "resistor_w": bias["resistor_width_um"], "resistor_l": bias["resistor_length_um"],
                  "pmos_finger_current_a": ldo.PMOS_FINGER_A, "nmos_finger_current_a": ldo.NMOS_FINGER_A,
                  "pull_up_master_current_a": amp["pull_up_master_a"]},
@@ -148,7 +149,8 @@ def devices(result):
         _mos("bandgap", "MSENSE", startup["sense"]),
         _resistor("bandgap", "RSTART", startup["release_width_um"], startup["release_length_um"])]
     table += [_mos("bias", name, bias["devices"][name]) for name in ("MSHIFT", "MFOLLOW", "MSTART")]
-    table.append(_resistor("bias", "RBIAS", bias["resistor_width_um"], bias["resistor_length_um"]))
+    table.append(_resistor("bias", _bus("RBIAS", bias["resistor_units"]), bias["resistor_width_um"],
+                           bias["resistor_length_um"]))
     table += [_mos("bias", name, bias["devices"][name]) for name in (
         "MPREF", "MPSHIFT", "MPTAIL", "MPCLAMP", "MPRETURN", "MPDETECT", "MPULLREF",
         "MNREF", "MNTAIL", "MNHOLD", "MNPULL")]
@@ -209,6 +211,10 @@ def _mv(value):
 
 def _size(entry):
     return f"{_g(float(entry['w']), 4)} / {_g(float(entry['l']), 3)} ({entry['nf']})"
+
+
+def _list(names):
+    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else names[0]
 
 
 def _op(op, current):
@@ -293,8 +299,8 @@ def report(result, coefficients):
          f"{_g(startup['release_length_um'])}", _si(startup["release_ohm"], "Ohm")],
         ["soft start (RSS)", f"{softstart['units']} bodies in series",
          f"{_g(softstart['unit_width_um'])} x {_g(softstart['unit_length_um'])}", _si(softstart["rss_ohm"], "Ohm")],
-        ["bias resistor", "VREF over it sets the 1 uA reference", f"{_g(result['bias']['resistor_width_um'])} x "
-         f"{_g(result['bias']['resistor_length_um'])}", _si(result["bias"]["resistor_ohm"], "Ohm")],
+        ["bias resistor (RBIAS)", f"VREF over it sets the 1 uA reference, {bias['resistor_units']} bodies in series",
+         f"{_g(bias['resistor_width_um'])} x {_g(bias['resistor_length_um'])}", _si(bias["resistor_drawn_ohm"], "Ohm")],
         ["Cc", f"{amp['cc_units']} cap_mim_m3_1 units of {_g(amp['cc_unit_side_um'])} um square", "",
          _si(amp["cc_f"], "F")],
         ["CP (pre-regulator)", f"{prereg['cp_units']} units", "", _si(prereg["cp_f"], "F")],
@@ -518,9 +524,21 @@ def report(result, coefficients):
         "``VREF``. MSTART lifts ``D0`` from zero at power-up. In operation its gate sits below ``D0`` and it "
         f"carries at most {_si(bias['start_leak_a'], 'A')} ({bias['start_leak_case']} C, at the highest "
         f"``VPRE``), which moves the reference by {_g(100 * bias['start_reference_error'], 2)} %. The pmos mirror "
-        f"from ``VIN`` is made of 2 / 4 fingers at {_si(ldo.PMOS_FINGER_A, 'A')} and the nmos mirror of 5 / 2 "
-        f"fingers at {_si(ldo.NMOS_FINGER_A, 'A')}, so every copy is a whole number of fingers of its master. "
-        "The last column comes from a run of the sized bias block at tt, 27 C and 3.3 V, each output held near "
+        f"from ``VIN`` counts its copies in 2 / 4 units at {_si(ldo.PMOS_FINGER_A, 'A')} and the nmos mirror in "
+        f"5 / 2 fingers at {_si(ldo.NMOS_FINGER_A, 'A')}, so every copy is a whole number of units of its master. "
+        f"{_list(ldo.PMOS_ROW)} are drawn in one interdigitated row on a common centroid, whose fingers pair "
+        f"around shared drains, so each of their units is drawn as {ldo.PMOS_ROW_SPLIT} fingers of "
+        f"{_g(2.0 / ldo.PMOS_ROW_SPLIT)} um and every count in the row is even. MPSHIFT and MPCLAMP are placed "
+        "apart with one 2 / 4 finger each. "
+        f"RBIAS is drawn as {bias['resistor_units']} bodies of {_g(bias['resistor_width_um'])} x "
+        f"{_g(bias['resistor_length_um'])} um in series, {_si(bias['resistor_drawn_ohm'], 'Ohm', 5)} against "
+        f"{_si(bias['resistor_whole_ohm'], 'Ohm', 5)} for one body of the whole "
+        f"{_g(bias['resistor_total_length_um'], 5)} um, because each body adds its own heads"
+        + (". " if math.isclose(bias["resistor_units"] * bias["resistor_length_um"],
+                                bias["resistor_total_length_um"], abs_tol=1e-9) else
+           f", and the units add up to {_g(bias['resistor_units'] * bias['resistor_length_um'], 6)} um, "
+           "the nearest sum on the layout grid. ")
+        + "The last column comes from a run of the sized bias block at tt, 27 C and 3.3 V, each output held near "
         "its voltage in regulation:\n")
     measured = {"MPTAIL": "tail", "MPCLAMP": "nk", "MPDETECT": "detect", "MNTAIL": "sink", "MNHOLD": "h2"}
     rows = []
@@ -536,7 +554,8 @@ def report(result, coefficients):
            if abs(bias["simulated_a"][node] / bias["designed_a"][node] - 1) > 0.1]
     out.append(
         "The kit's models do not scale a copy exactly with its finger count, so a copy whose fingers differ "
-        f"in number from its master's can stray: {', '.join(off)} and the pull-up stray by more than 10 % here.\n"
+        f"in number or width from its master's can stray: {', '.join(off)} and the pull-up stray by more than "
+        "10 % here.\n"
         if off else "Every copy lies within 10 % of its design current.\n")
 
     # soft start
@@ -555,7 +574,8 @@ def report(result, coefficients):
         f"The pull-down comparator is a pfet_g5v0d10v5 pair on a {_si(softstart['tail_a'], 'A')} tail (two pmos "
         f"fingers of the bias block). MDETECTA ({_size(softstart['detect_a'])}) takes ``VREFS`` and drives "
         f"``DOWN``, MDETECTB ({_size(softstart['detect_b'])}) takes ``VFB`` and drives the diode of the "
-        f"{_size(softstart['load'])} mirror. With the inputs equal, B carries two thirds of the tail and the "
+        f"{_size(softstart['load'])} mirror, all in {_g(ldo.COMPARATOR_FINGER_UM)} um fingers, so the pair is "
+        "drawn as BBAABB and the mirror as ABBA. With the inputs equal, B carries two thirds of the tail and the "
         "mirror holds ``DOWN`` at ground. ``DOWN`` rises only where the two sides carry equal currents, A at "
         "twice B's density, so the trip is the difference of their gate-source voltages at half the tail: "
         f"{_g(100 * softstart['trip_low'], 2)} % ({softstart['trip_low_case']} C) to "
