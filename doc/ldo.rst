@@ -42,7 +42,7 @@ Blocks
      - Q1 and eight Q8 units of the 3x3 pnp array, the branch strings RA and RB of 17 units of 5.73/123.94 with taps one unit below ``VREF`` (f = 0.94), and R1 as five series by three parallel units. The op amp has an nfet_01v8 input pair (150/10), thick-oxide cascodes, pfet loads (160/20) and MOUTPUT (18/2) driving ``VREF``, with CM (five MIM units) from its output to ``VREF`` and one MIM unit (CDA, CDB) from each of the pair's drains to ``GND``. MINJECT and MSENSE form the start-up path.
      - ``VPRE``
    * - ``bias``
-     - ``VREF`` over RBIAS (1.23 MOhm) sets 1 uA, which a pmos and an nmos mirror copy to the error amplifier's tail, its first-stage clamp, the bandgap op amp's tail, the gate hold, the driver's pull-up and the soft start's comparator.
+     - ``VREF`` over RBIAS (1.23 MOhm, two series units of 0.35/83.19) sets 1 uA, which a pmos and an nmos mirror copy to the error amplifier's tail, its first-stage clamp, the bandgap op amp's tail, the gate hold, the driver's pull-up and the soft start's comparator.
      - ``VIN``, ``VPRE``
    * - ``error_amp``
      - pfet pair (80/4 in 8 fingers) with nfet mirror loads (20/10), an nfet driver (14/1) whose drain is ``VGATE``, and a pfet pull-up (10/2 in 5 fingers). Cc (nine MIM units, 16.4 pF) in series with Rz (3.1 MOhm) from the first stage's output to ``VGATE``. MCLAMP holds the first stage's output where the driver keeps a little current, so that the amplifier does not wind up in dropout or after a load release.
@@ -54,13 +54,13 @@ Blocks
      - the pass device MPASS (800/0.5 in 80 fingers) and the feedback string of 55 units of 5.73/25.7, tapped at ``VFB`` 27 units above ``GND``
      - ``VIN``
    * - ``softstart``
-     - RSS (eight units, 10 MOhm) and CSS (eight MIM units, 14.5 pF) from ``VREF`` to ``VREFS``, the error amplifier's reference input, and a comparator that turns on MPULLDOWN on ``VOUT`` when ``VFB`` exceeds ``VREFS`` by about 2 %
+     - RSS (eight units, 10 MOhm) and CSS (eight MIM units, 14.5 pF) from ``VREF`` to ``VREFS``, the error amplifier's reference input, and a comparator (5/2 and 10/2 in 2.5 um fingers over a 5/4 mirror) that turns on MPULLDOWN on ``VOUT`` when ``VFB`` exceeds ``VREFS`` by about 2 %
      - ``VIN``
 
 Parts set on the schematic
 --------------------------
 
-The parts below were set with operating points of the schematic. The sizing derives each of them as well (``doc/sizing.rst``), and where a derivation asks for another value, the schematic's value is kept and the sizing report lists both. The currents of the table are read from the ``dc`` bench's deck at tt, 27 C and 3.3 V, at no load, with the device currents printed.
+The parts below were set with operating points of the schematic. The sizing derives each of them as well (``doc/sizing.rst``), and where a derivation asks for another value, the schematic's value is kept and the sizing report lists both. The currents of the table are read at tt, 27 C and 3.3 V, at no load, from the ``dc`` bench's operating point with every copy's current printed (``doc/runs/ldo_bias_currents.spice``, run by ``signoff sim doc/runs/ldo_counts.toml bias_currents --corner tt --schematic --at vdd=3.3 --at temp=27`` at commit 75e7672). Section Figures on the schematic gives the currents that the layout's finger counts moved.
 
 .. list-table::
    :header-rows: 1
@@ -71,34 +71,34 @@ The parts below were set with operating points of the schematic. The sizing deri
      - Current
    * - reference
      - MFOLLOW into RBIAS, MPREF
-     - 1.00 uA
+     - 0.986 uA
    * - level shift of ``VREF``
      - MPSHIFT into MSHIFT
-     - 249 nA
+     - 154 nA
    * - error amplifier tail
-     - MPTAIL (11 fingers of MPREF's 4)
-     - 2.75 uA
+     - MPTAIL (22 fingers of MPREF's 8)
+     - 2.71 uA
    * - first-stage clamp
      - MPCLAMP into MCLAMPREF and MCLAMPREPLICA
-     - 253 nA
+     - 157 nA
    * - nmos mirror reference
      - MPRETURN into MNREF
-     - 1.03 uA
+     - 1.02 uA
    * - bandgap op amp tail
      - MNTAIL into ``SINK``
-     - 1.99 uA
+     - 1.96 uA
    * - gate hold
      - MNHOLD through MSHIFT and MREPLICA
-     - 261 nA
+     - 258 nA
    * - driver pull-up reference
      - MNPULL into MPULLREF
-     - 2.10 uA
+     - 2.07 uA
    * - driver pull-up
      - MPULLUP (5 fingers of MPULLREF's 1)
-     - 10.2 uA
+     - 10.1 uA
    * - soft-start comparator tail
      - MPDETECT
-     - 500 nA
+     - 493 nA
    * - start-up release sense
      - MSENSE into RSTART
      - 393 nA
@@ -106,7 +106,7 @@ The parts below were set with operating points of the schematic. The sizing deri
      - MINJECT into ``VREF``
      - 0.1 fA
 
-**Bias.** MFOLLOW's source sits one gate-source voltage of MSHIFT above ``VREF``, and the two run at the same current density, so RBIAS sees ``VREF`` and carries ``VREF``/RBIAS. MSTART, from ``VIN`` with its gate on ``VPRE``, lifts the shift node when the mirror carries nothing and is off once it conducts (0.8e-24 A at the operating point). The pmos mirror is built of 2/4 fingers at 0.25 uA each, and the nmos mirror of 5/2 fingers at 0.125 uA each, so every output is a whole number of fingers.
+**Bias.** MFOLLOW's source sits one gate-source voltage of MSHIFT above ``VREF``, and the two run at the same current density, so RBIAS sees ``VREF`` and carries ``VREF``/RBIAS. MSTART, from ``VIN`` with its gate on ``VPRE``, lifts the shift node when the mirror carries nothing and is off once it conducts (0.8e-24 A at the operating point). The pmos mirror counts in 2/4 units of 0.25 uA, and the nmos mirror in 5/2 fingers of 0.125 uA, so every output is a whole number of units. MPREF, MPTAIL, MPRETURN and MPDETECT are drawn in one interdigitated row whose fingers pair around shared drains, so each of their units is two 1 um fingers and every count is even. MPSHIFT and MPCLAMP are placed apart with one 2 um finger each. The kit's models give a 1 um finger of pfet_g5v0d10v5 at L = 4 um about 1.6 times the current per um of a 2 um finger, so MPSHIFT and MPCLAMP carry about 0.63 of their design current, MFOLLOW's source sits 18 mV below ``VREF`` and the reference is 1.5 % low at tt and 27 C. RBIAS is two series units of 0.35/83.19, the length of the single body it replaces, and its two extra heads leave it 0.017 % lower.
 
 **Pre-regulator compensation.** CP is six MIM units, 10.9 pF, from M2's gate to ``GND``. The local loops page (``doc/ldo_loops.rst``) gives its margins.
 
@@ -118,7 +118,7 @@ The parts below were set with operating points of the schematic. The sizing deri
 
 **Soft start.** RSS and CSS make a time constant of about 145 us between ``VREF`` and ``VREFS``, which passes the overshoot of ``VREF`` towards ``VPRE`` during the input ramp (25 to 40 us in the sizing's stand-in) to the error amplifier reduced several times.
 
-**Pull-down.** The comparator's input devices are of 1:2 width (MDETECTA on ``VREFS``, MDETECTB on ``VFB``) over a mirror of equal devices. At balance MDETECTB takes two thirds of the tail, and ``DOWN`` sits low. The currents cross when ``VFB`` exceeds ``VREFS`` by n kT/q ln 2, about 25 mV or 2 % in weak inversion, and then MPULLDOWN sinks current from ``VOUT``. At the operating point the pull-down carries 2.3 pA.
+**Pull-down.** The comparator's input devices are of 1:2 width (MDETECTA on ``VREFS``, MDETECTB on ``VFB``) over a mirror of equal devices, all in 2.5 um fingers so that the pair is drawn as BBAABB and the mirror as ABBA. At balance MDETECTB takes two thirds of the tail, and ``DOWN`` sits low. The currents cross when ``VFB`` exceeds ``VREFS`` by n kT/q ln 2, about 25 mV or 2 % in weak inversion, and then MPULLDOWN sinks current from ``VOUT``. At the operating point the pull-down carries 5.5 pA (2.3 pA with the single 5 um fingers of the earlier schematic).
 
 Floor
 -----
@@ -214,6 +214,61 @@ Figures on the schematic
      - 307 uV at ff
 
 ``vout_mismatch`` read 2.4662 to 2.5096 V before CDA and CDB were added. The capacitors do not move the operating point, but the kit's cap_mim_m3_1 card draws a mismatch value of its own for each instance, which shifts the random draws of the devices after them, so each sample changed.
+
+The block layouts need other finger counts than the schematic first had: MPREF, MPTAIL, MPRETURN and MPDETECT in 1 um fingers of even count (8, 22, 8 and 4), MDETECTA, MDETECTB, MDLOADA and MDLOADB in 2.5 um fingers (2, 4, 2 and 2), and RBIAS as two series units, each device at its former total width or length (commit 75e7672). ``make views && signoff run signoff/ldo.toml`` was run pinned to three cores (``taskset -c 5,6,7``) while other jobs shared the machine, once at commit 4b43435 before the change (415 s), which gave every figure of the table above, and once at 75e7672 (597 s). Every binding row is still met on the schematic. Each row's range moved as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Row
+     - Before (4b43435)
+     - After (75e7672)
+   * - ``vout``
+     - 2.4854 to 2.5027 V
+     - 2.4850 to 2.5015 V
+   * - ``vout_mismatch``
+     - 2.4636 to 2.5076 V
+     - 2.4659 to 2.5083 V
+   * - ``dropout``
+     - 88.8 to 150.2 mV
+     - 88.7 to 150.1 mV
+   * - ``phase_margin``
+     - 60.2 to 87.6 deg
+     - 59.9 to 87.7 deg
+   * - ``line_regulation``
+     - -0.36 to 0.57 mV/V
+     - -0.25 to 0.87 mV/V (ff, 125 C)
+   * - ``quiescent_current``
+     - 23.4 to 38.4 uA
+     - 23.0 to 45.9 uA (ff, 125 C, 5.5 V)
+   * - ``undershoot``
+     - 9.2 to 40.5 mV
+     - 8.2 to 42.8 mV (ff, 125 C, 2.8 V, the last step)
+   * - ``startup``
+     - 2.4768 to 2.4994 V
+     - 2.4758 to 2.4997 V
+   * - ``thin_oxide_stress``
+     - 1.151 to 1.223 V
+     - 1.153 to 1.216 V
+   * - ``phase_margin_no_load`` (stretch)
+     - 27.1 to 79.7 deg, missed at 9 of 18 conditions
+     - 23.0 to 70.6 deg, missed at 11 of 18 conditions
+   * - ``reference_drift`` (stretch)
+     - 31.9 to 35.0 ppm/C
+     - 31.4 to 35.0 ppm/C
+   * - ``psrr`` (stretch)
+     - 21.6 to 29.7 dB
+     - 21.5 to 30.6 dB
+   * - ``output_noise`` (stretch)
+     - 260 to 307 uV
+     - 260 to 307 uV
+
+Two properties of the kit's pfet_g5v0d10v5 models cause most of the movement. The bias currents come from ``doc/runs/ldo_bias_currents.spice`` (``signoff sim doc/runs/ldo_counts.toml bias_currents --corner tt --schematic --at vdd=3.3 --at temp=27``) on each commit. At L = 4 um a 1 um finger carries about 1.6 times the current per um of a 2 um finger. MPSHIFT and MPCLAMP keep one 2 um finger, so at tt, 27 C and 3.3 V they fall from 249 and 253 nA to 154 and 157 nA. MSHIFT then runs at a lower density than MFOLLOW, ``X`` drops from 1.2274 to 1.2095 V, and the reference falls from 1.001 to 0.986 uA, taking every copy down by 1.3 to 1.5 %. The smaller first-stage clamp current lowers the no-load phase margin at 5.5 V by 7 to 23 degrees, so the stretch row is now also missed at 5.5 V at ss, 27 and 125 C (41.7 and 42.3 degrees). On a copy of 75e7672 with MPSHIFT and MPCLAMP as two 1 um fingers each, the same deck gave the bias block's currents of 4b43435 within 0.2 %, and ``signoff sim signoff/ldo.toml loop iq --corner tt,ss,ff --schematic --at vdd=5.5 --at temp=27`` gave a no-load margin of 66.7, 60.6 and 86.0 degrees at tt, ss and ff (67.6, 61.4 and 75.0 at 4b43435, 45.9, 41.7 and 62.2 at 75e7672).
+
+At ff the 1 um fingers also carry a large impact-ionization current in the kit's model. At 5.5 V input MPRETURN has 4.8 V across it, because its drain is the nmos mirror's gate (0.74 V). The same deck at 5.5 V and 27 C (``--corner ff,tt,ss --at vdd=5.5``) gives its drain-to-body current at ff as 551 nA beside a channel current of 1.24 uA, where the 2 um fingers gave 43 nA; at tt and ss it falls from 38 to 40 nA to almost nothing. That current flows into MNREF, so at ff and 5.5 V the nmos mirror and all that it feeds carry about 40 % more (the pull-up 18.3 against 13.5 uA), which raises the quiescent current there by 7.7 to 7.9 uA and moves the line regulation at ff. Two 1 um fingers for MPSHIFT and MPCLAMP leave this unchanged (46.6 uA at ff, 27 C and 5.5 V).
+
+The soft-start comparator keeps its split, and its trip moves down a little. ``doc/runs/softstart_comparator.spice`` holds the block's schematic alone on its designed 500 nA tail (``signoff sim doc/runs/softstart_comparator.toml comparator --corner tt,ss,ff --schematic --at temp=-40,27,125``, with ``build/netlist/softstart.spice`` netlisted from ``cells/ldo/softstart.sch`` alone). With the inputs equal MDETECTB carries 0.646 to 0.656 of the pair's channel current before and after, but the 2.5 um fingers add a drain-to-body current of 54 to 135 nA (at most 17 nA before), and ``DOWN`` reaches 0.6 V with ``VFB`` 1.99 to 3.78 % above ``VREFS`` (2.65 to 3.91 % at 4b43435).
 
 Operating points
 ----------------
