@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 200 30 0 1 {name=l5 lab=GND}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MDETECTA
 L=2
 W=5
-nf=1
+nf=2
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 620 0 0 1 {name=l9 lab=DETECT}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=MDETECTB
 L=2
 W=10
-nf=2
+nf=4
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 820 0 0 1 {name=l13 lab=DETECT}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 0 0 0 {name=MDLOADA
 L=4
 W=5
-nf=1
+nf=2
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 1020 0 0 1 {name=l17 lab=GND}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 0 0 0 {name=MDLOADB
 L=4
 W=5
-nf=1
+nf=2
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
