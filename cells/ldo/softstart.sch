@@ -83,6 +83,19 @@ C {devices/lab_pin.sym} 1420 -30 0 1 {name=l22 lab=VOUT}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l23 lab=DOWN}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l24 lab=GND}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l25 lab=GND}
+T {MDLOADDUMMY: the end dummies of the load row, whose inner strips are MB's drains} 1000 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 0 0 0 {name=MDLOADDUMMY
+L=4
+W=5
+nf=2
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l26 lab=MB}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l27 lab=GND}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l28 lab=GND}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l29 lab=GND}
 C {devices/iopin.sym} 0 200 0 1 {name=p1 lab=VREF}
 C {devices/iopin.sym} 0 240 0 1 {name=p2 lab=VREFS}
 C {devices/iopin.sym} 0 280 0 1 {name=p3 lab=VFB}
