@@ -69,6 +69,38 @@ Ports
 
 A unit's ports list the top plate first, then the bottom plate, which is the terminal order of the kit's model and of Magic's extraction.
 
+One-group bank
+--------------
+
+``ustile.primitives.mim_array.mim_bank`` draws a bank of units that all belong to one capacitor, such as the LDO's soft-start capacitor. It takes a pattern of one letter, for which ``bank_pattern(units, columns)`` writes a full grid (``bank_pattern(8, 2)`` gives ``AA/AA/AA/AA``), the top-plate net and the bottom-plate net. The bank has no dummy ring. Every unit stands on one met3 sheet, the bottom plate, and the top plates are joined by met4 straps across the gaps in a spanning tree, so no met4 shape closes a ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Parameter
+     - Meaning
+     - Rule
+   * - ``w_um``, ``l_um``
+     - capm width and length of a unit
+     - at least 1 um (capm.1), and 2.15 um when the bank holds more than one unit, so that a 2 um strap fits on the plate
+   * - ``pattern``
+     - rows of one letter, top row first
+     - a second letter, ragged rows or other characters raise ``ValueError``
+   * - ``top``, ``bottom``
+     - top-plate and bottom-plate nets
+     - must differ
+   * - ``gap_um``
+     - capm to capm
+     - at least 1.05 um, 1.05 um by default
+   * - ``units``, ``columns`` (``bank_pattern``)
+     - unit count and units a row
+     - whole numbers of at least one, and the count must fill its rows
+
+Because the bottom plate is one sheet, capm.11 and capm.2b do not apply between units, and capm.2a (0.84 um) would allow a narrower gap. Magic's met4.5a sets the least gap instead. It takes the part of a strap within 0.4 um of a plate wider than 3 um as that plate's halo, and the halo pieces of the two plates on one strap must touch or stand 0.4 um apart. The met4 plates stand 0.15 um further apart than the capm, so the gap is at least 3 x 0.4 - 0.15 = 1.05 um. In the soft-start block a bank with a 1 um gap failed Magic's DRC on both edges of each of its seven straps (met4.5a, from ``signoff run signoff/ldo.toml --only drc,lvs,pex``).
+
+The bank's ports are the met4 plate of the unit in the top left corner (the top plate) and the met3 sheet (the bottom plate). The caller reaches the sheet through a met3 tab and the plate through a via stack clear of the sheet by capm.11.
+
 Test cell
 ---------
 

@@ -309,3 +309,105 @@ def test_cell_labels_and_substrate_tap(tmp_path):
     assert not top.shapes(layout.layer(*kit.LAYERS["tap"])).is_empty()
     assert not top.shapes(layout.layer(*kit.LAYERS["psdm"])).is_empty()
     assert sum(1 for _ in top.shapes(layout.layer(*kit.LAYERS["capm"])).each()) == 36
+
+
+# one-group bank
+
+def draw_bank(pattern="AA/AA/AA/AA", w=30, l=30, **options):
+    layout = shapes.new_layout()
+    return array_module.mim_bank(layout, w, l, pattern, "VREFS", "GND", **options)
+
+
+@pytest.mark.parametrize("units, columns, pattern", [(8, 2, "AA/AA/AA/AA"), (8, 4, "AAAA/AAAA"), (1, 1, "A")])
+def test_bank_pattern_fills_the_grid(units, columns, pattern):
+    assert array_module.bank_pattern(units, columns) == pattern
+
+
+@pytest.mark.parametrize("units, columns, words", [
+    (7, 2, "7 units do not fill rows of 2"),
+    (9, 4, "9 units do not fill rows of 4"),
+    (0, 2, "units = 0"),
+    (-8, 2, "units = -8"),
+    (8, 0, "columns = 0"),
+    (8.0, 2, "units = 8.0"),
+])
+def test_bank_pattern_refuses_a_bad_count(units, columns, words):
+    with pytest.raises(ValueError, match=words):
+        array_module.bank_pattern(units, columns)
+
+
+@pytest.mark.parametrize("pattern", ["AB/BA", "AAAA/AAAB", "ABBA"])
+def test_bank_refuses_a_second_group(pattern):
+    with pytest.raises(ValueError, match="a bank holds exactly one"):
+        draw_bank(pattern, w=8, l=8)
+
+
+def test_bank_refuses_a_ragged_grid_and_shared_nets():
+    with pytest.raises(ValueError, match="rectangular"):
+        draw_bank("AA/A", w=8, l=8)
+    with pytest.raises(ValueError, match="must differ"):
+        array_module.mim_bank(shapes.new_layout(), 8, 8, "AA", "GND", "GND")
+
+
+def test_bank_gap_just_below_the_strap_halo():
+    with pytest.raises(ValueError, match=r"1045 nm .* 1050 nm \(met4.5a\)"):
+        draw_bank(w=8, l=8, gap_um=1.045)
+    with pytest.raises(ValueError, match="met4.5a"):
+        draw_bank(w=8, l=8, gap_um=0.84)
+    assert draw_bank(w=8, l=8, gap_um=1.05).cell.name == "mim_bank_w8000_l8000_4x2_g1050"
+
+
+def test_bank_unit_too_narrow_for_a_strap():
+    least = array_module.STRAP + 2 * mim.TOP_INSET
+    with pytest.raises(ValueError, match="narrower than the 2000 nm met4 strap"):
+        draw_bank(w=(least - 5) / 1000)
+    draw_bank(w=least / 1000)
+    assert len(draw_bank("A", w=1, l=1).units) == 1
+
+
+def test_bank_units_and_strapping_read_back():
+    bank = draw_bank()
+    cell = bank.cell
+    assert sum(1 for _ in cell.each_inst()) == 8
+
+    # flat, so that a net inside one unit cell is not the same net in every unit
+    cell.flatten(True)
+    capm = region(cell, "capm")
+    assert capm.count() == 8
+    probe = nets(cell)
+    top, bottom = (probe(port.layer, *centre(port.box)) for port in bank.ports)
+    assert top != bottom
+    for polygon in capm.each():
+        box = polygon.bbox()
+        assert probe("met4", box.center().x, box.center().y) == top
+        assert probe("met3", box.left - 100, box.bottom - 100) == bottom
+    assert region(cell, "met3").count() == 1
+    assert all(polygon.holes() == 0 for polygon in region(cell, "met4").each())
+    assert [(port.name, port.layer) for port in bank.ports] == [("VREFS", "met4"), ("GND", "met3")]
+
+
+def test_bank_without_its_straps_reads_back_apart():
+    bank = draw_bank("AA/AA", w=8, l=8)
+    cell = bank.cell
+    straps = cell.shapes(shapes.layer(cell.layout(), "met4"))
+    assert straps.size() == 3
+    straps.clear()
+    cell.flatten(True)
+    probe = nets(cell)
+    plates = {probe("met4", *centre(box)) for _, _, box in bank.units}
+    assert len(plates) == 4
+
+
+def test_bank_rules():
+    bank = draw_bank()
+    cell = bank.cell
+    cell.flatten(True)
+    capm, met4 = region(cell, "capm"), region(cell, "met4")
+    assert capm.space_check(kit.RULES["capm.2a"]).is_empty()
+    assert met4.width_check(kit.RULES["m4.1"]).is_empty()
+
+    # the halo pieces of the two plates on a strap (met4.5a)
+    huge = met4.sized(-1500).sized(1500)
+    halo = (huge.sized(400) - huge) & met4
+    assert halo.space_check(kit.RULES["m4.5ab"]).is_empty()
+    assert region(cell, "met3").enclosing_check(capm, kit.RULES["capm.3"]).is_empty()

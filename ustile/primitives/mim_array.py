@@ -1,8 +1,9 @@
-"""Two groups of cap_mim_m3_1 units on a common centroid, inside a ring of dummy units.
+"""cap_mim_m3_1 units in a grid: two groups on a common centroid inside a ring of dummy units, or one bank.
 
-The active units sit on one met3 sheet, the common bottom plate. One group
-joins its top plates on met4 inside the grid, the other through a path in
-the gap around the active units.
+The active units sit on one met3 sheet, the common bottom plate. In the
+array one group joins its top plates on met4 inside the grid, the other
+through a path in the gap around the active units. A bank holds one group
+and no dummies, its top plates strapped on met4 inside the grid.
 """
 
 import re
@@ -34,8 +35,25 @@ GAP_RULES = (
     (kit.RULES["capm.2b"] + 2 * kit.RULES["capm.3"], "capm.2b"),
     (kit.RULES["capm.2a"], "capm.2a"),
 )
+# Magic takes a strap within 0.4 um of each plate as part of that plate's halo, and the two halo
+# pieces on one strap must touch or stand 0.4 um apart (met4.5a), so the plates stand 1.2 um apart
+BANK_GAP_RULES = (
+    (kit.RULES["capm.2a"], "capm.2a"),
+    (3 * kit.RULES["m4.5ab"] - 2 * mim.TOP_INSET, "met4.5a"),
+)
 BAND_OFFSET = CLEARANCE - mim.TOP_INSET
 SIDE_FOR_ROUTING = 2 * (mim.TOP_INSET + LINK + CLEARANCE) + STRAP
+
+
+@dataclass
+class Bank:
+    cell: object
+    ports: list        # top plate (met4), then bottom plate (met3)
+    units: list        # (row, column, capm box)
+    rows: list
+    layout: object = None
+    width: int = 0
+    height: int = 0
 
 
 @dataclass
@@ -87,13 +105,19 @@ def centroids(rows):
             for letter, spots in places.items()}
 
 
-def check_pattern(pattern, ratio=None):
+def grid_rows(pattern):
+    """The rows of a pattern, which must be capital letters in a rectangle."""
     rows = split(pattern)
     if not rows or not all(re.fullmatch(r"[A-Z]+", row or "") for row in rows):
         raise ValueError(f"pattern {pattern!r} must be rows of capital letters, one a unit")
     lengths = sorted({len(row) for row in rows})
     if len(lengths) > 1:
         raise ValueError(f"pattern {pattern!r} has rows of {', '.join(map(str, lengths))} units; the grid must be rectangular")
+    return rows
+
+
+def check_pattern(pattern, ratio=None):
+    rows = grid_rows(pattern)
     groups = sorted(set("".join(rows)))
     if len(groups) != 2:
         raise ValueError(f"pattern {pattern!r} has {len(groups)} group(s) ({''.join(groups)}); an array holds exactly two")
@@ -450,3 +474,68 @@ def mim_array(layout, w_um, l_um, pattern, plates, bottom, supply, gap_um=2.0,
 
     bbox = cell.bbox()
     return Array(cell, ports, units, inner, rows, layout, bbox.width(), bbox.height())
+
+
+# one-group bank
+
+def bank_pattern(units, columns, letter="A"):
+    """The pattern of a full grid of `units` in rows of `columns`, top row first."""
+    for name, value in (("units", units), ("columns", columns)):
+        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+            raise ValueError(f"{name} = {value!r}: a bank needs a whole number of at least one")
+    if units % columns:
+        raise ValueError(f"{units} units do not fill rows of {columns}; a bank is a full grid")
+    return "/".join([letter * columns] * (units // columns))
+
+
+def check_bank(pattern):
+    rows = grid_rows(pattern)
+    groups = sorted(set("".join(rows)))
+    if len(groups) != 1:
+        raise ValueError(f"pattern {pattern!r} has {len(groups)} groups ({''.join(groups)}); a bank holds exactly one")
+    return rows
+
+
+def mim_bank(layout, w_um, l_um, pattern, top, bottom, gap_um=1.05, kit_name=kit.NAME):
+    """One group of w_um x l_um units in the pattern's grid, with no dummies.
+
+    Every unit stands on one met3 sheet, the bottom plate, and the top plates
+    are strapped on met4 in a spanning tree, so no met4 shape closes a ring.
+    """
+    kit.check_kit(kit_name)
+    w, l, gap = kit.nm(w_um), kit.nm(l_um), kit.nm(gap_um)
+    mim.check(w, l)
+    rows = check_bank(pattern)
+    if top == bottom:
+        raise ValueError(f"top and bottom plate are both {top}; they must differ")
+    least, rule = max(BANK_GAP_RULES)
+    if gap < least:
+        raise ValueError(f"gap of {gap} nm between units is below {least} nm ({rule})")
+    least_side = STRAP + 2 * mim.TOP_INSET
+    if min(w, l) < least_side and len(rows) * len(rows[0]) > 1:
+        raise ValueError(f"unit side of {min(w, l)} nm is narrower than the {STRAP} nm met4 strap on its plate "
+                         f"({least_side} nm needed)")
+
+    cell = layout.create_cell(f"mim_bank_w{w}_l{l}_{len(rows)}x{len(rows[0])}_g{gap}")
+    unit_cell = layout.create_cell(f"{mim.DEVICE}_w{w}_l{l}")
+    mim.unit(unit_cell, w_um, l_um, kit_name=kit_name)
+    grid = Grid(rows, w, l, gap)
+
+    # units
+    units = [(r, c, grid.capm(r, c)) for r, text in enumerate(rows) for c in range(len(text))]
+    for _, _, capm in units:
+        cell.insert(kdb.CellInstArray(unit_cell.cell_index(), kdb.Trans(capm[0], capm[1])))
+
+    # bottom plate
+    left, lower, right, upper = grid.core()
+    enclosure = kit.RULES["capm.3"]
+    sheet = shapes.box(cell, "met3", left - enclosure, lower - enclosure, right + enclosure, upper + enclosure)
+
+    # top plates
+    straps, _, _ = plan(rows, rows[0][0], True)
+    for first, second in straps:
+        strap(cell, grid, first, second)
+
+    ports = [shapes.Port(top, "met4", grid.top(0, 0)), shapes.Port(bottom, "met3", sheet)]
+    bbox = cell.bbox()
+    return Bank(cell, ports, units, rows, layout, bbox.width(), bbox.height())
