@@ -166,12 +166,15 @@ route.straight(top, "met2", (centre_x, middle(detect_tracks["DOWN"])[1]), (centr
                TRACK)
 route.via_stack(top, (centre_x, gap_y), "met1", "met2")
 route.straight(top, "met1", (centre_x, gap_y), (middle(route.port(pull_down_ports, "DOWN").box)[0], gap_y), WIRE)
+# the geometric check names the drains of both rows, so the inner nets DOWN and MB carry labels too
+ports.append(pin("DOWN", "met1", (centre_x + pull_down_x) // 2 // kit.GRID * kit.GRID, gap_y))
 
 # MB: the comparator's MB track down to the load's gate bar
 mb_x = middle(route.port(detect_ports, "MB").box)[0]
 mb_bar = route.port(load_ports, "MB").box
 route.straight(top, "met2", (mb_x, middle(detect_tracks["MB"])[1]), (mb_x, middle(mb_bar)[1]), TRACK)
 route.via_stack(top, (mb_x, middle(mb_bar)[1]), "met1", "met2")
+ports.append(pin("MB", "met2", mb_x, gap_y))
 
 # GND: taps of the string, both rows and the pull-down, and the bank's plate
 detect_substrate = route.port(detect_ports, "GND").box
