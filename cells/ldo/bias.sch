@@ -44,18 +44,18 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l56 lab=VIN}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l57 lab=VPRE}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l58 lab=D0}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l59 lab=GND}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 0 0 0 {name=RBIAS
-L=166.38
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 0 0 0 {name=RBIAS[1:0]
+L=83.19
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 400 -30 0 1 {name=l9 lab=X}
-C {devices/lab_pin.sym} 400 30 0 1 {name=l10 lab=GND}
+C {devices/lab_pin.sym} 400 -30 0 1 {name=l9 lab=XR1,X}
+C {devices/lab_pin.sym} 400 30 0 1 {name=l10 lab=GND,XR1}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l11 lab=GND}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=MPREF
 L=4
 W=8
-nf=4
+nf=8
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 220 400 0 1 {name=l19 lab=VIN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 400 0 0 {name=MPTAIL
 L=4
 W=22
-nf=11
+nf=22
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 620 400 0 1 {name=l27 lab=VIN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 400 0 0 {name=MPRETURN
 L=4
 W=8
-nf=4
+nf=8
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 820 400 0 1 {name=l31 lab=VIN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 400 0 0 {name=MPDETECT
 L=4
 W=4
-nf=2
+nf=4
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
