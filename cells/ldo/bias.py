@@ -8,7 +8,8 @@ from ustile.primitives.guard_ring import ptap_ring
 from ustile.primitives.mirror import mirror
 from ustile.primitives.resistor_string import resistor_string
 
-# finger pairs around a shared drain: the left half of each palindrome, then its middle pair
+# finger pairs around a shared drain: the left half of each palindrome, then its middle pair.
+# MPRETURN's pairs come after MPDETECT's, so NB gets the lowest track and drops to the nmos row clear of the others.
 PMOS_PAIRS = ("BABDBCBCBA", "B")
 NMOS_PAIRS = ("DBADBDBABD", "C")
 PMOS_GROUPS = {"A": ("MPREF", "PB"), "B": ("MPTAIL", "TAIL"), "C": ("MPRETURN", "NB"), "D": ("MPDETECT", "DETECT")}
@@ -16,7 +17,6 @@ NMOS_GROUPS = {"A": ("MNREF", "NB"), "B": ("MNTAIL", "SINK"), "C": ("MNHOLD", "H
 
 # spacing in nm; the pfet rows abut, so their n-wells merge (nwell.8 asks 2 um between separate ones)
 ROW_GAP = 1400
-WELL_GAP = 1500
 BAND_GAP = 1000
 RING_CLEARANCE = 500
 RING_WIDTH = 410
@@ -144,40 +144,40 @@ size = devices(__file__)
 layout = shapes.new_layout()
 top = testcell.top_cell(layout, "bias")
 
-# place the pfet band: MPULLREF, the pmos mirror, MPSHIFT and MPCLAMP with their gate bars level, then MSTART
+# place the pfet band: MPULLREF, the pmos mirror, MPCLAMP and MPSHIFT, gate bars level, n-wells merged
 pmos = matched(layout, "pfet_g5v0d10v5", PMOS_GROUPS, PMOS_PAIRS, size, "VIN", "GND")
 pullref = single(layout, "MPULLREF", size["MPULLREF"], ["VIN", "PBU"], "PBU", "VIN", "GND")
-pshift = single(layout, "MPSHIFT", size["MPSHIFT"], ["D0", "VIN"], "PB", "VIN", "GND")
 pclamp = single(layout, "MPCLAMP", size["MPCLAMP"], ["VIN", "NK"], "PB", "VIN", "GND")
-start = single(layout, "MSTART", size["MSTART"], ["VIN", "D0"], "VPRE", "GND")
+pshift = single(layout, "MPSHIFT", size["MPSHIFT"], ["VIN", "D0"], "PB", "VIN", "GND")
 
 bar = box_of(pmos.ports, "PB")[1]
 pullref_ports, pullref_box = put(top, pullref, 0, bar - box_of(pullref.ports, "PBU")[1])
 pmos_ports, pmos_box = put(top, pmos, pullref_box.right, 0)
-pshift_ports, pshift_box = put(top, pshift, pmos_box.right, bar - box_of(pshift.ports, "PB")[1])
-pclamp_ports, pclamp_box = put(top, pclamp, pshift_box.right, bar - box_of(pclamp.ports, "PB")[1])
-# MSTART's drain track level with the clamp's n-tap, so one met1 wire joins them
-supply = centre(box_of(pclamp_ports, "VIN"))[1]
-start_ports, start_box = put(top, start, pclamp_box.right + WELL_GAP, supply - centre(track(start, "VIN"))[1])
-band = min(box.bottom for box in (pullref_box, pmos_box, pshift_box, pclamp_box, start_box)) - BAND_GAP
+pclamp_ports, pclamp_box = put(top, pclamp, pmos_box.right, bar - box_of(pclamp.ports, "PB")[1])
+pshift_ports, pshift_box = put(top, pshift, pclamp_box.right, bar - box_of(pshift.ports, "PB")[1])
+band = min(box.bottom for box in (pullref_box, pmos_box, pclamp_box, pshift_box)) - BAND_GAP
 
-# place the nfet band: the nmos mirror in its ring, RBIAS turned along x, MFOLLOW and MSHIFT
+# place the nfet band: the nmos mirror in its ring, RBIAS turned along x, and MSTART under MPSHIFT's n-tap
 nmos = matched(layout, "nfet_g5v0d10v5", NMOS_GROUPS, NMOS_PAIRS, size, "GND")
-follow = single(layout, "MFOLLOW", size["MFOLLOW"], ["PB", "X", "PB", "X", "PB"], "D0", "GND")
-shift = single(layout, "MSHIFT", size["MSHIFT"], ["VREF", "D0"], "D0", "GND")
 resistor = size["RBIAS[1:0]"]
 units = unit_count(resistor)
 string = resistor_string(layout, resistor["w"], resistor["l"], "A" * units,
                          ["X"] + [f"XR{index}" for index in range(1, units)] + ["RBOT"], "GND")
+start = single(layout, "MSTART", size["MSTART"], ["VIN", "D0"], "VPRE", "GND")
 
-follow_y = band - follow.cell.bbox().top
-ring_y = follow_y + follow.cell.bbox().bottom + RING_WIDTH
 extent = nmos.cell.bbox()
-ring = ptap_ring(layout, (extent.width() + 2 * RING_CLEARANCE) / 1000, (extent.height() + 2 * RING_CLEARANCE) / 1000,
-                 RING_WIDTH / 1000, net="GND")
+hole = (extent.width() + 2 * RING_CLEARANCE, extent.height() + 2 * RING_CLEARANCE)
+ring_y = band - RING_WIDTH - hole[1]
+ring = ptap_ring(layout, hole[0] / 1000, hole[1] / 1000, RING_WIDTH / 1000, net="GND")
 testcell.place(top, ring.cell, RING_WIDTH, ring_y)
 ring = ring.at(RING_WIDTH, ring_y)
 nmos_ports, nmos_box = put(top, nmos, RING_WIDTH + RING_CLEARANCE, ring_y + RING_CLEARANCE - extent.bottom)
+floor = ring.outline[1]
+
+# the column beside both bands: MFOLLOW and MSHIFT, standing on the ring's floor
+follow = single(layout, "MFOLLOW", size["MFOLLOW"], ["PB", "X", "PB", "X", "PB"], "D0", "GND")
+shift = single(layout, "MSHIFT", size["MSHIFT"], ["VREF", "D0"], "D0", "GND")
+follow_y = floor - follow.cell.bbox().bottom
 
 # RBIAS's X head level with MFOLLOW's X track, so one met2 wire joins them
 quarter = kdb.Trans(kdb.Trans.R90, 0, 0)
@@ -187,27 +187,39 @@ string_trans = kdb.Trans(kdb.Trans.R90, ring.outline[2] + ROW_GAP - (quarter * s
 top.insert(kdb.CellInstArray(string.cell.cell_index(), string_trans))
 string_ports = turned(string.ports, string_trans)
 string_box = string_trans * string.cell.bbox()
-follow_ports, follow_box = put(top, follow, string_box.right + ROW_GAP, follow_y)
+
+# MSTART's drain strip under MPSHIFT's n-tap, so one met2 drop joins them
+supply = box_of(pshift_ports, "VIN")
+start_x = centre(supply)[0] - centre(track(start, "VIN"))[0] + start.cell.bbox().left
+if start_x < string_box.right + ROW_GAP:
+    raise ValueError("MSTART does not fit between RBIAS and the column")
+start_ports, start_box = put(top, start, start_x, band - start.cell.bbox().top)
+
+# two drops share the gap before the column: D0 on the left, PB on the right
+d0_x = kit.snap_down(max(pshift_box.right, start_box.right) + ROW_GAP // 2)
+pb_x = d0_x + DROP + 2 * STRAP
+follow_ports, follow_box = put(top, follow, pb_x + ROW_GAP // 2, follow_y)
 shift_ports, shift_box = put(top, shift, follow_box.right + ROW_GAP, follow_y)
 
-# wire PB: the mirror's gate bar through MPSHIFT's and MPCLAMP's, and down to MFOLLOW's drain track
+# wire PB: the mirror's gate bar through MPCLAMP's and MPSHIFT's, down the gap and into MFOLLOW's drain track
 gate = box_of(pmos_ports, "PB")
-clamp_gate = box_of(pclamp_ports, "PB")
 level = centre(gate)[1]
-route.straight(top, "met1", (gate[2] - STRAP // 2, level), (clamp_gate[0] + STRAP // 2, level), gate[3] - gate[1])
+route.straight(top, "met1", (gate[2] - STRAP // 2, level), (pb_x, level), gate[3] - gate[1])
+route.via_stack(top, (pb_x, level), "met1", "met2")
 drain = box_of(follow_ports, "PB", "met2")
-drop(top, middle(*overlap(clamp_gate, drain, STRAP)), level, centre(drain)[1], lands_upper=True)
+route.wire(top, "met2", [(pb_x, level), (pb_x, centre(drain)[1]), (drain[0] + DROP // 2, centre(drain)[1])], DROP)
 
-# wire D0: MSHIFT's and MFOLLOW's gate bars, MSTART's source and MPSHIFT's drain
-shift_gate = box_of(shift_ports, "D0", "met1")
+# wire D0: MPSHIFT's drain and MSTART's source down the gap, across to MFOLLOW's and MSHIFT's gate bars
+shift_drain = box_of(pshift_ports, "D0", "met2")
+start_source = box_of(start_ports, "D0", "met2")
+route.wire(top, "met2", [(shift_drain[0] + DROP // 2, centre(shift_drain)[1]), (d0_x, centre(shift_drain)[1]),
+                         (d0_x, centre(start_source)[1]), (start_source[0] + DROP // 2, centre(start_source)[1])],
+           DROP)
 follow_gate = box_of(follow_ports, "D0")
-shift_drain = centre(box_of(pshift_ports, "D0", "met2"))
-start_source = centre(box_of(start_ports, "D0", "met2"))
+shift_gate = box_of(shift_ports, "D0", "met1")
 level = centre(follow_gate)[1]
-route.straight(top, "met1", (min(shift_drain[0], follow_gate[0] + STRAP // 2), level),
-               (max(start_source[0], shift_gate[2] - STRAP // 2), level), follow_gate[3] - follow_gate[1])
-drop(top, shift_drain[0], shift_drain[1], level, lands_lower=True)
-drop(top, start_source[0], start_source[1], level, lands_lower=True)
+route.via_stack(top, (d0_x, level), "met1", "met2")
+route.straight(top, "met1", (d0_x, level), (shift_gate[2] - STRAP // 2, level), follow_gate[3] - follow_gate[1])
 
 # wire X: MFOLLOW's source track over the resistor's tap to its X head
 source = box_of(follow_ports, "X", "met2")
@@ -227,16 +239,14 @@ gate = centre(box_of(pullref_ports, "PBU"))
 route.wire(top, "met2", [(drain[0] + DROP // 2, centre(drain)[1]), (gate[0], centre(drain)[1]), gate], DROP)
 route.via_stack(top, gate, "met1", "met2")
 
-# wire VIN: the n-taps in a chain, then MSTART's drain
-for first, second in ((pullref_ports, pmos_ports), (pmos_ports, pshift_ports), (pshift_ports, pclamp_ports)):
+# wire VIN: the n-taps in a chain, and down to MSTART's drain
+for first, second in ((pullref_ports, pmos_ports), (pmos_ports, pclamp_ports), (pclamp_ports, pshift_ports)):
     join(top, box_of(first, "VIN"), box_of(second, "VIN"))
-tap = box_of(pclamp_ports, "VIN")
-route.straight(top, "met1", (tap[2] - STRAP // 2, supply), (centre(box_of(start_ports, "VIN", "met2"))[0], supply),
-               STRAP)
+drain = centre(box_of(start_ports, "VIN", "met2"))
+drop(top, drain[0], centre(supply)[1], drain[1], lands_upper=True)
 
-# wire GND: the pfet band's substrate taps, straps down to the ring, and RBIAS to the ring and MFOLLOW
-for first, second in ((pullref_ports, pmos_ports), (pmos_ports, pshift_ports), (pshift_ports, pclamp_ports),
-                      (pclamp_ports, start_ports)):
+# wire GND: the pfet band's substrate taps, straps down to the ring, and along the floor through RBIAS's tap
+for first, second in ((pullref_ports, pmos_ports), (pmos_ports, pclamp_ports), (pclamp_ports, pshift_ports)):
     join(top, box_of(first, "GND"), box_of(second, "GND"))
 substrate = box_of(pmos_ports, "GND")
 ring_top = ring.metal["top"]
@@ -255,6 +265,9 @@ route.straight(top, "met1", centre(foot), (centre(string_tap)[0], centre(foot)[1
 body = box_of(follow_ports, "GND")
 route.straight(top, "met1", (centre(string_tap)[0], centre(body)[1]), (body[0] + STRAP // 2, centre(body)[1]), STRAP)
 join(top, body, box_of(shift_ports, "GND"))
+start_body = box_of(start_ports, "GND")
+route.straight(top, "met1", (centre(start_body)[0], centre(start_body)[1]), (centre(start_body)[0], centre(body)[1]),
+               STRAP)
 
 # label the pins, and PB, NB, D0 and X for the geometric check and the benches
 pins = [route.port(pmos_ports, "VIN"), route.port(pmos_ports, "GND"), route.port(start_ports, "VPRE"),
