@@ -159,7 +159,7 @@ band = min(box.bottom for box in (pullref_box, pmos_box, pclamp_box, pshift_box)
 
 # place the nfet band: the nmos mirror in its ring, RBIAS turned along x, and MSTART under MPSHIFT's n-tap
 nmos = matched(layout, "nfet_g5v0d10v5", NMOS_GROUPS, NMOS_PAIRS, size, "GND")
-resistor = size["RBIAS[1:0]"]
+resistor = next(entry for name, entry in size.items() if re.fullmatch(r"RBIAS(\[\d+:\d+\])?", name))
 units = unit_count(resistor)
 string = resistor_string(layout, resistor["w"], resistor["l"], "A" * units,
                          ["X"] + [f"XR{index}" for index in range(1, units)] + ["RBOT"], "GND")
