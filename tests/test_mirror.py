@@ -174,3 +174,23 @@ def test_close_metal_of_two_nets_is_refused():
 
 def test_reference_letter_is_a():
     assert mirror_module.REFERENCE == "A"
+
+
+def test_track_slots_set_the_tap_level():
+    from ustile.devices import mos
+    from ustile import shapes as drawing
+
+    layout = drawing.new_layout()
+    three = mos.row(layout, "three_tracks", "pfet_g5v0d10v5", 1000, 4000, "AAAAAA",
+                    ["VIN", "P", "VIN", "Q", "VIN", "R", "VIN"], "G", "VIN", substrate_net="GND")
+    one = mos.row(layout, "one_track", "pfet_g5v0d10v5", 1000, 4000, "AA", ["VIN", "P", "VIN"], "G", "VIN",
+                  substrate_net="GND")
+    slotted = mos.row(layout, "one_track_three_slots", "pfet_g5v0d10v5", 1000, 4000, "AA", ["VIN", "P", "VIN"],
+                      "G", "VIN", substrate_net="GND", track_slots=3)
+
+    def tap(row):
+        return next(port.box for port in row.ports if port.name == "VIN")[1]
+
+    assert tap(slotted) == tap(three)
+    assert tap(one) > tap(three)
+    assert len(slotted.tracks) == 1

@@ -488,8 +488,8 @@ def test_pmos_row_has_even_counts_of_one_finger_width(sizing):
         assert devices[name]["w"] == pytest.approx(2.0 * current / ldo.PMOS_FINGER_A)
         assert devices[name]["w"] / devices[name]["nf"] == pytest.approx(1.0)
         assert devices[name]["nf"] % 2 == 0 and devices[name]["l"] == 4.0
-    for name in ("MPSHIFT", "MPCLAMP"):
-        assert (devices[name]["w"], devices[name]["l"], devices[name]["nf"]) == (2.0, 4.0, 1)
+    for name in ldo.PMOS_APART:
+        assert (devices[name]["w"], devices[name]["l"], devices[name]["nf"]) == (2.0, 4.0, 2)
 
 
 def test_nmos_row_keeps_its_counts(sizing):

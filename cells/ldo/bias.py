@@ -62,13 +62,13 @@ def matched(layout, device, groups, pairs, sizes, supply, substrate=None):
                   drains={letter: net for letter, (_, net) in groups.items()}, supply=supply, substrate=substrate)
 
 
-def single(layout, name, entry, strips, gate, body, substrate=None):
+def single(layout, name, entry, strips, gate, body, substrate=None, track_slots=0):
     """One device in a row of its own."""
     fingers = entry["nf"]
     polarity = kit.mos(entry["model"])["polarity"]
     return mos.row(layout, f"bias_{name.lower()}", entry["model"], kit.nm(entry["w"] / fingers),
                    kit.nm(entry["l"]), "A" * fingers, strips, gate_net=gate, body_net=body,
-                   substrate_net=substrate if polarity == "p" else None)
+                   substrate_net=substrate if polarity == "p" else None, track_slots=track_slots)
 
 
 def track(row, net):
@@ -147,8 +147,10 @@ top = testcell.top_cell(layout, "bias")
 # place the pfet band: MPULLREF, the pmos mirror, MPCLAMP and MPSHIFT, gate bars level, n-wells merged
 pmos = matched(layout, "pfet_g5v0d10v5", PMOS_GROUPS, PMOS_PAIRS, size, "VIN", "GND")
 pullref = single(layout, "MPULLREF", size["MPULLREF"], ["VIN", "PBU"], "PBU", "VIN", "GND")
-pclamp = single(layout, "MPCLAMP", size["MPCLAMP"], ["VIN", "NK"], "PB", "VIN", "GND")
-pshift = single(layout, "MPSHIFT", size["MPSHIFT"], ["VIN", "D0"], "PB", "VIN", "GND")
+# the mirror's three drain tracks set its taps' height, and the rows beside it keep room for as many
+slots = len(pmos.tracks)
+pclamp = single(layout, "MPCLAMP", size["MPCLAMP"], ["VIN", "NK", "VIN"], "PB", "VIN", "GND", slots)
+pshift = single(layout, "MPSHIFT", size["MPSHIFT"], ["VIN", "D0", "VIN"], "PB", "VIN", "GND", slots)
 
 bar = box_of(pmos.ports, "PB")[1]
 pullref_ports, pullref_box = put(top, pullref, 0, bar - box_of(pullref.ports, "PBU")[1])

@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 20 400 0 1 {name=l15 lab=VIN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 400 0 0 {name=MPSHIFT
 L=4
 W=2
-nf=1
+nf=2
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 420 400 0 1 {name=l23 lab=VIN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 400 0 0 {name=MPCLAMP
 L=4
 W=2
-nf=1
+nf=2
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X

@@ -124,13 +124,15 @@ def gate_contacts(cell, result, labels, gate_left, w, l, gate_nets, dummy, colum
 
 
 def row(layout, name, device, w, l, labels, strips, gate_net, body_net,
-        substrate_net=None, dummy="D", gate_nets=None):
+        substrate_net=None, dummy="D", gate_nets=None, track_slots=0):
     """Draw one row of fingers.
 
     labels: one letter a finger, `dummy` for a dummy finger.
     strips: one net a diffusion strip, len(labels) + 1 of them.
     gate_nets: optional, the gate net of each finger letter; gate_net is
     then None and every active gate gets its own contact.
+    track_slots: room for at least this many tracks below the row, so that
+    rows of one width placed side by side have their taps level.
     """
     info = validate(device, w, l, labels)
     if len(strips) != len(labels) + 1:
@@ -175,7 +177,8 @@ def row(layout, name, device, w, l, labels, strips, gate_net, body_net,
         if net not in (body_net, gate_net) and net not in track_nets:
             track_nets.append(net)
     track_top = [-PAD_GAP - k * TRACK_PITCH for k in range(len(track_nets))]
-    lowest = min([-PAD_GAP - PAD_HEIGHT] + [top - TRACK_HEIGHT for top in track_top])
+    slots = [-PAD_GAP - k * TRACK_PITCH for k in range(max(len(track_nets), track_slots))]
+    lowest = min([-PAD_GAP - PAD_HEIGHT] + [top - TRACK_HEIGHT for top in slots])
     tap_top = lowest - TAP_CLEARANCE
     body_tap = tap.strip(cell, 0, tap_top, length, "n" if polarity == "p" else "p")
     tap_metal_top = body_tap["metal"][3]

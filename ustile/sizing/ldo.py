@@ -21,8 +21,11 @@ PMOS_FINGER_A = 0.25e-6
 NMOS_FINGER_A = 0.125e-6
 
 # The pmos mirror row pairs its fingers around shared drains, so every device in it needs an even
-# count. Each 2/4 finger of current is drawn there as two 1 um fingers.
+# count. Each 2/4 finger of current is drawn there as two 1 um fingers. The copies placed apart are
+# split alike, because under signoff's hsa mode the kit's models bin by finger width, and a 2 um
+# finger carried about 0.62 times the current of two 1 um fingers of the row.
 PMOS_ROW = ("MPREF", "MPTAIL", "MPRETURN", "MPDETECT")
+PMOS_APART = ("MPSHIFT", "MPCLAMP")
 PMOS_ROW_SPLIT = 2
 
 # RBIAS in equal series units on the layout grid
@@ -1035,7 +1038,7 @@ def size_bias(s, vref, amp, hold, opamp, softstart, core_runs, prereg):
               "MNPULL": (amp["pull_up_master_a"], "pull-up master")}
     devices = {"MSHIFT": shift, "MFOLLOW": follow, "MSTART": start, "MPULLREF": amp["pull_up_master"]}
     for name, (current, what) in copies.items():
-        if name in PMOS_ROW:
+        if name in PMOS_ROW + PMOS_APART:
             devices[name] = pmos(current, f"{name} ({what})", PMOS_ROW_SPLIT)
         else:
             devices[name] = (pmos if name.startswith("MP") else nmos)(current, f"{name} ({what})")

@@ -170,6 +170,8 @@ def devices(result):
         _capacitor("softstart", "CSS", soft["units"]),
         _mos("softstart", "MDETECTA", soft["detect_a"]), _mos("softstart", "MDETECTB", soft["detect_b"]),
         _mos("softstart", "MDLOADA", soft["load"]), _mos("softstart", "MDLOADB", soft["load"]),
+        # the load row's end dummies share MB's drain strips, so they stay in the schematic
+        _mos("softstart", "MDLOADDUMMY", soft["load"]),
         _mos("softstart", "MPULLDOWN", soft["pull_down"])]
     return table
 
@@ -528,8 +530,8 @@ def report(result, coefficients):
         f"5 / 2 fingers at {_si(ldo.NMOS_FINGER_A, 'A')}, so every copy is a whole number of units of its master. "
         f"{_list(ldo.PMOS_ROW)} are drawn in one interdigitated row on a common centroid, whose fingers pair "
         f"around shared drains, so each of their units is drawn as {ldo.PMOS_ROW_SPLIT} fingers of "
-        f"{_g(2.0 / ldo.PMOS_ROW_SPLIT)} um and every count in the row is even. MPSHIFT and MPCLAMP are placed "
-        "apart with one 2 / 4 finger each. "
+        f"{_g(2.0 / ldo.PMOS_ROW_SPLIT)} um and every count in the row is even. {_list(ldo.PMOS_APART)} are placed "
+        "apart, split alike so that every copy has the row's finger width, which the kit's models bin by. "
         f"RBIAS is drawn as {bias['resistor_units']} bodies of {_g(bias['resistor_width_um'])} x "
         f"{_g(bias['resistor_length_um'])} um in series, {_si(bias['resistor_drawn_ohm'], 'Ohm', 5)} against "
         f"{_si(bias['resistor_whole_ohm'], 'Ohm', 5)} for one body of the whole "
