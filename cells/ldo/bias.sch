@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {VREF over RBIAS: MSHIFT and MFOLLOW carry one density, so X sits at VREF; MSTART lifts D0 from zero and is off in operation} 0 -160 0 0 0.3 0.3 {}
-T {pmos mirror from VIN, 0.25 uA a 2/4 unit; MPREF, MPTAIL, MPRETURN and MPDETECT share one row and draw each unit as two 1 um fingers} 0 240 0 0 0.3 0.3 {}
+T {pmos mirror from VIN, 0.25 uA a 2/4 unit; MPREF, MPTAIL, MPRETURN and MPDETECT share one row and draw each unit as two 1.5/6 fingers; MPSHIFT and MPCLAMP are split alike} 0 240 0 0 0.3 0.3 {}
 T {nmos mirror, 0.125 uA a finger} 0 640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MSHIFT
 L=2
@@ -53,8 +53,8 @@ C {devices/lab_pin.sym} 400 -30 0 1 {name=l9 lab=X,RB1}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l10 lab=RB1,GND}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l11 lab=GND}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=MPREF
-L=4
-W=8
+L=6
+W=12
 nf=8
 mult=1
 model=pfet_g5v0d10v5
@@ -65,8 +65,8 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l13 lab=PB}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l14 lab=PB}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l15 lab=VIN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 400 0 0 {name=MPSHIFT
-L=4
-W=2
+L=6
+W=3
 nf=2
 mult=1
 model=pfet_g5v0d10v5
@@ -77,8 +77,8 @@ C {devices/lab_pin.sym} 180 400 0 0 {name=l17 lab=PB}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l18 lab=D0}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l19 lab=VIN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 400 0 0 {name=MPTAIL
-L=4
-W=22
+L=6
+W=33
 nf=22
 mult=1
 model=pfet_g5v0d10v5
@@ -89,8 +89,8 @@ C {devices/lab_pin.sym} 380 400 0 0 {name=l21 lab=PB}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l22 lab=TAIL}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l23 lab=VIN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 400 0 0 {name=MPCLAMP
-L=4
-W=2
+L=6
+W=3
 nf=2
 mult=1
 model=pfet_g5v0d10v5
@@ -101,8 +101,8 @@ C {devices/lab_pin.sym} 580 400 0 0 {name=l25 lab=PB}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l26 lab=NK}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l27 lab=VIN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 400 0 0 {name=MPRETURN
-L=4
-W=8
+L=6
+W=12
 nf=8
 mult=1
 model=pfet_g5v0d10v5
@@ -113,8 +113,8 @@ C {devices/lab_pin.sym} 780 400 0 0 {name=l29 lab=PB}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l30 lab=NB}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l31 lab=VIN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 400 0 0 {name=MPDETECT
-L=4
-W=4
+L=6
+W=6
 nf=4
 mult=1
 model=pfet_g5v0d10v5

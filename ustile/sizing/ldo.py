@@ -21,12 +21,14 @@ PMOS_FINGER_A = 0.25e-6
 NMOS_FINGER_A = 0.125e-6
 
 # The pmos mirror row pairs its fingers around shared drains, so every device in it needs an even
-# count. Each 2/4 finger of current is drawn there as two 1 um fingers. The copies placed apart are
-# split alike, because under signoff's hsa mode the kit's models bin by finger width, and a 2 um
-# finger carried about 0.62 times the current of two 1 um fingers of the row.
+# count, and each 2/4 unit of current is drawn as two fingers of the same W/L. Under signoff's hsa
+# mode the kit's models bin by finger width: 1 um fingers at ff copied 1 uA as 1.57 uA with 4.8 V
+# across the copy (1.12 uA with 2/4 fingers), so the fingers are 1.5/6. The copies placed apart
+# are split alike, because a copy of another finger width does not copy the row.
 PMOS_ROW = ("MPREF", "MPTAIL", "MPRETURN", "MPDETECT")
 PMOS_APART = ("MPSHIFT", "MPCLAMP")
 PMOS_ROW_SPLIT = 2
+PMOS_ROW_FINGER_UM = (1.5, 6.0)
 
 # RBIAS in equal series units on the layout grid
 BIAS_RESISTOR_UNITS = 2
@@ -1020,7 +1022,10 @@ def size_bias(s, vref, amp, hold, opamp, softstart, core_runs, prereg):
     # pmos mirror in 2/4 units and nmos mirror in 5/2 fingers, each copy a whole number of them
     def pmos(current, what, split=1):
         count = fingers(current, PMOS_FINGER_A, what)
-        return mos("pfet_g5v0d10v5", 2.0 * count, 4.0, count * split)
+        if split == 1:
+            return mos("pfet_g5v0d10v5", 2.0 * count, 4.0, count)
+        width, length = PMOS_ROW_FINGER_UM
+        return mos("pfet_g5v0d10v5", width * split * count, length, count * split)
 
     def nmos(current, what):
         count = fingers(current, NMOS_FINGER_A, what)
