@@ -1,4 +1,4 @@
-"""Draw a test cell's built GDS as a PNG for its datasheet.
+"""Draw a test cell's or block's built GDS as a PNG for its datasheet.
 
 Usage, from the project root after `make gds`:
     python3 doc/plot_layout.py CELL [CELL ...]
@@ -43,7 +43,13 @@ def plot(cell):
     layout = kdb.Layout()
     layout.read(str(gds))
     box = layout.top_cell().dbbox()
-    height = max(200, round(WIDTH * box.height() / box.width()))
+    frame = box.enlarged(box.width() * 0.02, box.height() * 0.02)
+    if box.height() > box.width():
+        height = WIDTH
+        width = max(200, round(WIDTH * frame.width() / frame.height()))
+    else:
+        width = WIDTH
+        height = max(200, round(WIDTH * frame.height() / frame.width()))
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -51,12 +57,12 @@ def plot(cell):
     view.load_layout(str(gds), True)
     view.load_layer_props(str(layer_properties()))
     view.max_hier()
-    view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
+    view.zoom_box(frame)
 
     target = ROOT / "doc" / f"{cell}_layout.png"
-    view.save_image_with_options(str(target), WIDTH, height, 0, 0, 0, view.box(), False)
+    view.save_image_with_options(str(target), width, height, 0, 0, 0, frame, False)
     target.write_bytes(tag(target.read_bytes(), LEGEND % cell.encode()))
-    print(f"wrote {target.relative_to(ROOT)} ({WIDTH} x {height})")
+    print(f"wrote {target.relative_to(ROOT)} ({width} x {height})")
 
 
 def main(argv):
