@@ -37,8 +37,9 @@ set numdgt=7
 * a failed op must void the run, not end on a short transient
 optran 1 1 1 0 1 0
 * a false solution of the kit's res_xhigh_po puts a string node far outside the rails; such an op is
-* tried again with node damping, and voids the run if it stays there
-alias rails let sane = (v(vout) gt -0.5) and (v(vout) lt v(vin) + 0.5) and (v(x1.vfb) gt -0.5) and (v(x1.vfb) lt v(vin) + 0.5) and (v(x1.vgate) gt -0.5) and (v(x1.vgate) lt v(vin) + 0.5) and (v(x1.vref) gt -0.5) and (v(x1.vref) lt v(vin) + 0.5) and (v(x1.xbandgap.ta) gt -0.5) and (v(x1.xbandgap.ta) lt v(vin) + 0.5)
+* tried again with node damping, and voids the run if it stays there. The check reads only the nets
+* that the top cell labels, which an extracted netlist keeps under a layout fault too
+alias rails let sane = (v(vout) gt -0.5) and (v(vout) lt v(vin) + 0.5) and (v(x1.vfb) gt -0.5) and (v(x1.vfb) lt v(vin) + 0.5) and (v(x1.vgate) gt -0.5) and (v(x1.vgate) lt v(vin) + 0.5) and (v(x1.vref) gt -0.5) and (v(x1.vref) lt v(vin) + 0.5) and (v(x1.vpre) gt -0.5) and (v(x1.vpre) lt v(vin) + 0.5)
 alterparam nodeset_temp = $temp
 reset
 op

@@ -40,10 +40,14 @@ set numdgt=7
 * current injection run, which python3 -m ustile.post.loop reads
 set wr_singlescale
 set wr_vecnames
-alias rails let sane = (v(vout) gt -0.5) and (v(vout) lt v(vin) + 0.5) and (v(x1.vfb) gt -0.5) and (v(x1.vfb) lt v(vin) + 0.5) and (v(x1.vgate) gt -0.5) and (v(x1.vgate) lt v(vin) + 0.5) and (v(x1.vref) gt -0.5) and (v(x1.vref) lt v(vin) + 0.5) and (v(x1.xbandgap.ta) gt -0.5) and (v(x1.xbandgap.ta) lt v(vin) + 0.5)
+* a false solution of the kit's res_xhigh_po puts a string node far outside the rails; such an op is
+* tried again with node damping, and voids the run if it stays there. The check reads only the nets
+* that the top cell labels, which an extracted netlist keeps under a layout fault too
+alias rails let sane = (v(vout) gt -0.5) and (v(vout) lt v(vin) + 0.5) and (v(x1.vfb) gt -0.5) and (v(x1.vfb) lt v(vin) + 0.5) and (v(x1.vgate) gt -0.5) and (v(x1.vgate) lt v(vin) + 0.5) and (v(x1.vref) gt -0.5) and (v(x1.vref) lt v(vin) + 0.5) and (v(x1.vpre) gt -0.5) and (v(x1.vpre) lt v(vin) + 0.5)
 alterparam nodeset_temp = $temp
 alterparam nodeset_load = 0.1m
 reset
+alter iload dc = 0.1m
 op
 rails
 if sane = 0
@@ -54,7 +58,6 @@ end
 if sane = 0
   echo \\"Error: the operating point has a node outside the rails\\"
 end
-alter iload dc = 0.1m
 alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec 40 0.1 1g
@@ -71,6 +74,7 @@ let current_im = -imag(vprobe#branch)
 wrdata loop_0p1ma_current.data current_re current_im
 alterparam nodeset_load = 1m
 reset
+alter iload dc = 1m
 op
 rails
 if sane = 0
@@ -81,7 +85,6 @@ end
 if sane = 0
   echo \\"Error: the operating point has a node outside the rails\\"
 end
-alter iload dc = 1m
 alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec 40 0.1 1g
@@ -98,6 +101,7 @@ let current_im = -imag(vprobe#branch)
 wrdata loop_1ma_current.data current_re current_im
 alterparam nodeset_load = 10m
 reset
+alter iload dc = 10m
 op
 rails
 if sane = 0
@@ -108,7 +112,6 @@ end
 if sane = 0
   echo \\"Error: the operating point has a node outside the rails\\"
 end
-alter iload dc = 10m
 alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec 40 0.1 1g
@@ -125,6 +128,7 @@ let current_im = -imag(vprobe#branch)
 wrdata loop_10ma_current.data current_re current_im
 alterparam nodeset_load = 0
 reset
+alter iload dc = 0
 op
 rails
 if sane = 0
@@ -135,7 +139,6 @@ end
 if sane = 0
   echo \\"Error: the operating point has a node outside the rails\\"
 end
-alter iload dc = 0
 alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec 40 0.1 1g

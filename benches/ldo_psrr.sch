@@ -31,10 +31,14 @@ value="
 .control
 set numdgt=7
 optran 1 1 1 0 1 0
-alias rails let sane = (v(vout) gt -0.5) and (v(vout) lt v(vin) + 0.5) and (v(x1.vfb) gt -0.5) and (v(x1.vfb) lt v(vin) + 0.5) and (v(x1.vgate) gt -0.5) and (v(x1.vgate) lt v(vin) + 0.5) and (v(x1.vref) gt -0.5) and (v(x1.vref) lt v(vin) + 0.5) and (v(x1.xbandgap.ta) gt -0.5) and (v(x1.xbandgap.ta) lt v(vin) + 0.5)
+* a false solution of the kit's res_xhigh_po puts a string node far outside the rails; such an op is
+* tried again with node damping, and voids the run if it stays there. The check reads only the nets
+* that the top cell labels, which an extracted netlist keeps under a layout fault too
+alias rails let sane = (v(vout) gt -0.5) and (v(vout) lt v(vin) + 0.5) and (v(x1.vfb) gt -0.5) and (v(x1.vfb) lt v(vin) + 0.5) and (v(x1.vgate) gt -0.5) and (v(x1.vgate) lt v(vin) + 0.5) and (v(x1.vref) gt -0.5) and (v(x1.vref) lt v(vin) + 0.5) and (v(x1.vpre) gt -0.5) and (v(x1.vpre) lt v(vin) + 0.5)
 alterparam nodeset_temp = $temp
 alterparam nodeset_load = 1m
 reset
+alter iload dc = 1m
 op
 rails
 if sane = 0
@@ -45,12 +49,12 @@ end
 if sane = 0
   echo \\"Error: the operating point has a node outside the rails\\"
 end
-alter iload dc = 1m
 ac lin 1 10k 10k
 let psrr_db = -db(v(vout))
 echo \\"psrr_db = $&psrr_db\\"
 alterparam nodeset_load = 10m
 reset
+alter iload dc = 10m
 op
 rails
 if sane = 0
@@ -61,7 +65,6 @@ end
 if sane = 0
   echo \\"Error: the operating point has a node outside the rails\\"
 end
-alter iload dc = 10m
 ac lin 1 10k 10k
 let psrr_db = -db(v(vout))
 echo \\"psrr_db = $&psrr_db\\"

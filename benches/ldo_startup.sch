@@ -32,23 +32,21 @@ value="
 set numdgt=7
 * the run starts from the operating point at 0 V input, where every node is at 0 V; uic would start
 * from the nodeset that signoff includes
-save v(vout) v(vin) v(x1.vref) v(x1.vpre) v(x1.vrefs) v(x1.vgate) @m.x1.xbandgap.xminject.msky130_fd_pr__pfet_g5v0d10v5[id]
+* the start-up branch current is read by python3 -m ustile.startup_branch on the schematic alone,
+* since extraction renames the devices and this deck reads none by name
+save v(vout) v(vin) v(x1.vref) v(x1.vpre) v(x1.vrefs) v(x1.vgate)
 set wr_singlescale
 set wr_vecnames
 tran 0.5u 1.1m
 wrdata startup_no_load.data v(vin) v(vout) v(x1.vref) v(x1.vpre)
 let last = length(time) - 1
 let vout_end = v(vout)[last]
-let startup_branch_na = 1e9 * @m.x1.xbandgap.xminject.msky130_fd_pr__pfet_g5v0d10v5[id][last]
 echo \\"vout = $&vout_end\\"
-echo \\"startup_branch_na = $&startup_branch_na\\"
 alter iload dc = 10m
 tran 0.5u 1.1m
 wrdata startup_10ma.data v(vin) v(vout) v(x1.vref) v(x1.vpre)
 let last = length(time) - 1
 let vout_end = v(vout)[last]
-let startup_branch_na = 1e9 * @m.x1.xbandgap.xminject.msky130_fd_pr__pfet_g5v0d10v5[id][last]
 echo \\"vout = $&vout_end\\"
-echo \\"startup_branch_na = $&startup_branch_na\\"
 .endc
 "}

@@ -11,6 +11,7 @@ import pytest
 
 from standin import bench_body
 from test_ldo_figures import deck, signoff_errors, simulate
+from ustile import startup_branch
 from ustile.loops import probe
 from ustile.post import loop
 from ustile.sizing import amplifier, bandgap, spice
@@ -130,6 +131,26 @@ def test_step_bench_without_the_feedback_node_fails(tmp_path):
         simulate(text.replace(" vfb", " vtap"), tmp_path)
 
 
+def forced(text, net, volts):
+    """The step stand-in with one of its labelled nets held at a voltage."""
+    definitions = {"vpre": "rpretop VIN vpre 1meg\nrprebottom vpre GND 2meg", "vref": "vref vref GND 1.227"}
+    assert text.count(definitions[net]) == 1
+    return text.replace(definitions[net], f"vforce_{net} {net} GND {volts:g}")
+
+
+# the input is 3.3 V, so the check holds every net between -0.5 and 3.8 V
+@pytest.mark.parametrize("net", ["vpre", "vref"])
+@pytest.mark.parametrize("volts, inside", [(3.79, True), (3.81, False), (-0.49, True), (-0.51, False)])
+def test_step_bench_voids_a_labelled_net_outside_the_rails(tmp_path, net, volts, inside):
+    text = forced(standin_deck("ldo_load_step", "ldo_step_standin.spice", wave=step_wave(2.5, 2.5, 30.0, 20.0)),
+                  net, volts)
+    if inside:
+        assert simulate(text, tmp_path)["dip_first_mv"] == [pytest.approx(30.0, abs=DIP_TOLERANCE_MV)]
+    else:
+        with pytest.raises(spice.SimulationError, match="outside the rails"):
+            simulate(text, tmp_path)
+
+
 def test_stand_in_of_a_missing_bench_fails():
     with pytest.raises(FileNotFoundError, match="missing"):
         standin_deck("ldo_nokit", "ldo_step_standin.spice", wave="0 2.5")
@@ -147,31 +168,46 @@ def startup_expected_v(load_a):
     return v0 + slope * (READ_S - t0) - SOURCE_OHM * (load_a + COUT_F * slope)
 
 
-@pytest.mark.parametrize("inject_a", [500e-9, 50e-9])
-def test_startup_bench_reads_vout_and_the_injector_at_the_end(tmp_path, inject_a):
-    text = standin_deck("ldo_startup", "ldo_startup_standin.spice", header=spice.header("tt"),
+def startup_standin(inject_a):
+    return standin_deck("ldo_startup", "ldo_startup_standin.spice", header=spice.header("tt"),
                         wave=wave(STARTUP_WAVE), inject_a=f"{inject_a:g}")
-    found = simulate(text, tmp_path)
+
+
+def renamed_injector(text):
+    """The deck with the injector under another name, as extraction renames every device."""
+    assert text.count("\nxminject ") == 1
+    return text.replace("\nxminject ", "\nxmother ")
+
+
+def test_startup_bench_reads_vout_without_naming_a_device(tmp_path):
+    found = simulate(renamed_injector(startup_standin(500e-9)), tmp_path)
+    assert found["vout"] == [pytest.approx(startup_expected_v(load), abs=1e-4) for load in LOADS_A]
+    assert "startup_branch_na" not in found
+
+
+@pytest.mark.parametrize("inject_a", [500e-9, 50e-9])
+def test_startup_branch_run_reads_vout_and_the_injector_at_the_end(tmp_path, inject_a):
+    found = simulate(startup_branch.probed(startup_standin(inject_a)), tmp_path)
     assert found["vout"] == [pytest.approx(startup_expected_v(load), abs=1e-4) for load in LOADS_A]
     assert found["startup_branch_na"] == [pytest.approx(inject_a * 1e9, rel=1e-4)] * 2
 
 
-def test_startup_bench_without_the_injector_fails(tmp_path):
-    text = standin_deck("ldo_startup", "ldo_startup_standin.spice", header=spice.header("tt"),
-                        wave=wave(STARTUP_WAVE), inject_a="500n")
-    assert text.count("\nxminject ") == 1
+def test_startup_branch_run_without_the_injector_fails(tmp_path):
+    text = startup_branch.probed(renamed_injector(startup_standin(500e-9)))
     with pytest.raises(spice.SimulationError, match="invalid|no such variable"):
-        simulate(text.replace("\nxminject ", "\nxmother "), tmp_path)
+        simulate(text, tmp_path)
 
 
 # runs of the schematic
 
-def inserted(text, anchor, lines):
-    """The deck with lines added after the first line that reads anchor."""
+def inserted(text, anchor, lines, before=False):
+    """The deck with lines added after (or before) the first line that reads anchor."""
     pattern = re.compile(rf"^{re.escape(anchor)}$", re.M)
     found = pattern.search(text)
     if found is None:
         raise spice.SimulationError(f"the deck has no line '{anchor}'")
+    if before:
+        return text[:found.start()] + "\n".join(lines) + "\n" + text[found.start():]
     return text[:found.end()] + "\n" + "\n".join(lines) + text[found.end():]
 
 
@@ -219,7 +255,8 @@ def run_startup(folder):
     for device, prefix in ((INJECTOR, "injector"), (REFERENCE_PFET, "reference")):
         for quantity in ("vgs", "vth", "gm"):
             lines += echoed(f"{prefix}_{quantity}", f"{device}[{quantity}]")
-    text = inserted(deck("ldo_startup", "tt", 27, VIN_V), 'echo "startup_branch_na = $&startup_branch_na"', lines)
+    text = inserted(startup_branch.probed(deck("ldo_startup", "tt", 27, VIN_V)),
+                    'echo "startup_branch_na = $&startup_branch_na"', lines)
     return printed(spice.run(text, folder, startup=probe.STARTUP, judge=signoff_errors))
 
 
@@ -258,7 +295,7 @@ def run_noise(folder):
     after = [f"noise v(vout) vin dec 20 {low:g} {high:g} 1", "print all > noise_terms.txt",
              f"noise v(x1.vrefs) vin dec 20 {low:g} {high:g}"] + echoed("vrefs_uv", "1e6 * onoise_total")
     text = deck("ldo_noise", "tt", 27, VIN_V)
-    text = inserted(text, "alter iload dc = 1m", before)
+    text = inserted(text, "noise v(vout) vin dec 20 10 100k", before, before=True)
     text = inserted(text, 'echo "noise_uv = $&noise_uv"', after)
     output = spice.run(text, folder, startup=probe.STARTUP, judge=signoff_errors)
     operating = {}
@@ -441,6 +478,12 @@ def test_noise_terms_are_not_negative(runs):
 def test_a_missing_anchor_fails():
     with pytest.raises(spice.SimulationError, match="no line"):
         inserted("* deck\n.control\nop\n.endc\n", 'echo "nokit = $&nokit"', ["print all"])
+
+
+def test_lines_go_after_or_before_their_anchor():
+    text = "* deck\n.control\nop\nnoise v(out) vin dec 20 10 100k\n.endc\n"
+    assert inserted(text, "op", ["print all"]) == text.replace("op\n", "op\nprint all\n")
+    assert inserted(text, "op", ["print all"], before=True) == text.replace("op\n", "print all\nop\n")
 
 
 def test_sizing_page_without_the_margin_fails():

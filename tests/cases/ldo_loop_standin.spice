@@ -10,10 +10,10 @@ rpole amp vgate POLE_R
 cpole vgate GND POLE_C
 gpass VIN VOUT vgate GND PASS_GM
 rout VOUT GND OUTPUT_R
+rpretop VIN vpre 1meg
+rprebottom vpre GND 2meg
 .ends
 
 .subckt bandgap vref gnd
 vreference vref gnd 1.25
-rupper vref ta 10k
-rlower ta gnd 10k
 .ends

@@ -7,10 +7,6 @@ rbottom vfb GND 1.25meg
 rpull VIN vgate 1meg
 rdown vgate GND 4meg
 vref vref GND 1.227
-xbandgap VIN GND standin_core
-.ends
-
-.subckt standin_core VPRE GND
-rtop VPRE ta 1meg
-rbottom ta GND 1meg
+rpretop VIN vpre 1meg
+rprebottom vpre GND 2meg
 .ends

@@ -14,6 +14,7 @@ ustile draws SKY130 analog layout primitives with klayout.db and builds blocks f
 | `make probes` | applies each `tests/cases/ldo_probe_*.patch` to a copy of the tree in `build/probes/`, runs its bench on the schematic with `signoff sim` and fails unless the row that the patch must break is missed; `make` and `make test` leave it out |
 | `python -m ustile.sizing` | sizes the LDO from ngspice operating points and writes `cells/ldo/sizes.toml` and `doc/sizing.rst`; it writes nothing and exits 1 when a budget does not close (`make sizing` runs it) |
 | `python -m ustile.loops` | runs the loop probes of the LDO's two local loops (pre-regulator and bandgap op amp) at every corner, temperature and input, and writes `doc/ldo_loops.rst` |
+| `python -m ustile.startup_branch` | reads the LDO's start-up branch current (MINJECT's drain current) on the schematic, 1.1 ms after the input ramp of the `startup` deck and at the final operating point of the `dc` deck, at every corner and condition of their rows and over 30 mismatch samples at tt, 27 C and 3.3 V; the benches of `signoff/ldo.toml` read no device by name, because extraction renames the devices |
 | `python3 benches/ldo_nodeset.py` | writes `benches/ldo_nodeset.spice`, the `.nodeset` of every LDO node from which the LDO benches start their operating points |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. The geometric check is the project's own and ends each cell with `GEOMETRY PASS CELL` or `GEOMETRY FAIL CELL`; any FAIL fails `make`. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of what is not met or not built yet, which CI prints on every run.
@@ -41,6 +42,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. The geometric check 
 | `ustile/geometry/` | the geometric check of matched groups, dummies and guard rings |
 | `ustile/sizing/` | the wide-range LDO paper's two-stage derivation, operating-point tables, mismatch coefficients and the LDO sizing |
 | `ustile/loops/` | the loop probe (Tian's method) of the LDO's local loops, its margin reading and its hand models |
+| `ustile/startup_branch.py` | the schematic run of the start-up branch current |
 | `ustile/post/` | the scripts that signoff runs after the LDO's `loop` and `stress` benches: the phase margin of each load from the probe's files, and the largest terminal-pair voltage of every nfet_01v8 in the netlist from the run's raw file |
 | `cells/NAME/` | one test cell: layout script, schematic, symbol, sizes and the geometric check's expectation; `cells/ldo/sizes.toml` holds the LDO's generated sizes |
 | `benches/` | xschem testbenches of the test cells and of the LDO (`ldo_dc`, `ldo_dropout`, `ldo_line`, `ldo_iq`, `ldo_reference`, `ldo_loop`, `ldo_load_step`, `ldo_startup`, `ldo_stress`, `ldo_psrr`, `ldo_noise`), and the LDO's nodeset |
