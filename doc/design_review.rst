@@ -162,7 +162,7 @@ The third review read the second review's fixes with only the requirements and t
      - Releasing the start-up path within 100 mV of the final ``VREF`` cannot be set, because a threshold detector moves 0.29 V between corners (0.877 V at ss and -40 C, 0.592 V at ff and 125 C). A subthreshold detector still carries about 3 % of its drive at the final point, about 40 mV at ``VOUT`` if it pulls on the op amp.
      - medium
      - The path injects into ``VREF`` alone and lets go on the op amp's own tail current. The startup bench prints the branch current left at the final point, which is held against a 3 mV term of the accuracy budget.
-     - ``ustile:review:t5_startup_release``, ``ldo:spec:startup``; the release is sized in step 3 (at most 26 % of the tail's final current). The schematic's release senses the op amp's load current (``doc/ldo.rst``, section Parts set on the schematic), and the ``dc`` bench prints the branch current at the final operating point as ``startup_branch_na`` (1.1e-7 nA at tt, 27 C and 3.3 V, and at most 1.4e-7 nA over the 30 mismatch samples there, in the run of ``doc/ldo.rst``, section Second figures). The ``startup`` bench prints it 1 ms after the ramp at every corner and condition, at most 6.4e-4 nA (``doc/ldo.rst``, section Start-up)
+     - ``ustile:review:t5_startup_release``, ``ldo:spec:startup``; the release is sized in step 3 (at most 26 % of the tail's final current). The schematic's release senses the op amp's load current (``doc/ldo.rst``, section Parts set on the schematic), and ``python3 -m ustile.startup_branch`` reads the branch current on the schematic (``doc/ldo.rst``, section Start-up branch). At the final operating point of the ``dc`` deck it is 1.1e-7 nA at tt, 27 C and 3.3 V and at most 1.4e-7 nA over 30 mismatch samples there. 1.1 ms after the ramp of the ``startup`` deck it is at most 6.4e-4 nA (ff, 125 C, 5.5 V), as at the final operating point. The two benches printed the same figures themselves until no bench of ``signoff/ldo.toml`` read a device by name (fifth review)
 
 Fourth review
 -------------
@@ -188,3 +188,42 @@ The fourth review read the sizing before the schematic was drawn, with the requi
      - medium
      - The count is in the architecture's CI section. One schematic transient of each bench is timed with these counts, and the CI table is set from those figures before layout.
      - ``ustile:review:t4_transient_time``, ``ustile:review:u2_transient_count``; one schematic run of each transient bench was timed at every condition on one thread, 851 s for the 63 transients (``doc/ldo.rst``, section Run time), which closes U2. The extracted part stays under T4
+
+Fifth review
+------------
+
+The fifth review read the layout plan (the architecture's sections Layout and CI and the steps 7a to 7f of its order of work) before any block was drawn, with the requirements, the architecture, the schematic and its benches and signoff's own help in hand. It read the code of the geometric check and ran two small ngspice decks, which were run again here with the same result: a ``.nodeset`` on a node that does not exist prints a warning and is dropped, while a ``let`` on a vector that does not exist is an error. Each finding changed the architecture, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 25 25
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix in the architecture
+     - Covered by
+   * - V1
+     - ``prereg_short`` is a layout patch, so LVS fails and a bench reaches only the nets that the top cell labels. The rails check of eight benches read the bandgap's tap ``x1.xbandgap.ta``, and on a deck without that node ngspice stops with ``RHS ... invalid``. The line run is then void, and the fault counts as a crash instead of a catch. ``pass_quarter_width`` would fare the same if its patch touched the layout alone. The nodeset's 132 inner entries are dropped with a warning in that case, and on a clean extraction the junctions of series resistors that netgen merges can lose their names as well.
+     - high
+     - Every check of a bench that a fault runs reads only the LDO's top-level nets, which the top cell labels. The operating point must be found without the nodeset's inner entries, with another convergence aid where one is needed, and never with a weaker rails check. The logs of the first extracted run are read for dropped nodeset entries, each listed with its reason, and each fault is run once on its copy before CI and must show its row's figure.
+     - ``tests/test_ldo_decks.py`` reads every netlisted bench of ``signoff/ldo.toml`` and fails on an inner net such as ``x1.xbandgap.ta`` in a rails check. It also holds each check to ``VOUT`` and the instance's ``VFB``, ``VGATE``, ``VREF`` and ``VPRE``, each between -0.5 V and the input plus 0.5 V, after every operating point and with an Error line when it fails, and ``tests/test_ldo_dynamics.py`` voids the step bench's run on a stand-in whose ``VPRE`` or ``VREF`` lies 10 mV outside the rails. The benches meet it from step 7a on (``doc/ldo.rst``, section Operating points), and every binding row is met on the schematic with the new check (same page, section Figures on the schematic). The operating point without the inner entries, the list of dropped entries and each fault's run on its copy are open for step 7e under ``ustile:review:v1_fault_nets``
+   * - V2
+     - The geometric check failed a ring unless its hole held every device of the cell, allowed one closed shape for each net and layer, and failed on any MOS row, string or MIM array that the expectation did not name. On ``output`` the 57 string bodies lie outside the pass device's rings, and on ``bandgap`` the 32 load fingers, the cascodes, the start-up devices and seven MIM plates lie outside its ring. The top cell holds about 20 rows that no expectation names. No block could pass.
+     - high
+     - A ring of a block names the groups and devices that its hole must hold, several rings may share a net, and devices that match nothing are listed by net. The top cell places the block cells unchanged and is not checked again.
+     - open: the block expectation comes with its tests (a device just outside its ring fails, an unnamed matched row still fails, two rings on one net pass) in step 7a, and each block's ``GEOMETRY PASS`` in ``make geometry`` with the block in steps 7a to 7d
+   * - V3
+     - The rule of three times the schematic's time counted only the transients. Extraction slows the dc, AC and mismatch runs too, so three times the schematic's 545 s on two cores is 27 minutes for the benches alone. That left 8 of the 35 minutes for two DRC decks, LVS and extraction of eight layouts, and for four fault copies, each extracted again and run on its row (9 line, 9 dropout and 18 loop runs).
+     - high
+     - The LDO's share of CI is 45 minutes and the primitives' 5 (69 s measured). Step 7b times the extracted bandgap inside the schematic LDO with ``rc`` and with ``c``. Step 7e runs the whole configuration with its faults pinned to two cores and sets the CI table, the extraction mode and any shortening from ``report.json`` before the rows enter CI.
+     - ``ustile:review:t4_transient_time``; open for the timing runs of steps 7b and 7e. The share is carried into ``doc/ldo.rst``, section Run time
+   * - V4
+     - Step 7b held five blocks (about 40 devices, 23 MIM units, five resistors cut into series units, three expectation files and finger counts that rerun the schematic rows), and step 7c held the pass device, the string, all wiring, the first extraction and the bench repairs. Each was well over one issue of about three hours with its flow runs.
+     - medium
+     - Step 7 is six steps: ``bias`` and ``softstart`` with the routing and the block flow (7a), ``bandgap`` (7b), ``error_amp``, ``hold`` and ``prereg`` (7c), ``output`` and the top cell (7d), the extraction and the bench repairs (7e), and the rows in CI with the faults and the datasheet (7f).
+     - the order of work (*ustile architecture*, section Order of work). The bench repairs that need no extraction were made in step 7a (V1 and the two benches' defects below)
+
+Two minor findings changed the architecture's text. A MIM bank can stand only over resistors of its own block, which saves about 6,000 um2, so that cannot bring the area estimate of 0.13 mm2 near the 0.1 mm2 of the stretch row ``area``. The row is now expected to be missed and printed, and it is not measured until the top cell exists (step 7d). The block scripts are ``cells/ldo/NAME.py``, which neither the test cells' make rule nor the geometric check's default paths reached. The architecture names the make rule for the drawn blocks, which came with the routing in step 7a, and the expectation path ``cells/ldo/NAME.geometry.toml``, which comes with the block expectation (V2).
+
+The same reading noted two defects of the benches, both mended in step 7a and held by ``tests/test_ldo_decks.py``. The ``loop`` and ``psrr`` benches found their operating point and ran the rails check at the netlist's load and only then altered the load, and ``reset`` drops an earlier ``alter``, so the check guarded another operating point than the one analysed. Both now alter the load after the ``reset`` and before the ``op``, as the ``dc`` bench did, and so does the ``noise`` bench, whose load did not change. The test fails on an analysis at another load than its checked operating point and on a load altered between an operating point and the next ``reset``. The ``dc`` and ``startup`` benches read the start-up branch current through a device probe of MINJECT, which an extracted netlist renames, and in the review's copy of the schematic netlist with every MOS split into its fingers the whole ``startup`` run was void. No bench of ``signoff/ldo.toml`` now reads a device by name, and ``python3 -m ustile.startup_branch`` reads the branch current on the schematic (``doc/ldo.rst``, section Start-up branch).

@@ -150,7 +150,7 @@ At 2.7 V ``VREF`` lies 0.19 mV above its value at 3.3 V (1.22676 against 1.22658
 Figures on the schematic
 ------------------------
 
-``signoff run signoff/ldo.toml`` holds every row on the schematic at tt, ss and ff and at each condition of the row. The table gives its run at commit a0c52a3 on 8 cores (166 s in all). Every run of every bench gave a figure, and every binding row is met on the schematic.
+``signoff run signoff/ldo.toml`` holds every row on the schematic at tt, ss and ff and at each condition of the row. The table gives its run at commit a0c52a3 on 8 cores (166 s in all). Every run of every bench gave a figure, and every binding row is met on the schematic. The run at commit c374922, with the rails check on the top cell's nets and the load of the ``loop``, ``psrr`` and ``noise`` benches set before their operating points, gave every range and worst case of the table again, as well as the crossovers of section Loop and the figures of section Supply rejection and noise, and passed the item ``ROW/schematic`` of every binding row. Pinned to three cores (``taskset -c 0-2``, ``-j 3``) it took 519 s while other work shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -218,7 +218,9 @@ Figures on the schematic
 Operating points
 ----------------
 
-The kit's res_xhigh_po body resistance depends on the voltage across it, and turns negative beyond about 180 V across a segment. When the first Newton steps of an operating point start far from the answer, gmin stepping can carry the strings' inner nodes there, where ngspice either overflows the model (an Error line, which voids the run) or settles on a solution with a string node at kilovolts. Every LDO bench therefore starts from ``benches/ldo_nodeset.spice``, which ``python3 benches/ldo_nodeset.py`` writes from runs at tt at -40, 27 and 125 C and at 0, 1 and 10 mA, with the nodes that follow the input written against ``{vdd}``. Each bench sets ``nodeset_temp`` and ``nodeset_load`` to pick the nearest entry, and runs with ``reltol=1e-4``, since at the default tolerance an operating point could stop 0.5 mV from the answer. After each operating point five nodes are held between -0.5 V and the input plus 0.5 V. A point outside is rerun once with ``nodedamping``, and a second miss prints an Error line, so the run gives no figure instead of a false one. ``.option optran`` is set so that a failed operating point is reported as such instead of being replaced by a short transient.
+The kit's res_xhigh_po body resistance depends on the voltage across it, and turns negative beyond about 180 V across a segment. When the first Newton steps of an operating point start far from the answer, gmin stepping can carry the strings' inner nodes there, where ngspice either overflows the model (an Error line, which voids the run) or settles on a solution with a string node at kilovolts. Every LDO bench therefore starts from ``benches/ldo_nodeset.spice``, which ``python3 benches/ldo_nodeset.py`` writes from runs at tt at -40, 27 and 125 C and at 0, 1 and 10 mA, with the nodes that follow the input written against ``{vdd}``. Each bench sets ``nodeset_temp`` and ``nodeset_load`` to pick the nearest entry, and runs with ``reltol=1e-4``, since at the default tolerance an operating point could stop 0.5 mV from the answer. A bench that changes its load does so after the ``reset`` and before the ``op``, because ``reset`` drops every earlier ``alter``, so each operating point is found and checked at the load of the analysis that follows it. After each operating point ``VOUT``, ``VFB``, ``VGATE``, ``VREF`` and ``VPRE`` are held between -0.5 V and the input plus 0.5 V. A point outside is rerun once with ``nodedamping``, and a second miss prints an Error line, so the run gives no figure instead of a false one. ``.option optran`` is set so that a failed operating point is reported as such instead of being replaced by a short transient.
+
+The check reads only the nets that the top cell labels. An extracted netlist keeps the names of inner nets only where LVS matched them, and under a layout fault only the top cell's labels, and ngspice stops on a vector that does not exist, which would void the run (fifth review, V1). It read the bandgap's tap ``TA`` in place of ``VPRE`` before. A copy of the decks that printed every node after each check (``python3 doc/runs/rails_nodes.py``) was run with ``signoff sim`` on the eight benches that check the rails, at every corner and condition of their rows and with the 120 mismatch samples of ``dc``, at commit c374922. Of its 535 checks one failed, the first operating point of ``dropout`` at ss and 125 C, with ``VFB`` and the feedback string at up to 2.3 kV, and its rerun with ``nodedamping`` passed. No check passed while any node, inner ones included, lay outside the rails. ``tests/test_ldo_decks.py`` reads the netlisted decks and fails on an inner net in the check, on a net of the five left out, on an operating point that the check does not follow, and on a load changed between an operating point and its analysis.
 
 Benches
 -------
@@ -233,8 +235,8 @@ The benches are xschem testbenches under ``benches/``, netlisted by ``make bench
      - Prints
      - Method
    * - ``ldo_dc``
-     - ``vout`` at no load and at 10 mA, ``vref_v``, ``vpre_v``, ``startup_branch_na``
-     - two operating points; the branch current is MINJECT's drain current at no load
+     - ``vout`` at no load and at 10 mA, ``vref_v``, ``vpre_v``
+     - two operating points
    * - ``ldo_dropout``
      - ``dropout_mv``
      - the input is bisected between 2.3 and 3.3 V at 10 mA, eleven steps to 0.5 mV, for the point where ``VOUT`` is 2 % below its value at 3.3 V; ``dropout_mv`` is the input less ``VOUT`` there
@@ -254,8 +256,8 @@ The benches are xschem testbenches under ``benches/``, netlisted by ``make bench
      - ``undershoot_mv``, ``dip_first_mv``, ``dip_last_mv``, ``rise_mv``
      - a transient from the operating point at 0.1 mA: 10 mA at 20 us, 0.1 mA at 120 us and 10 mA again at 320 us, each edge 1 us, to 420 us with a time step of at most 0.2 us; each dip is read from ``VOUT`` just before its step, ``undershoot_mv`` is the larger and ``rise_mv`` is the rise after the release; a run whose output is not within 0.1 V of 2.5 V before the first step prints an Error line
    * - ``ldo_startup``
-     - ``vout`` at no load and at 10 mA, ``startup_branch_na``
-     - a transient from the operating point at 0 V input with the input ramped from 0 V to ``{vdd}`` in 100 us, read at 1.1 ms; the branch current is MINJECT's drain current at that time
+     - ``vout`` at no load and at 10 mA
+     - a transient from the operating point at 0 V input with the input ramped from 0 V to ``{vdd}`` in 100 us, read at 1.1 ms
    * - ``ldo_stress``
      - ``thin_oxide_max_v``
      - a transient from the operating point at 0 V input: the input ramps to ``{vdd}`` in 100 us, falls to 2.8 V in 1 us at 400 us and steps back to ``{vdd}`` in 1 us at 700 us, to 900 us with a time step of at most 0.1 us; ``python3 -m ustile.post.stress`` takes every nfet_01v8 from the run's netlist and prints the largest voltage across any pair of its drain, gate, source and body, and voids the run when the netlist holds none or the raw file lacks a terminal's node
@@ -265,6 +267,8 @@ The benches are xschem testbenches under ``benches/``, netlisted by ``make bench
    * - ``ldo_noise``
      - ``noise_uv``
      - ``.noise`` at ``VOUT`` from 10 Hz to 100 kHz at 1 mA, integrated
+
+No bench reads a device by name. Signoff renumbers the devices of an extracted netlist, and extraction lists every finger as a device of its own, so a device probe (``@m...``) stops the run on the extracted netlist and voids every figure of its bench. The start-up branch current, the one figure read that way, is read on the schematic alone (section Start-up branch).
 
 Loop
 ----
@@ -306,9 +310,37 @@ The ``load_step`` bench runs the sequence that the second and third reviews aske
 Start-up
 --------
 
-The ``startup`` bench ramps the input from 0 V and starts from the operating point at 0 V input, where every node of the block is at 0 V. At 10 mA the current-source load draws its current through the junctions on ``VOUT`` before the input rises, so ``VOUT`` starts near -1.1 V there. The soft start brings ``VOUT`` up without overshoot in every run, and at 1.1 ms it reads 2.4768 to 2.4994 V, still rising by up to 9 mV towards its operating point (2.4853 V at ss, 125 C and 2.8 V at 10 mA, where the reading is lowest). The start-up injector MINJECT carries at most 6.4e-4 nA at the end (ff, 125 C, 5.5 V) and 1e-7 nA at tt and 27 C, the same as at the final operating point of the ``dc`` bench. That is less than a millionth of the core's branch current (747 nA at tt and 27 C), against the 3 mV term of the accuracy budget (third review, T5).
+The ``startup`` bench ramps the input from 0 V and starts from the operating point at 0 V input, where every node of the block is at 0 V. At 10 mA the current-source load draws its current through the junctions on ``VOUT`` before the input rises, so ``VOUT`` starts near -1.1 V there. The soft start brings ``VOUT`` up without overshoot in every run, and at 1.1 ms it reads 2.4768 to 2.4994 V, still rising by up to 9 mV towards its operating point (2.4853 V at ss, 125 C and 2.8 V at 10 mA, where the reading is lowest). The start-up injector MINJECT carries at most 6.4e-4 nA at the end (ff, 125 C, 5.5 V), and 9.1e-8 nA at tt, 27 C and 2.8 V, the same as at the final operating point (section Start-up branch).
 
 The bench first ran with ``uic``. ngspice then took the nodeset that ``signoff/ldo.toml`` includes as the initial state, so ``VOUT`` started at 2.5 V on the output capacitor and the row read a recovery, not a start-up (2.4853 to 2.5018 V). The figures above are from the corrected bench, in the run of section Figures on the schematic. ``doc/ldo_startup.png`` shows the start-up at tt, 27 C and 5.5 V.
+
+Start-up branch
+---------------
+
+``python3 -m ustile.startup_branch`` reads MINJECT's drain current, the current that the start-up path leaves at the end of a start-up and at the final operating point, on the schematic. It adds the device probe to the netlisted ``startup`` and ``dc`` decks after each reading of ``VOUT`` and runs them as signoff runs the schematic: the same model library, netlist (``build/netlist/ldo.spice``), nodeset and start-up file, one thread a run. ``startup`` runs at the 18 conditions of the startup row, ``dc`` at the 18 conditions of the vout row and at tt, 27 C and 3.3 V, with 30 mismatch samples there (seeds 1 to 30). A run that fails or prints no figure is listed, and the command then exits with 1. Both decks run unchanged on a stand-in whose injector has another name, as an extracted netlist gives it, while the probe then stops the run (``tests/test_ldo_dynamics.py``). ``tests/test_startup_branch.py`` holds where the probe goes, the conditions and one run of the final operating point at tt, 27 C and 3.3 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 22 26
+
+   * - Reading
+     - Values
+     - Range (nA)
+     - Largest at
+   * - 1.1 ms after the ramp (``startup``)
+     - 36
+     - 3.6e-12 to 6.4e-4
+     - ff, 125 C, 5.5 V
+   * - final operating point (``dc``), at the vout row's conditions and at tt, 27 C, 3.3 V
+     - 38
+     - 3.6e-12 to 6.4e-4
+     - ff, 125 C, 5.5 V
+   * - final operating point over 30 samples at tt, 27 C, 3.3 V
+     - 60
+     - 8.5e-8 to 1.4e-7
+     - sample 9
+
+The figures are from its run at commit c374922, 67 runs in 227 s on three cores. The current does not depend on the load, and at each condition its reading 1.1 ms after the ramp lies within 0.1 % of the final operating point's, so the start-up path has let go by then. At tt and 27 C it is 9.1e-8 nA at 2.8 V, 1.1e-7 nA at 3.3 V and 1.4e-7 nA at 5.5 V. The largest, 6.4e-4 nA, is less than a millionth of the core's branch current (747 nA at tt and 27 C), against the 3 mV term of the accuracy budget (third review, T5). The ``VOUT`` readings of the run equal those of signoff's run of the same decks.
 
 Stress
 ------
@@ -327,7 +359,7 @@ The ``psrr`` bench reads 25.5 to 29.6 dB at 1 mA and 21.6 to 29.7 dB at 10 mA, a
 Run time
 --------
 
-CI must end within 60 minutes on two cores, and the LDO's share is 35 minutes (*ustile architecture*, section CI). Each run of the ``startup``, ``load_step`` and ``stress`` benches that signoff wrote (``load_step`` and ``stress`` at commit 2481e07, ``startup`` at d289481, decks unchanged since) was run again alone on one pinned core, with signoff's deck and start-up file and one ngspice thread, while other jobs used the other cores. The wall times include loading the models (about 4.5 s a run).
+CI must end within 60 minutes on two cores, and the LDO's share is 45 minutes (*ustile architecture*, section CI; fifth review, V3). Each run of the ``startup``, ``load_step`` and ``stress`` benches that signoff wrote (``load_step`` and ``stress`` at commit 2481e07, ``startup`` at d289481, decks unchanged since) was run again alone on one pinned core, with signoff's deck and start-up file and one ngspice thread, while other jobs used the other cores. The wall times include loading the models (about 4.5 s a run).
 
 .. list-table::
    :header-rows: 1
@@ -360,7 +392,7 @@ CI must end within 60 minutes on two cores, and the LDO's share is 35 minutes (*
 
 Each corner's figure is the mean of its six (``stress``: three) conditions. The 63 transients take 829 s on one thread, about 7 minutes on two cores. A schematic start-up transient of 1.1 ms takes about 6 to 9 s, against the 167 s of the architecture's synthetic deck of about the LDO's size with 2,000 RC elements. The whole ``signoff run signoff/ldo.toml`` took 166 s on 8 cores and 545 s (9.1 minutes) pinned to two cores (``taskset -c 0,1``), both at commit a0c52a3 on an otherwise idle machine but for a 12 s test run during the second.
 
-The extracted netlist of step 7 is not built, so its time is projected. If each extracted transient is as much slower than the schematic as the synthetic deck is (about 19 to 28 times), the 63 transients need 4.4 to 6.4 hours on one thread and 2.2 to 3.2 hours on two cores, far beyond the 35 minutes. If extraction makes them three times slower than the schematic, they need about 41 minutes on one thread and 21 minutes on two cores, inside the share with the dc, loop and ac benches. Step 7 times one extracted run of each bench before the table is set. The benches are already short where that keeps their meaning: ``load_step`` starts from the operating point at 0.1 mA instead of simulating its settling, and ``stress`` bounds its time step to 0.1 us over the whole 900 us, where a bound near the four edges alone is the first shortening to try in step 7.
+The extracted netlist of step 7 is not built, so its time is projected. If each extracted transient is as much slower than the schematic as the synthetic deck is (about 19 to 28 times), the 63 transients need 4.4 to 6.4 hours on one thread and 2.2 to 3.2 hours on two cores, far beyond the 45 minutes. If extraction makes them three times slower than the schematic, they need about 41 minutes on one thread and 21 minutes on two cores, inside the share with the dc, loop and ac benches. Step 7 times one extracted run of each bench before the table is set. The benches are already short where that keeps their meaning: ``load_step`` starts from the operating point at 0.1 mA instead of simulating its settling, and ``stress`` bounds its time step to 0.1 us over the whole 900 us, where a bound near the four edges alone is the first shortening to try in step 7.
 
 Probes on copies
 ----------------
@@ -413,7 +445,7 @@ At 2.8 V and -40 C (tt and ss) M1 is cut off, and the pre-regulator's loop gain 
 Second figures
 --------------
 
-``tests/test_ldo_figures.py`` runs the ``ldo_dc`` and ``ldo_iq`` decks at tt, 27 C and 3.3 V on the project's own runner (signoff's start-up file, one thread a run), and 30 mismatch samples of ``ldo_dc`` there with seeds 1 to 30, and compares each figure with a second one. The figures below are from a run of its deck and runner functions at the commit that added this section, in which all 30 samples ran and read 2.4822 to 2.5126 V. In the same run the start-up branch carried 1.1e-7 nA at the nominal point and at most 1.4e-7 nA in any sample.
+``tests/test_ldo_figures.py`` runs the ``ldo_dc`` and ``ldo_iq`` decks at tt, 27 C and 3.3 V on the project's own runner (signoff's start-up file, one thread a run), and 30 mismatch samples of ``ldo_dc`` there with seeds 1 to 30, and compares each figure with a second one. The figures below are from a run of its deck and runner functions at the commit that added this section, in which all 30 samples ran and read 2.4822 to 2.5126 V. In the same run the start-up branch carried 1.1e-7 nA at the nominal point and at most 1.4e-7 nA in any sample, read through the device probe that the ``dc`` deck then held. The same point and seeds now belong to the run of section Start-up branch, on signoff's netlist of the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -438,7 +470,7 @@ Second figures
 
 The sizing's table held 26.7 uA before the bias block and the start-up release were sized, and the bench read 28.14 uA against it as well. One tap off in the string moves ``VOUT`` by 3.7 %, outside the 0.5 % band. The root-sum-square takes each term at its worst temperature, so it lies above the spread at 27 C.
 
-``tests/test_ldo_dynamics.py`` does the same for the transient and ac benches, each at one point at 2.8 V input, on the xschem netlist with its diffusion areas. It also runs the ``load_step`` and ``startup`` benches' own measurement lines on stand-in outputs in ``tests/cases/``. The figures are from its run at the commit that added them.
+``tests/test_ldo_dynamics.py`` does the same for the transient and ac benches, each at one point at 2.8 V input, on the xschem netlist with its diffusion areas. It also runs the ``load_step`` and ``startup`` benches' own measurement lines on stand-in outputs in ``tests/cases/``. The start-up branch is read from the ``startup`` deck with the probe that ``python3 -m ustile.startup_branch`` adds. The figures are from its run at the commit that added them, and the start-up branch's from its run at c374922.
 
 .. list-table::
    :header-rows: 1
@@ -456,7 +488,7 @@ The sizing's table held 26.7 uA before the bias block and the start-up release w
      - 27.31 and 36.17 mV
      - 26.40 and 37.45 mV, the stand-in
      - 0.8 to 1.25 times
-   * - ``startup_branch_na`` at tt, 27 C
+   * - MINJECT's drain current 1.1 ms after the ramp at tt, 27 C, no load
      - 9.07e-8 nA
      - 9.52e-8 nA, MINJECT's subthreshold current scaled from MPSHIFT (the same 2/4 device, EKV inversion 2.48) by its gate drive and slope factor 1.774
      - 1.5 times
