@@ -212,7 +212,7 @@ The fifth review read the layout plan (the architecture's sections Layout and CI
      - The geometric check failed a ring unless its hole held every device of the cell, allowed one closed shape for each net and layer, and failed on any MOS row, string or MIM array that the expectation did not name. On ``output`` the 57 string bodies lie outside the pass device's rings, and on ``bandgap`` the 32 load fingers, the cascodes, the start-up devices and seven MIM plates lie outside its ring. The top cell holds about 20 rows that no expectation names. No block could pass.
      - high
      - A ring of a block names the groups and devices that its hole must hold, several rings may share a net, and devices that match nothing are listed by net. The top cell places the block cells unchanged and is not checked again.
-     - open: the block expectation comes with its tests (a device just outside its ring fails, an unnamed matched row still fails, two rings on one net pass) in step 7a, and each block's ``GEOMETRY PASS`` in ``make geometry`` with the block in steps 7a to 7d
+     - the block expectation of step 7a (``doc/geometry.rst``) and ``tests/test_geometry_block.py``: a device just outside its ring fails, a matched row that the expectation does not name fails, also when it is named as devices, and two named closed rings on one net pass. ``make geometry`` runs the check on ``bias`` and ``softstart`` from step 7a, and on each other block with the block in steps 7b to 7d
    * - V3
      - The rule of three times the schematic's time counted only the transients. Extraction slows the dc, AC and mismatch runs too, so three times the schematic's 545 s on two cores is 27 minutes for the benches alone. That left 8 of the 35 minutes for two DRC decks, LVS and extraction of eight layouts, and for four fault copies, each extracted again and run on its row (9 line, 9 dropout and 18 loop runs).
      - high
@@ -224,6 +224,6 @@ The fifth review read the layout plan (the architecture's sections Layout and CI
      - Step 7 is six steps: ``bias`` and ``softstart`` with the routing and the block flow (7a), ``bandgap`` (7b), ``error_amp``, ``hold`` and ``prereg`` (7c), ``output`` and the top cell (7d), the extraction and the bench repairs (7e), and the rows in CI with the faults and the datasheet (7f).
      - the order of work (*ustile architecture*, section Order of work). The bench repairs that need no extraction were made in step 7a (V1 and the two benches' defects below)
 
-Two minor findings changed the architecture's text. A MIM bank can stand only over resistors of its own block, which saves about 6,000 um2, so that cannot bring the area estimate of 0.13 mm2 near the 0.1 mm2 of the stretch row ``area``. The row is now expected to be missed and printed, and it is not measured until the top cell exists (step 7d). The block scripts are ``cells/ldo/NAME.py``, which neither the test cells' make rule nor the geometric check's default paths reached. The architecture names the make rule for the drawn blocks, which came with the routing in step 7a, and the expectation path ``cells/ldo/NAME.geometry.toml``, which comes with the block expectation (V2).
+Two minor findings changed the architecture's text. A MIM bank can stand only over resistors of its own block, which saves about 6,000 um2, so that cannot bring the area estimate of 0.13 mm2 near the 0.1 mm2 of the stretch row ``area``. The row is now expected to be missed and printed, and it is not measured until the top cell exists (step 7d). The block scripts are ``cells/ldo/NAME.py``, which neither the test cells' make rule nor the geometric check's default paths reached. The architecture names the make rule for the drawn blocks and the expectation path ``cells/ldo/NAME.geometry.toml``, and both came in step 7a, the rule with the routing and the path with the block expectation (V2), where ``tests/test_geometry_block.py`` holds that the check finds a block's expectation under ``cells/ldo``.
 
 The same reading noted two defects of the benches, both mended in step 7a and held by ``tests/test_ldo_decks.py``. The ``loop`` and ``psrr`` benches found their operating point and ran the rails check at the netlist's load and only then altered the load, and ``reset`` drops an earlier ``alter``, so the check guarded another operating point than the one analysed. Both now alter the load after the ``reset`` and before the ``op``, as the ``dc`` bench did, and so does the ``noise`` bench, whose load did not change. The test fails on an analysis at another load than its checked operating point and on a load altered between an operating point and the next ``reset``. The ``dc`` and ``startup`` benches read the start-up branch current through a device probe of MINJECT, which an extracted netlist renames, and in the review's copy of the schematic netlist with every MOS split into its fingers the whole ``startup`` run was void. No bench of ``signoff/ldo.toml`` now reads a device by name, and ``python3 -m ustile.startup_branch`` reads the branch current on the schematic (``doc/ldo.rst``, section Start-up branch).
