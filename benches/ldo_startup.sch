@@ -34,7 +34,7 @@ set numdgt=7
 * from the nodeset that signoff includes
 * the start-up branch current is read by python3 -m ustile.startup_branch on the schematic alone,
 * since extraction renames the devices and this deck reads none by name
-save v(vout) v(vin) v(x1.vref) v(x1.vpre) v(x1.vrefs) v(x1.vgate)
+save v(vout) v(vin) v(x1.vref) v(x1.vpre) v(x1.vgate)
 set wr_singlescale
 set wr_vecnames
 tran 0.5u 1.1m
