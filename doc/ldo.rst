@@ -60,7 +60,7 @@ Blocks
 Parts set on the schematic
 --------------------------
 
-The parts below were set with operating points of the schematic. The sizing derives each of them as well (``doc/sizing.rst``), and where a derivation asks for another value, the schematic's value is kept and the sizing report lists both. The currents of the table are read at tt, 27 C and 3.3 V, at no load, from the ``dc`` bench's operating point with every copy's current printed (``doc/runs/ldo_bias_currents.spice``, run by ``signoff sim doc/runs/ldo_counts.toml bias_currents --corner tt --schematic --at vdd=3.3 --at temp=27`` at commit 75e7672). Section Figures on the schematic gives the currents that the layout's finger counts moved.
+The parts below were set with operating points of the schematic. The sizing derives each of them as well (``doc/sizing.rst``), and where a derivation asks for another value, the schematic's value is kept and the sizing report lists both. The currents of the table are read at tt, 27 C and 3.3 V, at no load, from the ``dc`` bench's operating point with every copy's current printed (``doc/runs/ldo_bias_currents.spice``, run by ``signoff sim doc/runs/ldo_counts.toml bias_currents --corner tt --schematic --at vdd=3.3 --at temp=27`` at commit 7b6edd1). Section Figures on the schematic tells why the layout's finger counts are what they are.
 
 .. list-table::
    :header-rows: 1
@@ -71,34 +71,34 @@ The parts below were set with operating points of the schematic. The sizing deri
      - Current
    * - reference
      - MFOLLOW into RBIAS, MPREF
-     - 0.986 uA
+     - 1.001 uA
    * - level shift of ``VREF``
      - MPSHIFT into MSHIFT
-     - 154 nA
+     - 249 nA
    * - error amplifier tail
      - MPTAIL (22 fingers of MPREF's 8)
-     - 2.71 uA
+     - 2.75 uA
    * - first-stage clamp
      - MPCLAMP into MCLAMPREF and MCLAMPREPLICA
-     - 157 nA
+     - 254 nA
    * - nmos mirror reference
      - MPRETURN into MNREF
-     - 1.02 uA
+     - 1.04 uA
    * - bandgap op amp tail
      - MNTAIL into ``SINK``
-     - 1.96 uA
+     - 2.00 uA
    * - gate hold
      - MNHOLD through MSHIFT and MREPLICA
-     - 258 nA
+     - 263 nA
    * - driver pull-up reference
      - MNPULL into MPULLREF
-     - 2.07 uA
+     - 2.12 uA
    * - driver pull-up
      - MPULLUP (5 fingers of MPULLREF's 1)
-     - 10.1 uA
+     - 10.3 uA
    * - soft-start comparator tail
      - MPDETECT
-     - 493 nA
+     - 500 nA
    * - start-up release sense
      - MSENSE into RSTART
      - 393 nA
@@ -106,7 +106,7 @@ The parts below were set with operating points of the schematic. The sizing deri
      - MINJECT into ``VREF``
      - 0.1 fA
 
-**Bias.** MFOLLOW's source sits one gate-source voltage of MSHIFT above ``VREF``, and the two run at the same current density, so RBIAS sees ``VREF`` and carries ``VREF``/RBIAS. MSTART, from ``VIN`` with its gate on ``VPRE``, lifts the shift node when the mirror carries nothing and is off once it conducts (0.8e-24 A at the operating point). The pmos mirror counts in 2/4 units of 0.25 uA, and the nmos mirror in 5/2 fingers of 0.125 uA, so every output is a whole number of units. MPREF, MPTAIL, MPRETURN and MPDETECT are drawn in one interdigitated row whose fingers pair around shared drains, so each of their units is two 1 um fingers and every count is even. MPSHIFT and MPCLAMP are placed apart with one 2 um finger each. The kit's models give a 1 um finger of pfet_g5v0d10v5 at L = 4 um about 1.6 times the current per um of a 2 um finger, so MPSHIFT and MPCLAMP carry about 0.63 of their design current, MFOLLOW's source sits 18 mV below ``VREF`` and the reference is 1.5 % low at tt and 27 C. RBIAS is two series units of 0.35/83.19, the length of the single body it replaces, and its two extra heads leave it 0.017 % lower.
+**Bias.** MFOLLOW's source sits one gate-source voltage of MSHIFT above ``VREF``, and the two run at the same current density, so RBIAS sees ``VREF`` and carries ``VREF``/RBIAS. MSTART, from ``VIN`` with its gate on ``VPRE``, lifts the shift node when the mirror carries nothing and is off once it conducts (0.8e-24 A at the operating point). The pmos mirror counts in 2/4 units of 0.25 uA, and the nmos mirror in 5/2 fingers of 0.125 uA, so every output is a whole number of units. MPREF, MPTAIL, MPRETURN and MPDETECT are drawn in one interdigitated row whose fingers pair around shared drains, so each of their units is two 1.5/6 fingers, at the unit's W/L, and every count is even. MPSHIFT and MPCLAMP are placed apart, split alike, because the kit's models bin by finger width and a copy of another width does not copy the row. MFOLLOW's source sits 0.4 mV below ``VREF`` (1.2274 against 1.2278 V), and the reference is 1.001 uA. RBIAS is two series units of 0.35/83.19, the length of the single body it replaces, and its two extra heads leave it 0.017 % lower.
 
 **Pre-regulator compensation.** CP is six MIM units, 10.9 pF, from M2's gate to ``GND``. The local loops page (``doc/ldo_loops.rst``) gives its margins.
 
@@ -215,7 +215,7 @@ Figures on the schematic
 
 ``vout_mismatch`` read 2.4662 to 2.5096 V before CDA and CDB were added. The capacitors do not move the operating point, but the kit's cap_mim_m3_1 card draws a mismatch value of its own for each instance, which shifts the random draws of the devices after them, so each sample changed.
 
-The block layouts need other finger counts than the schematic first had: MPREF, MPTAIL, MPRETURN and MPDETECT in 1 um fingers of even count (8, 22, 8 and 4), MDETECTA, MDETECTB, MDLOADA and MDLOADB in 2.5 um fingers (2, 4, 2 and 2), and RBIAS as two series units, each device at its former total width or length (commit 75e7672). ``make views && signoff run signoff/ldo.toml`` was run pinned to three cores (``taskset -c 5,6,7``) while other jobs shared the machine, once at commit 4b43435 before the change (415 s), which gave every figure of the table above, and once at 75e7672 (597 s). Every binding row is still met on the schematic. Each row's range moved as follows.
+The block layouts need other finger counts than the schematic first had. Each 2/4 unit of the pmos mirror (MPREF, MPTAIL, MPRETURN, MPDETECT, and MPSHIFT and MPCLAMP placed apart) is drawn as two fingers of 1.5/6, at the unit's W/L, so that every count in the mirror's row is even (8, 22, 8, 4, 2 and 2). MDETECTA, MDETECTB, MDLOADA and MDLOADB are drawn in 2.5 um fingers (2, 4, 2 and 2), the load row's end dummies enter the schematic as MDLOADDUMMY (5/4 in two fingers, drain on ``MB``, every other terminal on ``GND``), and RBIAS is two series units of 83.19 um. ``make views && signoff run signoff/ldo.toml`` was run at commit 4b43435 before the change, pinned to three cores (415 s), which gave every figure of the table above, and at commit 7b6edd1 with the counts of the layouts on 8 cores (214 s). Every binding row is met on the schematic at 7b6edd1.
 
 .. list-table::
    :header-rows: 1
@@ -223,50 +223,87 @@ The block layouts need other finger counts than the schematic first had: MPREF, 
 
    * - Row
      - Before (4b43435)
-     - After (75e7672)
+     - With the layouts' counts (7b6edd1)
    * - ``vout``
      - 2.4854 to 2.5027 V
-     - 2.4850 to 2.5015 V
+     - 2.4854 to 2.5027 V
    * - ``vout_mismatch``
      - 2.4636 to 2.5076 V
-     - 2.4659 to 2.5083 V
+     - 2.4615 to 2.5072 V
    * - ``dropout``
      - 88.8 to 150.2 mV
-     - 88.7 to 150.1 mV
+     - 88.8 to 150.1 mV
    * - ``phase_margin``
      - 60.2 to 87.6 deg
-     - 59.9 to 87.7 deg
+     - 60.2 to 87.6 deg
    * - ``line_regulation``
      - -0.36 to 0.57 mV/V
-     - -0.25 to 0.87 mV/V (ff, 125 C)
+     - -0.35 to 0.57 mV/V
    * - ``quiescent_current``
      - 23.4 to 38.4 uA
-     - 23.0 to 45.9 uA (ff, 125 C, 5.5 V)
+     - 23.4 to 38.4 uA
    * - ``undershoot``
      - 9.2 to 40.5 mV
-     - 8.2 to 42.8 mV (ff, 125 C, 2.8 V, the last step)
+     - 9.1 to 40.5 mV
    * - ``startup``
      - 2.4768 to 2.4994 V
-     - 2.4758 to 2.4997 V
+     - 2.4768 to 2.4994 V
    * - ``thin_oxide_stress``
      - 1.151 to 1.223 V
-     - 1.153 to 1.216 V
+     - 1.151 to 1.223 V
    * - ``phase_margin_no_load`` (stretch)
      - 27.1 to 79.7 deg, missed at 9 of 18 conditions
-     - 23.0 to 70.6 deg, missed at 11 of 18 conditions
+     - 27.1 to 80.4 deg, missed at 9 of 18 conditions
    * - ``reference_drift`` (stretch)
      - 31.9 to 35.0 ppm/C
-     - 31.4 to 35.0 ppm/C
+     - 31.9 to 35.0 ppm/C
    * - ``psrr`` (stretch)
      - 21.6 to 29.7 dB
-     - 21.5 to 30.6 dB
+     - 21.6 to 29.8 dB
    * - ``output_noise`` (stretch)
      - 260 to 307 uV
      - 260 to 307 uV
 
-Two properties of the kit's pfet_g5v0d10v5 models cause most of the movement. The bias currents come from ``doc/runs/ldo_bias_currents.spice`` (``signoff sim doc/runs/ldo_counts.toml bias_currents --corner tt --schematic --at vdd=3.3 --at temp=27``) on each commit. At L = 4 um a 1 um finger carries about 1.6 times the current per um of a 2 um finger. MPSHIFT and MPCLAMP keep one 2 um finger, so at tt, 27 C and 3.3 V they fall from 249 and 253 nA to 154 and 157 nA. MSHIFT then runs at a lower density than MFOLLOW, ``X`` drops from 1.2274 to 1.2095 V, and the reference falls from 1.001 to 0.986 uA, taking every copy down by 1.3 to 1.5 %. The smaller first-stage clamp current lowers the no-load phase margin at 5.5 V by 7 to 23 degrees, so the stretch row is now also missed at 5.5 V at ss, 27 and 125 C (41.7 and 42.3 degrees). On a copy of 75e7672 with MPSHIFT and MPCLAMP as two 1 um fingers each, the same deck gave the bias block's currents of 4b43435 within 0.2 %, and ``signoff sim signoff/ldo.toml loop iq --corner tt,ss,ff --schematic --at vdd=5.5 --at temp=27`` gave a no-load margin of 66.7, 60.6 and 86.0 degrees at tt, ss and ff (67.6, 61.4 and 75.0 at 4b43435, 45.9, 41.7 and 62.2 at 75e7672).
+The mismatch samples move because the load row's dummy draws a mismatch value of its own and shifts the draws of the devices after it.
 
-At ff the 1 um fingers also carry a large impact-ionization current in the kit's model. At 5.5 V input MPRETURN has 4.8 V across it, because its drain is the nmos mirror's gate (0.74 V). The same deck at 5.5 V and 27 C (``--corner ff,tt,ss --at vdd=5.5``) gives its drain-to-body current at ff as 551 nA beside a channel current of 1.24 uA, where the 2 um fingers gave 43 nA; at tt and ss it falls from 38 to 40 nA to almost nothing. That current flows into MNREF, so at ff and 5.5 V the nmos mirror and all that it feeds carry about 40 % more (the pull-up 18.3 against 13.5 uA), which raises the quiescent current there by 7.7 to 7.9 uA and moves the line regulation at ff. Two 1 um fingers for MPSHIFT and MPCLAMP leave this unchanged (46.6 uA at ff, 27 C and 5.5 V).
+The pmos units were first drawn as two 1/4 fingers (commit 75e7672), and the kit's pfet_g5v0d10v5 models, which signoff's hsa mode bins by finger width, rule that out. ``doc/runs/pmos_finger_width.py`` copies 1 uA with 4.8 V across the copy, as MPRETURN sees at 5.5 V input, for five finger sizes of one W/L.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner, temperature
+     - 1/4
+     - 2/4
+     - 2/8
+     - 1.5/6
+     - 3/6
+   * - tt, -40 C
+     - 1.075 uA
+     - 1.124 uA
+     - 1.130 uA
+     - 1.143 uA
+     - 1.111 uA
+   * - ss, 125 C
+     - 1.065 uA
+     - 1.112 uA
+     - 1.095 uA
+     - 1.113 uA
+     - 1.084 uA
+   * - ff, -40 C
+     - 1.568 uA
+     - 1.123 uA
+     - 1.133 uA
+     - 1.144 uA
+     - 1.114 uA
+   * - ff, 125 C
+     - 1.546 uA
+     - 1.109 uA
+     - 1.100 uA
+     - 1.114 uA
+     - 1.088 uA
+
+At ff the 1 um fingers carry a large impact-ionization current in the kit's model (551 nA from MPRETURN's drain to its body beside a channel current of 1.24 uA at 27 C and 5.5 V, against 43 nA for 2 um fingers, in the bias deck above at commit 75e7672). That current flows into MNREF, so the nmos mirror and all that it feeds carried about 40 % more at ff and 5.5 V. The quiescent current at ff, 125 C and 5.5 V rose to 45.9 uA, and the bandgap op amp's loop at ff, -40 C and 5.5 V fell to 44.2 degrees, below its 45 degrees (``tests/test_ldo_loops.py``; 53.2 degrees before). A copy of another finger width does not copy the row either: MPSHIFT and MPCLAMP, left at one 2 um finger at commit 75e7672, carried 154 and 157 nA in place of 249 and 253 nA at tt and 27 C, which took the reference and every copy down by 1.3 to 1.5 % (``doc/runs/ldo_bias_currents.spice``, run with ``signoff sim doc/runs/ldo_counts.toml bias_currents --corner tt --schematic --at vdd=3.3 --at temp=27``). With 1.5/6 fingers for every pmos copy the loop probe of ``python -m ustile.loops`` reads 53.0 degrees for the bandgap loop at ff, -40 C and 5.5 V (run alone at that condition on the netlist of commit 1f93064), and the rows read as before the change (table above).
 
 The soft-start comparator keeps its split, and its trip moves down a little. ``doc/runs/softstart_comparator.spice`` holds the block's schematic alone on its designed 500 nA tail (``signoff sim doc/runs/softstart_comparator.toml comparator --corner tt,ss,ff --schematic --at temp=-40,27,125``, with ``build/netlist/softstart.spice`` netlisted from ``cells/ldo/softstart.sch`` alone). With the inputs equal MDETECTB carries 0.646 to 0.656 of the pair's channel current before and after, but the 2.5 um fingers add a drain-to-body current of 54 to 135 nA (at most 17 nA before), and ``DOWN`` reaches 0.6 V with ``VFB`` 1.99 to 3.78 % above ``VREFS`` (2.65 to 3.91 % at 4b43435).
 
@@ -557,3 +594,39 @@ The sizing's table held 26.7 uA before the bias block and the start-up release w
      - 0.8 to 1.25 times
 
 The bench's own ``dip_last_mv`` there is 38.23 mV, against 37.4 mV in signoff's run, whose netlist carries no diffusion areas. The stand-in run at the committed sizes reads 37.45 mV and 74.09 degrees, not the 35.1 mV and 73.85 degrees quoted for it before this step, and the comparison uses the run. The noise is mostly the pnp's flicker noise (Q1 alone 221 uV), and no device's noise term is negative or nan in the run: the three nfet_g5v0d10v5 in their linear region (the bandgap cascodes and a soft-start load) carry 21 to 37 mV and are not the fully-on switches of the kit's trap.
+
+Layout
+------
+
+The LDO is laid out as one top cell over a cell for each block. Each block cell is drawn by ``cells/ldo/NAME.py`` from the library's devices and primitives, wired with ``ustile/route.py``, and written to ``build/gds/NAME.gds`` with the pins of its symbol labelled on metal and a substrate tap on ``GND``. Each is a ``[[cell]]`` of ``signoff/ldo.toml`` with the block's own schematic netlisted alone (``build/netlist/NAME.spice``), so DRC, LVS and extraction judge it before the top cell exists. ``bias`` and ``softstart`` are drawn. ``bandgap``, ``error_amp``, ``hold``, ``prereg``, ``output`` and the top cell are not drawn yet (steps 7b to 7d of the architecture), so ``ldo`` keeps ``layout = ""``.
+
+The figures below come from ``signoff run signoff/ldo.toml`` at commit 7b6edd1 (the area is signoff's ``area_um2``, the wiring its ``wiring_fF`` of the ``rc`` extraction).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 14 14 14 26
+
+   * - Block
+     - Extent
+     - Area
+     - Wiring
+     - DRC, LVS, PEX
+     - Geometric check
+   * - ``bias``
+     - 324.1 x 16.8 um
+     - 5,456 um2
+     - 475 fF
+     - pass, pass, pass
+     - ``GEOMETRY PASS bias`` (2 matches, 7 devices, 1 ring)
+   * - ``softstart``
+     - 61.3 x 181.6 um
+     - 11,140 um2
+     - 712 fF
+     - pass, pass, pass
+     - ``GEOMETRY PASS softstart`` (2 matches, 3 devices)
+
+``bias`` (``doc/bias_layout.png``) holds two rows. The upper row is the pmos mirror, 42 fingers of 1.5/6 with one dummy at each end, whose pairs of fingers around a shared drain run ``BABDBCBCBA B ABCBCBDBAB`` (A MPREF on ``PB``, B MPTAIL, C MPRETURN, D MPDETECT), so every group is centred on the reference within the check's 0.01 um. MPULLREF stands at its left end and MPCLAMP and MPSHIFT at its right, their n-wells merged with the row's. Below it the nmos mirror, 42 fingers of 5/2 with one dummy at each end in the pair order ``DBADBDBABD C DBABDBDABD`` (A MNREF on ``NB``, B MNTAIL, C MNHOLD, D MNPULL), sits in a closed p-tap ring on ``GND``. RBIAS lies beside the ring as two 0.35/83.19 units along x with a dummy at each end on ``GND``, and MSTART, MFOLLOW and MSHIFT stand in a column at the right. The inner nets ``PB``, ``NB``, ``D0`` and ``X`` carry labels, which the geometric check needs.
+
+``softstart`` (``doc/softstart_layout.png``) stands the eight RSS units upright at its left and the bank of eight CSS units (2 x 4 units of 30 um, top plates strapped on met4) over the string's upper part, its ``GND`` plate a shield over the resistors. At the string's foot the load mirror row (``ABBA``, MDLOADB on ``MB`` and MDLOADA on ``DOWN``) carries the dummies that share ``MB``'s strips, and above it the comparator row ``BBAABB`` (MDETECTB on ``VFB``, MDETECTA on ``VREFS``) sits in its own n-well on ``DETECT`` with its dummies wholly on ``DETECT``. MPULLDOWN stands apart beside the rows.
+
+The block cells hold the pins only on small pieces of metal (``H2`` on a 0.32 x 0.26 um met2 track, ``VREF`` and ``NK`` on 0.26 um met1 strips in ``bias``), so the top cell will land its wires on pads of its own. Neither block is compact yet. The space below the pmos row beside RBIAS in ``bias`` and below the CSS bank in ``softstart`` is empty, and the pmos row of 42 fingers at L = 6 um sets the length of ``bias``.

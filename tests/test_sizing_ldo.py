@@ -478,18 +478,18 @@ def test_garbled_series_units_fail(total, units):
         ldo.series_unit(total, units)
 
 
-def test_pmos_row_has_even_counts_of_one_finger_width(sizing):
+def test_pmos_row_has_even_counts_of_one_finger_size(sizing):
     bias = sizing["result"]["bias"]
     devices = bias["devices"]
-    assert {name: devices[name]["nf"] for name in ldo.PMOS_ROW} == {
-        "MPREF": 8, "MPTAIL": 22, "MPRETURN": 8, "MPDETECT": 4}
-    for name in ldo.PMOS_ROW:
+    assert {name: devices[name]["nf"] for name in ldo.PMOS_ROW + ldo.PMOS_APART} == {
+        "MPREF": 8, "MPTAIL": 22, "MPRETURN": 8, "MPDETECT": 4, "MPSHIFT": 2, "MPCLAMP": 2}
+    for name in ldo.PMOS_ROW + ldo.PMOS_APART:
         current, _ = bias["copies"][name]
-        assert devices[name]["w"] == pytest.approx(2.0 * current / ldo.PMOS_FINGER_A)
-        assert devices[name]["w"] / devices[name]["nf"] == pytest.approx(1.0)
-        assert devices[name]["nf"] % 2 == 0 and devices[name]["l"] == 4.0
-    for name in ldo.PMOS_APART:
-        assert (devices[name]["w"], devices[name]["l"], devices[name]["nf"]) == (2.0, 4.0, 2)
+        entry = devices[name]
+        # each 2/4 unit of current is two 1.5/6 fingers, at the unit's W/L
+        assert entry["w"] / entry["l"] == pytest.approx(0.5 * current / ldo.PMOS_FINGER_A)
+        assert (entry["w"] / entry["nf"], entry["l"]) == pytest.approx((1.5, 6.0))
+        assert entry["nf"] % 2 == 0
 
 
 def test_nmos_row_keeps_its_counts(sizing):
