@@ -11,6 +11,7 @@ from fractions import Fraction
 
 import klayout.db as kdb
 
+from ustile.geometry import check
 from ustile.geometry import expectation as expectation_module
 from ustile.geometry.check import (UNNAMED_RING_LAYERS, _count, _dummy_body, _dummy_plate, _end_run, _plural,
                                    _series, array_dummies, centroid_item, unit_item)
@@ -61,12 +62,7 @@ class Into:
 def judge(expected, connectivity, report):
     judgement = Judgement(expected, connectivity, report)
     _nets(judgement)
-    rows, problems = connectivity.rows()
-    bodies, body_problems = connectivity.bodies()
-    plates, plate_problems = connectivity.plates()
-    emitters, emitter_problems = connectivity.emitters()
-    for problem in problems + body_problems + plate_problems + emitter_problems:
-        report.error(problem)
+    rows, bodies, plates, emitters = check.devices(connectivity, report)
 
     _mos(judgement, rows)
     _resistors(judgement, bodies)

@@ -103,12 +103,7 @@ def _run(cell, gds, expect, report, block=None):
             report.error(f"net {net} ({where}) is not in the layout")
 
     # devices
-    rows, problems = connectivity.rows()
-    bodies, body_problems = connectivity.bodies()
-    plates, plate_problems = connectivity.plates()
-    emitters, emitter_problems = connectivity.emitters()
-    for problem in problems + body_problems + plate_problems + emitter_problems:
-        report.error(problem)
+    rows, bodies, plates, emitters = devices(connectivity, report)
     found = Found(rows, connectivity.strings(bodies), connectivity.arrays(plates), emitters)
 
     _centroid(expected, found, connectivity, report)
@@ -117,6 +112,17 @@ def _run(cell, gds, expect, report, block=None):
     _array_dummies(expected, found.arrays, report)
     _unit(expected, emitters, connectivity, report)
     _rings(expected, connectivity, connectivity.devices(emitters), report)
+
+
+def devices(connectivity, report):
+    """MOS rows, resistor bodies, MIM plates and pnp emitters; what cannot be read is an error."""
+    rows, problems = connectivity.rows()
+    bodies, body_problems = connectivity.bodies()
+    plates, plate_problems = connectivity.plates()
+    emitters, emitter_problems = connectivity.emitters()
+    for problem in problems + body_problems + plate_problems + emitter_problems:
+        report.error(problem)
+    return rows, bodies, plates, emitters
 
 
 @dataclass
