@@ -192,7 +192,7 @@ The fourth review read the sizing before the schematic was drawn, with the requi
 Fifth review
 ------------
 
-The fifth review read the layout plan (the architecture's sections Layout and CI and the steps 7a to 7f of its order of work) before any block was drawn, with the requirements, the architecture, the schematic and its benches and signoff's own help in hand. It read the code of the geometric check and ran two small ngspice decks, which were run again here with the same result: a ``.nodeset`` on a node that does not exist prints a warning and is dropped, while a ``let`` on a vector that does not exist is an error. Each finding changed the architecture, and no limit was eased.
+The fifth review read the layout plan (the architecture's sections Layout and CI and the steps 7a to 7f of its order of work) before any block was drawn, with the requirements, the architecture, the schematic and its benches and signoff's own help in hand. It read the code of the geometric check and ran two small ngspice decks, which showed that a ``.nodeset`` on a node that does not exist prints a warning and is dropped, while a ``let`` on a vector that does not exist is an error. Each finding changed the architecture, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
