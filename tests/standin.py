@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from ustile import startup_branch
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -25,16 +27,9 @@ def bench_lines(bench):
 
 def bench_body(bench):
     """The netlisted bench without its subckts, model library and .end."""
-    kept, inside = [], False
-    for line in bench_lines(bench):
-        word = line.split()[0].lower() if line.split() else ""
-        if word == ".subckt":
-            inside = True
-        if not inside and word not in (".lib", ".end"):
-            kept.append(line)
-        if word == ".ends":
-            inside = False
-    return kept
+    # a missing deck raises FileNotFoundError, as every stand-in test expects
+    bench_lines(bench)
+    return startup_branch.bench_body(bench, ROOT / "build" / "bench").splitlines()
 
 
 def deck_with(bench, standin, folder, **values):
