@@ -108,7 +108,7 @@ The second review's cases were found by reading the architecture after the first
      - medium
      - The error amplifier must not wind up while ``VOUT`` is above its target and the pass gate is at ``VIN``, just as it must not in dropout. The ``load_step`` bench steps the load 0.1, 10, 0.1 and 10 mA with about 0.2 ms before the last step, and prints the larger of the two dips as ``undershoot_mv``.
      - ``ustile:review:s2_windup``, ``ldo:spec:undershoot``; ``tests/test_sizing_loop.py`` runs the sequence on a transistor-level stand-in of the sized amplifier
-     - sized in step 3: the first stage is clamped where the driver still carries 5 % of its pull-up, gm1 Rz is raised to 75 for the hot corners, and the stand-in dips 35.7 mV at ss and 34.9 mV at ff, 125 C and 2.8 V. On the schematic (step 6) the ``load_step`` bench of ``signoff run signoff/ldo.toml`` runs the sequence at every corner and condition: the last dip is the larger at 2.8 V and 125 C (40.5 mV at ff, against 24.9 mV on the first step) and the worst is within the 50 mV limit (``doc/ldo.rst``, section Load steps)
+     - sized in step 3: the first stage is clamped where the driver still carries 5 % of its pull-up, gm1 Rz is raised to 75 for the hot corners, and the stand-in dips 35.7 mV at ss and 34.9 mV at ff, 125 C and 2.8 V. On the schematic (step 6) the ``load_step`` bench of ``signoff run signoff/ldo.toml`` runs the sequence at every corner and condition: the last dip is the larger at 2.8 V and 125 C (40.5 mV at ff, against 24.9 mV on the first step) and the sequence's worst is within the 50 mV limit (``doc/ldo.rst``, section Load steps)
    * - S3
      - The bandgap op amp's inputs are taken from taps above the diodes. With ``VREF`` at 1.2 V, a hot Vbe of 0.45 V and the tap at 0.9 V, a tap passes (1.2 - 0.9)/(1.2 - 0.45) = 0.4 of the difference between the branches. The fraction is fixed by the resistor ratio and holds at all temperatures. The offset then reaches ``VREF`` 10/0.4 = 25 times and ``VOUT`` about 52 times, not 21. An op amp sigma of 0.6 mV gives about 94 mV at 3 sigma against the 38 mV budgeted.
      - held

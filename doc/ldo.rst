@@ -397,7 +397,7 @@ Every condition crosses 0 dB once. The crossovers lie near the budget of about 8
 Load steps
 ----------
 
-The ``load_step`` bench runs the sequence that the second and third reviews asked for (S2 and T3). After the release to 0.1 mA the output rises 6.5 to 20.9 mV, below the pull-down's threshold of about 50 mV, and the last step comes 0.2 ms later, before the output has settled back. At 2.8 V input and 125 C that last dip is the larger (40.5 mV at ff against 24.9 mV on the first step, 40.2 mV at tt and 37.4 mV at ss), because the pass gate has risen towards ``VIN`` meanwhile (at ff it sits at 2.42 V before the last step against 2.10 V before the first), so it must travel further. Everywhere else the two dips differ by less than 2 mV. The worst dip leaves 9.5 mV to the limit. ``doc/ldo_load_step.png`` shows the worst run.
+The ``load_step`` bench runs the sequence that the second and third reviews asked for (S2 and T3). After the release to 0.1 mA the output rises 6.5 to 20.9 mV, below the pull-down's threshold of about 50 mV, and the last step comes 0.2 ms later, before the output has settled back. At 2.8 V input and 125 C that last dip is the larger (40.5 mV at ff against 24.9 mV on the first step, 40.2 mV at tt and 37.4 mV at ss), because the pass gate has risen towards ``VIN`` meanwhile (at ff it sits at 2.42 V before the last step against 2.10 V before the first), so it must travel further. Everywhere else the two dips differ by less than 2 mV. The worst dip of this sequence leaves 9.5 mV to the limit. A step about 0.1 ms after the release starts while the output is still above its level, so its dip, read from the output just before the step, is larger. With the res_xhigh_po temperature coefficient applied, which these runs leave out (``ustile:study:resistor_tc``), such a step misses the limit at tt and ff, 125 C and 2.8 V. ``doc/ldo_load_step.png`` shows the worst run.
 
 Start-up
 --------
